@@ -1,0 +1,29 @@
+* lna_dc: stacked LNA operating point from a transient
+.include ../cells/rx.sp
+
+vdd   vdd 0 {vdd}
+rrf   rf_in 0 50
+rlo   lo_in 0 50
+rif   if_out 0 50
+xrx   vdd 0 rf_in lo_in if_out rx
+
+.control
+set num_threads=1
+save v(xrx.xlna.s1_ca) v(xrx.xlna.s1_ea) v(xrx.xlna.s1_cb) v(xrx.xlna.s1_eb)
+save v(xrx.xlna.s2_ca) v(xrx.xlna.s2_ea) v(xrx.xlna.s2_cb) v(xrx.xlna.s2_eb)
+save @q.xrx.xlna.xs1.xqb.qnpn13g2[ic] @q.xrx.xlna.xs2.xqb.qnpn13g2[ic]
+tran 1n 2u
+
+* VCE of each stacked device
+meas tran vce_a1_v avg par('v(xrx.xlna.s1_ca)-v(xrx.xlna.s1_ea)') from=1.9u to=2u
+meas tran vce_b1_v avg par('v(xrx.xlna.s1_cb)-v(xrx.xlna.s1_eb)') from=1.9u to=2u
+meas tran vce_a2_v avg par('v(xrx.xlna.s2_ca)-v(xrx.xlna.s2_ea)') from=1.9u to=2u
+meas tran vce_b2_v avg par('v(xrx.xlna.s2_cb)-v(xrx.xlna.s2_eb)') from=1.9u to=2u
+
+* Supply current of both stages
+meas tran ilna1 avg @q.xrx.xlna.xs1.xqb.qnpn13g2[ic] from=1.9u to=2u
+meas tran ilna2 avg @q.xrx.xlna.xs2.xqb.qnpn13g2[ic] from=1.9u to=2u
+let ilna_ma = (ilna1 + ilna2)*1e3
+print ilna_ma
+.endc
+.end

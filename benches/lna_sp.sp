@@ -1,0 +1,31 @@
+* lna_sp: LNA S-parameters with its bias, 1 to 120 GHz
+.include ../cells/rx.sp
+
+* ------------------------------------------------------------------------------
+* Supply and bias
+* ------------------------------------------------------------------------------
+* The downconverter stays in place as the bias block's other load. Its RF
+* input is terminated, because port 2 stands in for it at the LNA output.
+vdd   vdd 0 {vdd}
+xbias vdd 0 vbl1 vbl2 vbu vbuf iref_mix bias
+xdown vdd 0 mix_rf lo_in if_out iref_mix vbuf downconv
+rmix  mix_rf 0 50
+rlo   lo_in  0 50
+rif   if_out 0 50
+
+* ------------------------------------------------------------------------------
+* LNA between two 50 ohm ports
+* ------------------------------------------------------------------------------
+xlna  vdd 0 rf_in rf_out vbl1 vbl2 vbu lna
+vp1   rf_in  0 dc 0 ac 1 portnum 1 z0 50
+vp2   rf_out 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+set num_threads=1
+sp lin 120 1e9 120e9
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata lna_sp.txt S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end

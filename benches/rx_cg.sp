@@ -1,0 +1,30 @@
+* rx_cg: receiver conversion gain at 60 GHz, RF -30 dBm
+.include ../cells/rx.sp
+
+* ------------------------------------------------------------------------------
+* Sources through 50 ohm
+* ------------------------------------------------------------------------------
+* EMF amplitude is sqrt(8 R P): 20 mV for -30 dBm and 632 mV for 0 dBm.
+vdd   vdd 0 {vdd}
+vrf   rf_src 0 dc 0 sin(0 0.02 60e9)
+rrf   rf_src rf_in 50
+vlo   lo_src 0 dc 0 sin(0 0.6325 54.2e9)
+rlo   lo_src lo_in 50
+rif   if_out 0 50
+xrx   vdd 0 rf_in lo_in if_out rx
+
+* ------------------------------------------------------------------------------
+* Transient
+* ------------------------------------------------------------------------------
+* 60 and 54.2 GHz repeat every 5 ns (29 IF cycles), so the window 3 to 8 ns
+* holds the IF tone alone once the networks have settled.
+.control
+set num_threads=1
+save v(if_out)
+tran 0.5p 8n 0 0.5p
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata if_60.txt v(if_out)
+.endc
+.end

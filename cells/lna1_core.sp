@@ -1,0 +1,46 @@
+* ==============================================================================
+* lna1_core.sp: first current-reuse LNA stage
+* ==============================================================================
+* Coils and the interstage line are placed outside, in lna.sp, because the core
+* is drawn and extracted and Magic extracts no inductance.
+
+.subckt lna1_core vdd vss in bx ba ea ca eb bi bb cb out vst vbl vbu
+
+* ------------------------------------------------------------------------------
+* Stage supply
+* ------------------------------------------------------------------------------
+* The 60 mV PTAT drop keeps both VCEs at or below 1.3 V at 2.6 V.
+xrsup  vdd vst     vss rppd     w=20u    l=1.3u     $ 20 ohm, wide for 4 mA
+xcsup  vst vss         cap_cmim w=30u    l=30u      $ 1.35 pF, cold end of the load coil
+
+* ------------------------------------------------------------------------------
+* Lower device
+* ------------------------------------------------------------------------------
+xcin   in  bx              cap_cmim w=13.27u l=13.27u   $ 264 fF, series C of the input match
+xqa    ca  ba  ea  vss     npn13G2  Nx=4                $ 0.75 mA per emitter, near least NFmin at 60 GHz
+xra1   vbl nla     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm, keeps the helper off the decoupling
+xcla   nla vss             cap_cmim w=20u    l=20u      $ 0.6 pF
+xra2   nla ba      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke, 0.1 dB of NF
+xrca   ca  eb      vss     rppd     w=2u     l=2.13u    $ 309 ohm, de-Qs the interstage tank
+
+* ------------------------------------------------------------------------------
+* Upper device
+* ------------------------------------------------------------------------------
+xcbyp  eb  vss             cap_cmim w=25u    l=25u      $ 0.94 pF, grounds Qb's emitter at RF
+xcc    ca  bi              cap_cmim w=7.52u  l=7.52u    $ 85 fF interstage coupling
+xqb    cb  bb  eb  vss     npn13G2  Nx=2                $ 1.5 mA per emitter, fT 415 GHz for gain
+xrb1   vbu nlb     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm
+xclb   nlb vss             cap_cmim w=20u    l=20u      $ 0.6 pF
+xrb2   nlb bb      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke
+xrcb   cb  vst     vss     rppd     w=2u     l=0.61u    $ 114 ohm load, sets gain and bandwidth
+xcout  cb  out             cap_cmim w=6.00u  l=6.00u    $ 54 fF, series C into stage 2
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+cwba   ba  vss 3f
+cwca   ca  vss 4f
+cwbb   bb  vss 3f
+cwcb   cb  vss 4f
+
+.ends lna1_core
