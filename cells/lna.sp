@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 * Stage 1
 * ------------------------------------------------------------------------------
-xs1    vdd vss rf_in s1_bx s1_ba s1_ea s1_ca s1_eb s1_bi s1_bb s1_cb s12 s1_vst vbl1 vbu lna1_core
+xs1    vdd vss rf_in s1_bx s1_ba s1_ea s1_ca s1_eb s1_bi s1_bb s1_cb s2_ba s1_vst vbl1 vbu lna1_core
 xlb1   s1_bx  s1_ba   coil l=158p                       $ input match with xcin
 xle1   s1_ea  vss     coil l=32p                        $ sets the real part of Zin
 xtl1   s1_ca  s1_eb   line l=145p c=26f                 $ 75 ohm line, Qa's load
@@ -21,17 +21,17 @@ xld1   s1_cb  s1_vst  coil l=209p
 * ------------------------------------------------------------------------------
 * Stage 2
 * ------------------------------------------------------------------------------
-* Stage 2 is tuned above stage 1, so the band stays flat when it shifts.
-xs2    vdd vss s12 s2_ba s2_ea s2_ca s2_eb s2_bi s2_bb s2_cb rf_out s2_vst vbl2 vbu lna2_core
-xlb2   s12    s2_ba   coil l=30p
-xle2   s2_ea  vss     coil l=37p
-xtl2   s2_ca  s2_eb   line l=69p c=12f                  $ 75 ohm line
-xlbb2  s2_bi  s2_bb   coil l=45p
-xld2   s2_cb  s2_vst  coil l=82p
+* The large emitter coil raises Qa's input resistance, so stage 1 sees a light
+* load and the gain comes down without an extra resistor in the signal path.
+xs2    vdd vss s2_ba s2_ea s2_ca s2_eb s2_bi s2_bb s2_cb rf_out s2_vst vbl2 vbu lna2_core
+xle2   s2_ea  vss     coil l=213p
+xtl2   s2_ca  s2_eb   line l=169p c=30f                 $ 75 ohm line
+xlbb2  s2_bi  s2_bb   coil l=75p
+xld2   s2_cb  s2_vst  coil l=184p                       $ with xcout, 150 ohm at Qb's collector
 
 * ------------------------------------------------------------------------------
 * Output
 * ------------------------------------------------------------------------------
-xlo    rf_out vss     coil l=1054p                      $ DC path for the output node
+xlo    rf_out vss     coil l=1n                         $ DC path for the output node
 
 .ends lna

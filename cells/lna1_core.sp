@@ -17,7 +17,7 @@ xcsup  vst vss         cap_cmim w=30u    l=30u      $ 1.35 pF, cold end of the l
 * Lower device
 * ------------------------------------------------------------------------------
 xcin   in  bx              cap_cmim w=13.27u l=13.27u   $ 264 fF, series C of the input match
-xqa    ca  ba  ea  vss     npn13G2  Nx=4                $ 0.75 mA per emitter, near least NFmin at 60 GHz
+xqa    ca  ba  ea  vss     npn13G2  Nx=4                $ 0.75 mA per emitter, NFmin 1.73 dB, Zopt 116+j107 (npn13g2.csv)
 xra1   vbl nla     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm, keeps the helper off the decoupling
 xcla   nla vss             cap_cmim w=20u    l=20u      $ 0.6 pF
 xra2   nla ba      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke, 0.1 dB of NF
@@ -28,12 +28,12 @@ xrca   ca  eb      vss     rppd     w=2u     l=2.13u    $ 309 ohm, de-Qs the int
 * ------------------------------------------------------------------------------
 xcbyp  eb  vss             cap_cmim w=25u    l=25u      $ 0.94 pF, grounds Qb's emitter at RF
 xcc    ca  bi              cap_cmim w=7.52u  l=7.52u    $ 85 fF interstage coupling
-xqb    cb  bb  eb  vss     npn13G2  Nx=2                $ 1.5 mA per emitter, fT 415 GHz for gain
+xqb    cb  bb  eb  vss     npn13G2  Nx=2                $ 1.5 mA per emitter, fT 334 GHz, fmax 442 GHz (npn13g2.csv)
 xrb1   vbu nlb     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm
 xclb   nlb vss             cap_cmim w=20u    l=20u      $ 0.6 pF
 xrb2   nlb bb      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke
-xrcb   cb  vst     vss     rppd     w=2u     l=0.61u    $ 114 ohm load, sets gain and bandwidth
-xcout  cb  out             cap_cmim w=6.00u  l=6.00u    $ 54 fF, series C into stage 2
+xrcb   cb  vst     vss     rppd     w=2u     l=1.52u    $ 230 ohm, flattens the band
+xcout  cb  out             cap_cmim w=5.10u  l=5.10u    $ 39 fF, series C into stage 2
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -1,9 +1,10 @@
 * ==============================================================================
 * lna2_core.sp: second current-reuse LNA stage
 * ==============================================================================
-* The input needs no coupling capacitor, because stage 1's output one serves.
+* Stage 1's output capacitor couples into ba. The collector carries no shunt
+* resistor, because the output match must take Qb's whole current swing.
 
-.subckt lna2_core vdd vss bx ba ea ca eb bi bb cb out vst vbl vbu
+.subckt lna2_core vdd vss ba ea ca eb bi bb cb out vst vbl vbu
 
 * ------------------------------------------------------------------------------
 * Stage supply
@@ -18,19 +19,20 @@ xqa    ca  ba  ea  vss     npn13G2  Nx=4                $ same density as stage 
 xra1   vbl nla     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm, keeps the helper off the decoupling
 xcla   nla vss             cap_cmim w=20u    l=20u      $ 0.6 pF
 xra2   nla ba      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke
-xrca   ca  eb      vss     rppd     w=2u     l=0.86u    $ 147 ohm, de-Qs the interstage tank
+xrca   ca  eb      vss     rppd     w=2u     l=1.78u    $ 264 ohm, de-Qs the interstage tank
 
 * ------------------------------------------------------------------------------
 * Upper device
 * ------------------------------------------------------------------------------
+* xcc is small on purpose. It is the stage's gain trim, so the LNA stays near
+* 16 dB and the output stage is not driven into compression first.
 xcbyp  eb  vss             cap_cmim w=25u    l=25u      $ 0.94 pF, grounds Qb's emitter at RF
-xcc    ca  bi              cap_cmim w=9.00u  l=9.00u    $ 121 fF interstage coupling
-xqb    cb  bb  eb  vss     npn13G2  Nx=2                $ 1.5 mA per emitter, fT 415 GHz for gain
+xcc    ca  bi              cap_cmim w=1.67u  l=1.67u    $ 4.2 fF interstage coupling
+xqb    cb  bb  eb  vss     npn13G2  Nx=2                $ 1.5 mA per emitter, fT 334 GHz (npn13g2.csv)
 xrb1   vbu nlb     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm
 xclb   nlb vss             cap_cmim w=20u    l=20u      $ 0.6 pF
 xrb2   nlb bb      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke
-xrcb   cb  vst     vss     rppd     w=3u     l=0.68u    $ 82 ohm load, flattens the band
-xcout  cb  out             cap_cmim w=11.89u l=11.89u   $ 212 fF, series C of the output match
+xcout  cb  out             cap_cmim w=4.97u  l=4.97u    $ 37 fF, series arm of the 150 ohm output match
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
