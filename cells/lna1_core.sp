@@ -4,7 +4,7 @@
 * Coils and the interstage line are placed outside, in lna.sp, because the core
 * is drawn and extracted and Magic extracts no inductance.
 
-.subckt lna1_core vdd vss in bx ba ea ca eb bi bb cb out vst vbl vbu
+.subckt lna1_core vdd vss in bx ba ea ca eb es bi bb cb out vst vbl vbu
 
 * ------------------------------------------------------------------------------
 * Stage supply
@@ -26,9 +26,11 @@ xrca   ca  eb      vss     rppd     w=2u     l=2.13u    $ 309 ohm, de-Qs the int
 * ------------------------------------------------------------------------------
 * Upper device
 * ------------------------------------------------------------------------------
+* Qb's emitter reaches the bypass through a 30 pH coil outside. That coil lifts
+* the stage's input P1dB by about 2 dB for 0.2 dB of NF.
 xcbyp  eb  vss             cap_cmim w=25u    l=25u      $ 0.94 pF, grounds Qb's emitter at RF
 xcc    ca  bi              cap_cmim w=7.52u  l=7.52u    $ 85 fF interstage coupling
-xqb    cb  bb  eb  vss     npn13G2  Nx=2                $ 1.5 mA per emitter, fT 334 GHz, fmax 442 GHz (npn13g2.csv)
+xqb    cb  bb  es  vss     npn13G2  Nx=2                $ 1.5 mA per emitter, fT 334 GHz, fmax 442 GHz (npn13g2.csv)
 xrb1   vbu nlb     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm
 xclb   nlb vss             cap_cmim w=20u    l=20u      $ 0.6 pF
 xrb2   nlb bb      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke

@@ -1,0 +1,40 @@
+* down_cg: downconv conversion gain at 60 GHz, RF -20 dBm
+.include ../cells/bias.sp
+.include ../cells/downconv.sp
+
+* ------------------------------------------------------------------------------
+* Sources through 50 ohm
+* ------------------------------------------------------------------------------
+* EMF amplitude is sqrt(8 R P): 63.2 mV for -20 dBm and 632 mV for 0 dBm.
+vdd   vdd    0 {vdd}
+vrf   rf_src 0 dc 0 sin(0 0.063246 60e9)
+rrf   rf_src rf 50
+vlo   lo_src 0 dc 0 sin(0 0.63246 54.2e9)
+rlo   lo_src lo 50
+rif   if_out 0 50
+
+* ------------------------------------------------------------------------------
+* Bias and device under test
+* ------------------------------------------------------------------------------
+* The LNA bias lines are loaded by 1 pF alone.
+xbias vdd 0 vbl1 vbl2 vbu vbuf iref_mix bias
+cvbl1 vbl1 0 1p
+cvbl2 vbl2 0 1p
+cvbu  vbu  0 1p
+xdown vdd 0 rf lo if_out iref_mix vbuf downconv
+
+* ------------------------------------------------------------------------------
+* Transient
+* ------------------------------------------------------------------------------
+* 60 and 54.2 GHz repeat every 5 ns (29 IF cycles), so the window 3 to 8 ns
+* holds the IF tone alone once the networks have settled.
+.control
+set num_threads=1
+save v(if_out)
+tran 0.5p 8n 0 0.5p
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata if_tran.txt v(if_out)
+.endc
+.end

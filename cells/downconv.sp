@@ -1,0 +1,43 @@
+* ==============================================================================
+* downconv.sp: resistive mixer and IF buffer with their coils
+* ==============================================================================
+
+.include passives.sp
+.include mixer.sp
+.include ifbuf.sp
+
+.subckt downconv vdd vss rf lo if_out iref_mix vbuf
+
+xmix   vss   mix_rf mix_lo drain iref_mix        mixer
+xbuf   vdd   vss    buf_in buf_out vbuf          ifbuf
+
+* ------------------------------------------------------------------------------
+* RF match
+* ------------------------------------------------------------------------------
+* Shunt coil at the port and xcrf in series form a high-pass that grounds the
+* IF leaking towards the LNA.
+xlrfsh rf     vss     coil l=380p
+xlrf   rf     mix_rf  coil l=75p
+
+* ------------------------------------------------------------------------------
+* LO match
+* ------------------------------------------------------------------------------
+* The two coils with xclo give about 0.53 V of gate swing for 0 dBm at
+* 54.2 GHz. The gate peaks at 1.13 V at tt and at most 1.23 V over the corners
+* and the LO band.
+xllo   lo     mix_lo  coil l=260p
+xllosh mix_lo vss     coil l=330p
+
+* ------------------------------------------------------------------------------
+* IF low-pass
+* ------------------------------------------------------------------------------
+* With xcif this coil peaks the IF response near 6.4 GHz and lifts the IF
+* voltage at the buffer's high-impedance input.
+xlif   drain  buf_in  coil l=5.5n
+
+* ------------------------------------------------------------------------------
+* Output L match
+* ------------------------------------------------------------------------------
+xlout  buf_out if_out coil l=2.5n
+
+.ends downconv
