@@ -1,6 +1,5 @@
 * down_cg: downconv conversion gain at 60 GHz, RF -20 dBm
-.include ../cells/bias.sp
-.include ../cells/downconv.sp
+.include ../cells/rx.sp
 
 * ------------------------------------------------------------------------------
 * Sources through 50 ohm
@@ -16,11 +15,11 @@ rif   if_out 0 50
 * ------------------------------------------------------------------------------
 * Bias and device under test
 * ------------------------------------------------------------------------------
-* The LNA bias lines are loaded by 1 pF alone.
+* The LNA stays on the bias lines as their load, with both ports terminated.
 xbias vdd 0 vbl1 vbl2 vbu vbuf iref_mix bias
-cvbl1 vbl1 0 1p
-cvbl2 vbl2 0 1p
-cvbu  vbu  0 1p
+xlna  vdd 0 lna_in lna_out vbl1 vbl2 vbu lna
+rlnai lna_in  0 50
+rlnao lna_out 0 50
 xdown vdd 0 rf lo if_out iref_mix vbuf downconv
 
 * ------------------------------------------------------------------------------

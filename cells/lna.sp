@@ -11,12 +11,11 @@
 * ------------------------------------------------------------------------------
 * Stage 1
 * ------------------------------------------------------------------------------
-xs1    vdd vss rf_in s1_bx s1_ba s1_ea s1_ca s1_eb s1_es s1_bi s1_bb s1_cb s2_ba s1_vst vbl1 vbu lna1_core
+xs1    vdd vss rf_in s1_bx s1_ba s1_ea s1_ca s1_eb s1_bi s1_bb s1_cb s2_ba s1_vst vbl1 vbu lna1_core
 xlb1   s1_bx  s1_ba   coil l=158p                       $ input match with xcin
 xle1   s1_ea  vss     coil l=32p                        $ sets the real part of Zin
 xtl1   s1_ca  s1_eb   line l=145p c=26f                 $ 75 ohm line, Qa's load
 xlbb1  s1_bi  s1_bb   coil l=81p
-xleb1  s1_es  s1_eb   coil l=30p                        $ Qb degeneration, for P1dB
 xld1   s1_cb  s1_vst  coil l=209p
 
 * ------------------------------------------------------------------------------

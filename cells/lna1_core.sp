@@ -4,7 +4,7 @@
 * Coils and the interstage line are placed outside, in lna.sp, because the core
 * is drawn and extracted and Magic extracts no inductance.
 
-.subckt lna1_core vdd vss in bx ba ea ca eb es bi bb cb out vst vbl vbu
+.subckt lna1_core vdd vss in bx ba ea ca eb bi bb cb out vst vbl vbu
 
 * ------------------------------------------------------------------------------
 * Stage supply
@@ -21,20 +21,20 @@ xqa    ca  ba  ea  vss     npn13G2  Nx=4                $ 0.75 mA per emitter, N
 xra1   vbl nla     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm, keeps the helper off the decoupling
 xcla   nla vss             cap_cmim w=20u    l=20u      $ 0.6 pF
 xra2   nla ba      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke, 0.1 dB of NF
-xrca   ca  eb      vss     rppd     w=2u     l=2.13u    $ 309 ohm, de-Qs the interstage tank
+xrca   ca  eb      vss     rppd     w=2u     l=1.20u    $ 190 ohm, de-Qs the interstage tank
 
 * ------------------------------------------------------------------------------
 * Upper device
 * ------------------------------------------------------------------------------
-* Qb's emitter reaches the bypass through a 30 pH coil outside. That coil lifts
-* the stage's input P1dB by about 2 dB for 0.2 dB of NF.
+* Qb's base swing sets the LNA's compression, so xrca holds Qa's voltage gain
+* down and xrcb stays light to keep the stage gain after Qb.
 xcbyp  eb  vss             cap_cmim w=25u    l=25u      $ 0.94 pF, grounds Qb's emitter at RF
 xcc    ca  bi              cap_cmim w=7.52u  l=7.52u    $ 85 fF interstage coupling
-xqb    cb  bb  es  vss     npn13G2  Nx=2                $ 1.5 mA per emitter, fT 334 GHz, fmax 442 GHz (npn13g2.csv)
+xqb    cb  bb  eb  vss     npn13G2  Nx=2                $ 1.5 mA per emitter, fT 334 GHz, fmax 442 GHz (npn13g2.csv)
 xrb1   vbu nlb     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm
 xclb   nlb vss             cap_cmim w=20u    l=20u      $ 0.6 pF
 xrb2   nlb bb      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke
-xrcb   cb  vst     vss     rppd     w=2u     l=1.52u    $ 230 ohm, flattens the band
+xrcb   cb  vst     vss     rppd     w=2u     l=7.50u    $ 1 kohm, flattens the band
 xcout  cb  out             cap_cmim w=5.10u  l=5.10u    $ 39 fF, series C into stage 2
 
 * ------------------------------------------------------------------------------

@@ -25,9 +25,9 @@ xrca   ca  eb      vss     rppd     w=2u     l=1.78u    $ 264 ohm, de-Qs the int
 * Upper device
 * ------------------------------------------------------------------------------
 * xcc is small on purpose. It is the stage's gain trim, so the LNA stays near
-* 16 dB and the output stage is not driven into compression first.
+* 17 dB and the output stage is not driven into compression first.
 xcbyp  eb  vss             cap_cmim w=25u    l=25u      $ 0.94 pF, grounds Qb's emitter at RF
-xcc    ca  bi              cap_cmim w=1.67u  l=1.67u    $ 4.2 fF interstage coupling
+xcc    ca  bi              cap_cmim w=1.41u  l=1.41u    $ 3.0 fF interstage coupling
 xqb    cb  bb  eb  vss     npn13G2  Nx=2                $ 1.5 mA per emitter, fT 334 GHz (npn13g2.csv)
 xrb1   vbu nlb     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm
 xclb   nlb vss             cap_cmim w=20u    l=20u      $ 0.6 pF
