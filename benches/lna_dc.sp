@@ -15,14 +15,20 @@ save @q.xrx.xlna.xs1.xqb.qnpn13g2[ic] @q.xrx.xlna.xs2.xqb.qnpn13g2[ic]
 tran 1n 2u
 
 * VCE of each stacked device
-meas tran vce_a1_v avg par('v(xrx.xlna.s1_ca)-v(xrx.xlna.s1_ea)') from=1.9u to=2u
-meas tran vce_b1_v avg par('v(xrx.xlna.s1_cb)-v(xrx.xlna.s1_eb)') from=1.9u to=2u
-meas tran vce_a2_v avg par('v(xrx.xlna.s2_ca)-v(xrx.xlna.s2_ea)') from=1.9u to=2u
-meas tran vce_b2_v avg par('v(xrx.xlna.s2_cb)-v(xrx.xlna.s2_eb)') from=1.9u to=2u
+let vce_a1 = v(xrx.xlna.s1_ca) - v(xrx.xlna.s1_ea)
+let vce_b1 = v(xrx.xlna.s1_cb) - v(xrx.xlna.s1_eb)
+let vce_a2 = v(xrx.xlna.s2_ca) - v(xrx.xlna.s2_ea)
+let vce_b2 = v(xrx.xlna.s2_cb) - v(xrx.xlna.s2_eb)
+meas tran vce_a1_v avg vce_a1 from=1.9u to=2u
+meas tran vce_b1_v avg vce_b1 from=1.9u to=2u
+meas tran vce_a2_v avg vce_a2 from=1.9u to=2u
+meas tran vce_b2_v avg vce_b2 from=1.9u to=2u
 
 * Supply current of both stages
-meas tran ilna1 avg @q.xrx.xlna.xs1.xqb.qnpn13g2[ic] from=1.9u to=2u
-meas tran ilna2 avg @q.xrx.xlna.xs2.xqb.qnpn13g2[ic] from=1.9u to=2u
+let ic_b1 = @q.xrx.xlna.xs1.xqb.qnpn13g2[ic]
+let ic_b2 = @q.xrx.xlna.xs2.xqb.qnpn13g2[ic]
+meas tran ilna1 avg ic_b1 from=1.9u to=2u
+meas tran ilna2 avg ic_b2 from=1.9u to=2u
 let ilna_ma = (ilna1 + ilna2)*1e3
 print ilna_ma
 .endc

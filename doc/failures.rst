@@ -42,3 +42,16 @@ and an output that saturated near -5 dBm, because most of Qb's 3 mA swing went
 into that resistor. The output resistor was removed, the output match now
 raises the load at Qb's collector, and the LNA gain target was cut to about
 15 dB so that the receiver's input P1dB holds.
+
+5. Degeneration coil against the technique
+------------------------------------------
+
+To lift the LNA's compression a 30 pH coil was tried between stage 1's upper
+emitter and its bypass. It raised the LNA's input P1dB by about 3 dB, but at
+60 GHz its reactance (11 ohm) exceeds Qb's 1/gm, so the upper emitter was no
+longer grounded at RF as the current-reuse technique requires. The review of
+that change (doc/design_review.rst, section 2) rejected it. The coil was
+removed, and Qa1's voltage gain was cut instead with a 190 ohm rppd across the
+interstage tank, while stage 1's load resistor went up to 1 kohm to keep the
+gain after Qb1. The receiver's input P1dB is -22.8 dBm at typical
+(``signoff sim signoff/bagnar.toml rx_p1db``, schematic).

@@ -1,0 +1,15 @@
+# Recorded runs
+
+Each file here was made by a command run on this project's machine (8 cores),
+and every figure in it comes from the schematic, with the kit's junction areas
+and the cells' estimated wire loads. No layout is drawn yet.
+
+The files are listed below with the command that made them.
+
+| File | Made by | Contents |
+|---|---|---|
+| `signoff_schematic_table.md` | `signoff run signoff/bagnar.toml` (signoff 1.6c), whole run | every row at its worst corner or sample |
+| `signoff_schematic_values.csv` | the same run | every figure at every corner and mismatch sample |
+| `bench_times.md` | the same run, from its run folders | CPU time of each bench run |
+| `review_runs.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0` | the runs that the design review asks for |
+| `meas_checks.md` | `python3 -m pytest tests/test_nf.py tests/test_passives.py` decks | NF measurement and coil Q checks |
