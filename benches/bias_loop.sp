@@ -1,0 +1,237 @@
+* bias_loop.sp: loop gain of every bias feedback loop
+* ==============================================================================
+* The top level repeats cells/rx.sp with bias_loopcut in place of bias, so each
+* loop sees its real load: the LNA cores with their decoupling, the IF buffer
+* sink with its 2 pF, and the mixer replica.
+.include ../cells/lna.sp
+.include ../cells/downconv.sp
+
+* ------------------------------------------------------------------------------
+* Bias with its loops cut
+* ------------------------------------------------------------------------------
+* bias_loopcut must follow cells/bias.sp device for device. It differs only in
+* the extra ports that split its five loops, which the injection sources below
+* join again at DC.
+.subckt bias_loopcut vdd vss vbl1 vbl2 vbu vbuf iref_mix core_x base help1 help2 helpf rep_x rep_b
+
+* core
+xm1    core_x gate  vdd    vdd sg13_hv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
+xm2    gate   gate  vdd    vdd sg13_hv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
+xq1a   base   base  vss    vss npn13G2 Nx=1
+xq1b   base   base  vss    vss npn13G2 Nx=1
+xq2a   gate   base  core_e vss npn13G2 Nx=1
+xq2b   gate   base  core_e vss npn13G2 Nx=1
+xq2c   gate   base  core_e vss npn13G2 Nx=1
+xq2d   gate   base  core_e vss npn13G2 Nx=1
+xq2e   gate   base  core_e vss npn13G2 Nx=1
+xq2f   gate   base  core_e vss npn13G2 Nx=1
+xq2g   gate   base  core_e vss npn13G2 Nx=1
+xq2h   gate   base  core_e vss npn13G2 Nx=1
+xq2i   gate   base  core_e vss npn13G2 Nx=1
+xq2j   gate   base  core_e vss npn13G2 Nx=1
+xq2k   gate   base  core_e vss npn13G2 Nx=1
+xq2l   gate   base  core_e vss npn13G2 Nx=1
+xq2m   gate   base  core_e vss npn13G2 Nx=1
+xq2n   gate   base  core_e vss npn13G2 Nx=1
+xq2o   gate   base  core_e vss npn13G2 Nx=1
+xq2p   gate   base  core_e vss npn13G2 Nx=1
+xrcore core_e vss   vss    rppd w=2u    l=5.25u
+
+* start-up
+xrsu   vdd     start   vss rppd w=0.5u  l=480u
+xqsu   vdd     start   start_e vss npn13G2 Nx=1
+xrsue  start_e base    vss rppd w=0.5u  l=38.2u
+xqoff  start   base    vss vss npn13G2 Nx=1
+
+* ctat current
+xmd    ctat_top gate     vdd    vdd sg13_hv_pmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xqd2   ctat_top ctat_top ctat_mid vss npn13G2 Nx=1
+xqd1   ctat_mid ctat_mid vss    vss npn13G2 Nx=1
+xqc    ctat_g   ctat_top ctat_e vss npn13G2 Nx=1
+xrctat ctat_e   vss      vss    rppd w=0.5u  l=57.4u
+xmhd   ctat_g   ctat_g   vdd    vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* stage 1 reference, helper cut at help1
+xmr1   ref1_c gate    vdd    vdd sg13_hv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xmh1   ref1_c ctat_g  vdd    vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xcr1   ref1_c vss            cap_cmim w=30u l=30u
+xqh1   vdd    ref1_c  help1  vss npn13G2 Nx=1
+xrl1   vbl1   vss     vss    rppd w=0.5u  l=169u
+xrb1   vbl1   ref1_b  vss    rppd w=0.5u  l=576u
+xcb1   vbl1   ref1_b         cap_cmim w=10u l=10u
+xqr1   ref1_c ref1_b  ref1_e vss npn13G2 Nx=1
+xre1   ref1_e vss     vss    rppd w=1u    l=2.68u
+
+* stage 2 reference, helper cut at help2
+xmr2   ref2_c gate    vdd    vdd sg13_hv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xmh2   ref2_c ctat_g  vdd    vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xcr2   ref2_c vss            cap_cmim w=30u l=30u
+xqh2   vdd    ref2_c  help2  vss npn13G2 Nx=1
+xrl2   vbl2   vss     vss    rppd w=0.5u  l=169u
+xrb2   vbl2   ref2_b  vss    rppd w=0.5u  l=576u
+xcb2   vbl2   ref2_b         cap_cmim w=10u l=10u
+xqr2   ref2_c ref2_b  ref2_e vss npn13G2 Nx=1
+xre2   ref2_e vss     vss    rppd w=1u    l=2.77u
+
+* buffer sink reference, helper cut at helpf
+xmf    buf_c  gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmhf   buf_c  ctat_g  vdd    vdd sg13_hv_pmos w=5u  l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xcf    buf_c  vss            cap_cmim w=34u l=34u
+xqhf   vdd    buf_c   helpf  vss npn13G2 Nx=1
+xrlf   vbuf   vss     vss    rppd w=0.5u  l=172.8u
+xqf    buf_c  vbuf    buf_e  vss npn13G2 Nx=1
+xrf    buf_e  vss     vss    rppd w=1u    l=20u
+
+* mixer replica current
+xmx    iref_mix gate  vdd    vdd sg13_hv_pmos w=6.4u l=1u ng=1 as=2.18p ad=2.18p ps=13.48u pd=13.48u
+
+* upper base generator, cut between rep_x and rep_b
+xrdt   vdd    half    vss    rppd w=0.5u  l=961u
+xrdb   half   vss     vss    rppd w=0.5u  l=961u
+xrby   vbu    rep_x   vss    rppd w=0.5u  l=2461u
+xcby   vbu    rep_x          cap_cmim w=10u l=10u
+xqy    vdd    rep_b   rep_e  vss npn13G2 Nx=1
+xry    rep_e  sense   vss    rppd w=0.5u  l=7.6u
+xqs    sense  vbuf    sink_e vss npn13G2 Nx=1
+xrs    sink_e vss     vss    rppd w=0.5u  l=20u
+xqp1   load   sense   tail1  vss npn13G2 Nx=1
+xqp2   drive  half    tail2  vss npn13G2 Nx=1
+xrd1   tail1  tail    vss    rppd w=0.5u  l=18.96u
+xrd2   tail2  tail    vss    rppd w=0.5u  l=18.96u
+xrt    tail   vss     vss    rppd w=0.5u  l=55u
+xma    load   load    vdd    vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmb    drive  load    vdd    vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmu    vbu    drive   vdd    vdd sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+xrbl   vbu    vss     vss    rppd w=0.5u  l=404u
+xcm    drive  miller         cap_cmim w=30u l=30u
+xrm    miller vbu     vss    rppd w=0.5u  l=20u
+
+* estimated wire loads
+cwgate gate     vss 20f
+cwbase base     vss 10f
+cwctat ctat_g   vss 10f
+cwvbl1 vbl1     vss 10f
+cwvbl2 vbl2     vss 10f
+cwvbu  vbu      vss 10f
+cwvbuf vbuf     vss 10f
+cwmix  iref_mix vss 10f
+
+.ends bias_loopcut
+
+* ------------------------------------------------------------------------------
+* Receiver
+* ------------------------------------------------------------------------------
+vdd    vdd    0 {vdd}
+rrf    rf_in  0 50
+rlo    lo_in  0 50
+rif    if_out 0 50
+xbias  vdd 0 vbl1 vbl2 vbu vbuf iref_mix core_x base help1 help2 helpf rep_x rep_b bias_loopcut
+xlna   vdd 0 rf_in lna_out vbl1 vbl2 vbu lna
+xdown  vdd 0 lna_out lo_in if_out iref_mix vbuf downconv
+
+* ------------------------------------------------------------------------------
+* Injection
+* ------------------------------------------------------------------------------
+* Middlebrook's method: a series voltage and a shunt current at each break. Each
+* series source has its plus side on the receiving node. The shunt current comes
+* from a 1 S transconductance, because altering the AC magnitude of a current
+* source in ngspice 45 upsets the next operating point.
+vvcore base  core_x dc 0 ac 0
+vicore icore 0      dc 0 ac 0
+gicore 0     base   icore 0 1
+vvvbl1 vbl1  help1  dc 0 ac 0
+vivbl1 ivbl1 0      dc 0 ac 0
+givbl1 0     vbl1   ivbl1 0 1
+vvvbl2 vbl2  help2  dc 0 ac 0
+vivbl2 ivbl2 0      dc 0 ac 0
+givbl2 0     vbl2   ivbl2 0 1
+vvvbuf vbuf  helpf  dc 0 ac 0
+vivbuf ivbuf 0      dc 0 ac 0
+givbuf 0     vbuf   ivbuf 0 1
+vvvbu  rep_b rep_x  dc 0 ac 0
+vivbu  ivbu  0      dc 0 ac 0
+givbu  0     rep_b  ivbu 0 1
+
+.option itl1=1000 itl6=500
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+* The core current shows that the operating point is the running one, not the
+* zero-current state of the self-biased core.
+op
+let icore_ua = @n.xbias.xm2.nsg13_hv_pmos[ids]*1e6
+let ilna1_ma = @q.xlna.xs1.xqa.qnpn13g2[ic]*1e3
+let ilna2_ma = @q.xlna.xs2.xqa.qnpn13g2[ic]*1e3
+print icore_ua ilna1_ma ilna2_ma
+
+* ------------------------------------------------------------------------------
+* Two runs per loop
+* ------------------------------------------------------------------------------
+* T = (tv*ti - 1)/(tv + ti + 2), with tv the voltage return ratio and ti the
+* current return ratio, is near +|T| at low frequency for a negative feedback
+* loop. The core is a positive feedback loop, so only its largest |T| is
+* printed, and it must stay below 1.
+alter @vvcore[acmag] = 1
+ac dec 20 1k 100g
+alter @vvcore[acmag] = 0
+alter @vicore[acmag] = 1
+ac dec 20 1k 100g
+alter @vicore[acmag] = 0
+let tv = -ac1.v(core_x)/ac1.v(base)
+let ti = ac2.i(vvcore)/(1 - ac2.i(vvcore))
+let t = (tv*ti - 1)/(tv + ti + 2)
+let core_loop_max = vecmax(mag(t))
+print core_loop_max
+
+alter @vvvbl1[acmag] = 1
+ac dec 20 1k 100g
+alter @vvvbl1[acmag] = 0
+alter @vivbl1[acmag] = 1
+ac dec 20 1k 100g
+alter @vivbl1[acmag] = 0
+let tv = -ac3.v(help1)/ac3.v(vbl1)
+let ti = ac4.i(vvvbl1)/(1 - ac4.i(vvvbl1))
+let t = (tv*ti - 1)/(tv + ti + 2)
+wrdata loop_vbl1.txt t
+
+alter @vvvbl2[acmag] = 1
+ac dec 20 1k 100g
+alter @vvvbl2[acmag] = 0
+alter @vivbl2[acmag] = 1
+ac dec 20 1k 100g
+alter @vivbl2[acmag] = 0
+let tv = -ac5.v(help2)/ac5.v(vbl2)
+let ti = ac6.i(vvvbl2)/(1 - ac6.i(vvvbl2))
+let t = (tv*ti - 1)/(tv + ti + 2)
+wrdata loop_vbl2.txt t
+
+alter @vvvbuf[acmag] = 1
+ac dec 20 1k 100g
+alter @vvvbuf[acmag] = 0
+alter @vivbuf[acmag] = 1
+ac dec 20 1k 100g
+alter @vivbuf[acmag] = 0
+let tv = -ac7.v(helpf)/ac7.v(vbuf)
+let ti = ac8.i(vvvbuf)/(1 - ac8.i(vvvbuf))
+let t = (tv*ti - 1)/(tv + ti + 2)
+wrdata loop_vbuf.txt t
+
+alter @vvvbu[acmag] = 1
+ac dec 20 1k 100g
+alter @vvvbu[acmag] = 0
+alter @vivbu[acmag] = 1
+ac dec 20 1k 100g
+alter @vivbu[acmag] = 0
+let tv = -ac9.v(rep_x)/ac9.v(rep_b)
+let ti = ac10.i(vvvbu)/(1 - ac10.i(vvvbu))
+let t = (tv*ti - 1)/(tv + ti + 2)
+wrdata loop_vbu.txt t
+.endc
+.end

@@ -1,0 +1,45 @@
+* bias_start.sp: LNA bias after supply ramps from zero
+* ==============================================================================
+.include ../cells/rx.sp
+
+.param tramp = 1u
+
+vdd   vdd    0 pwl(0 0 {tramp} {vdd})
+rrf   rf_in  0 50
+rlo   lo_in  0 50
+rif   if_out 0 50
+xrx   vdd 0 rf_in lo_in if_out rx
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------------------
+* 1 us ramp
+* ------------------------------------------------------------------------------
+* Both runs start from zero with uic and keep every step at or below 2 ns. The
+* HBT thermal nodes have a 5 ns time constant, and longer steps during the
+* ramp let a Newton iterate reach a NaN temperature, which ends the run.
+save @q.xrx.xlna.xs1.xqa.qnpn13g2[ic] @q.xrx.xlna.xs2.xqa.qnpn13g2[ic]
+tran 10n 5u 0 2n uic
+meas tran ilna1_1us avg @q.xrx.xlna.xs1.xqa.qnpn13g2[ic] from=4.5u to=5u
+meas tran ilna2_1us avg @q.xrx.xlna.xs2.xqa.qnpn13g2[ic] from=4.5u to=5u
+let ilna1_1us_ma = ilna1_1us*1e3
+let ilna2_1us_ma = ilna2_1us*1e3
+print ilna1_1us_ma ilna2_1us_ma
+
+* ------------------------------------------------------------------------------
+* 100 us ramp
+* ------------------------------------------------------------------------------
+alterparam tramp = 100u
+reset
+save @q.xrx.xlna.xs1.xqa.qnpn13g2[ic] @q.xrx.xlna.xs2.xqa.qnpn13g2[ic] xrx.xbias.base xrx.xbias.core_e
+tran 100n 105u 0 2n uic
+meas tran ilna1_100us avg @q.xrx.xlna.xs1.xqa.qnpn13g2[ic] from=104.5u to=105u
+meas tran ilna2_100us avg @q.xrx.xlna.xs2.xqa.qnpn13g2[ic] from=104.5u to=105u
+let vbe_core = v(xrx.xbias.base) - v(xrx.xbias.core_e)
+meas tran vbe_core_v avg vbe_core from=104.5u to=105u
+let ilna1_100us_ma = ilna1_100us*1e3
+let ilna2_100us_ma = ilna2_100us*1e3
+print ilna1_100us_ma ilna2_100us_ma vbe_core_v
+.endc
+.end
