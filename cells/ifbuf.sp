@@ -20,7 +20,7 @@ xrbot  base  vss   vss    rppd     w=0.5u  l=77.6u    $ 40 kohm
 * ------------------------------------------------------------------------------
 * Follower
 * ------------------------------------------------------------------------------
-xq1    col   base  emit   vss npn13G2 Nx=2            $ fT 283 GHz, beta 660 at 1.5 mA, fT still rising at 3 mA peak
+xq1    col   base  emit   vss npn13G2 Nx=2            $ fT 283 GHz, beta 657 at 1.5 mA (npn13g2.csv), fT still rising at 3 mA peak
 xrcol  vdd   col   vss    rppd     w=2u    l=1.28u    $ 200 ohm, keeps VCE near 1.1 V at 2.6 V
 xccol  col   vss          cap_cmim w=36.5u l=36.5u    $ 2 pF collector bypass
 

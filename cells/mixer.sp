@@ -10,7 +10,7 @@
 * Switch
 * ------------------------------------------------------------------------------
 * No DC drain current flows. The drain rests at 0 V through xrdc.
-xmsw   if       gate     vss vss sg13_lv_nmos w=48u   l=0.13u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u  $ Ron 14 ohm at VGS 1.2 V
+xmsw   if       gate     vss vss sg13_lv_nmos w=48u   l=0.13u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u  $ Ron 14.6 ohm at VGS 1.2 V (699 ohm um, sg13_lv_nmos.csv)
 xrdc   if       vss      vss     rppd         w=0.5u  l=19.2u                                          $ 10 kohm drain return
 
 * ------------------------------------------------------------------------------

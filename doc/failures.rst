@@ -55,3 +55,44 @@ removed, and Qa1's voltage gain was cut instead with a 190 ohm rppd across the
 interstage tank, while stage 1's load resistor went up to 1 kohm to keep the
 gain after Qb1. The receiver's input P1dB is -22.8 dBm at typical
 (``signoff sim signoff/bagnar.toml rx_p1db``, schematic).
+
+6. LO starved with the kit's RF mode
+------------------------------------
+
+The first mixer cut gave -13.9 dB of downconverter gain with only 0.44 V of
+gate swing. With ``rfmode=1`` the kit adds 45 to 65 ohm of gate resistance per
+instance whatever the width, so 0 dBm cannot drive a wide switch. The switch
+uses the default ``rfmode=0``. With ``rfmode=1`` the same design reads
+-5.86 dB at typical, which stays a risk for the extracted mixer.
+
+7. IF low-pass used only as a block
+-----------------------------------
+
+A 1 nH IF coil gave -9.6 dB, because the buffer's input is high-impedance and
+a resonant step-up is worth several dB there. The coil became 5.5 nH with a
+111 fF shunt capacitor, which peaks the IF response near 6.4 GHz and was
+checked for ripple from 4.7 to 6.9 GHz. The coil model has no self-resonance,
+so the RF and LO blocking it gives is optimistic.
+
+8. Mixer gate bias drifted above threshold
+------------------------------------------
+
+Gain tuning pushed the gate bias to 0.68 V, 140 mV above Vth, because more
+conduction angle gains a little. The replica was held at w = 1 um (0.61 V at
+20 uA), which costs about 0.25 dB.
+
+9. Negative input resistance of the IF buffer
+---------------------------------------------
+
+Cutting the base stopper to 45 ohm gave -0.4 ohm at the buffer's input near
+15 GHz, because the capacitive emitter load makes the bare base branch read
+-85 ohm. The stopper is 200 ohm, for a margin of at least +48 ohm at every
+corner, at a cost of 0.1 dB.
+
+10. IF buffer P1dB with no margin
+---------------------------------
+
+A 170 ohm emitter load gave a downconverter input P1dB of -2.97 dBm, because
+the follower clips when the load current reaches the 1.5 mA sink. Raising the
+load to 199 ohm (2.5 nH series coil, 205 fF shunt) gave -1.71 dBm, with the
+downconverter gain going from -2.04 to -2.69 dB.
