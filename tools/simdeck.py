@@ -2,14 +2,8 @@
 # ==============================================================================
 # simdeck.py: run one bench deck by hand at one corner
 # ==============================================================================
-"""Wrap a bench deck with the kit's corner libraries and run ngspice on it.
-
-Usage: simdeck.py DECK [--corner tt] [--dir build/sim/NAME] [--seed N]
-
-The deck stays free of .lib and .temp lines, as signoff wants, so this adds
-them. Cells are read from cells/ through the deck's own .include lines.
-The run folder gets its own copy of the kit's .spiceinit.
-"""
+# Benches carry no .lib or .temp of their own, because signoff adds them, so a
+# run by hand needs them added here.
 import argparse
 import os
 import shutil
