@@ -2,9 +2,11 @@
 * downconv.sp: resistive mixer and IF buffer with their coils
 * ==============================================================================
 
-.include passives.sp
 .include mixer.sp
 .include ifbuf.sp
+
+* The coil and line models come from passives.sp, which lna.sp includes ahead
+* of this file in rx.sp.
 
 .subckt downconv vdd vss rf lo if_out iref_mix vbuf
 

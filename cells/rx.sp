@@ -2,7 +2,6 @@
 * rx.sp: Bagnar receiver front end, top level
 * ==============================================================================
 
-.include passives.sp
 .include bias.sp
 .include lna.sp
 .include downconv.sp
