@@ -96,3 +96,86 @@ A 170 ohm emitter load gave a downconverter input P1dB of -2.97 dBm, because
 the follower clips when the load current reaches the 1.5 mA sink. Raising the
 load to 199 ohm (2.5 nH series coil, 205 fF shunt) gave -1.71 dBm, with the
 downconverter gain going from -2.04 to -2.69 dB.
+
+11. PTAT-only LNA current out of its window
+-------------------------------------------
+
+With a PTAT-only reference the stage current spanned 2.14 mA (ss_cold) to
+4.40 mA (ff_hot) against a DC stand-in LNA, because the PTAT core, the rppd
+corner, Qa's self-heating and its emitter resistance multiply. Each LNA
+reference now takes about 40 % PTAT and 60 % CTAT current, and the stage
+current spans 2.85 to 3.51 mA over the corners.
+
+12. Beta compensation resistor too small
+----------------------------------------
+
+Avalanche at 0.75 V of VCB lowers the reference's base current to 67 nA, so a
+150 kohm base resistor matched only half of Qa's base-current drop and the
+current spread over corners was 1.49. It was doubled to 300 kohm, which
+brought the spread to 1.24.
+
+13. vbu out of an npn follower's reach
+--------------------------------------
+
+vbu sits only 0.26 V below vdd at ss_cold, so an npn follower cannot deliver
+it. The generator drives vbu from an sg13_hv_pmos output device.
+
+14. First vbu generator latched at vdd
+--------------------------------------
+
+A PMOS that sensed the output current went into positive feedback once the
+output device entered triode. It was removed, and a resistor in the replica's
+base path now tracks Qb's base-current drop.
+
+15. Qb's base drop not tracked
+------------------------------
+
+Qb's base current drops 8 to 58 mV in its 4 kohm feed over the corners, which
+left split errors up to 27 mV. The replica's base current now passes through a
+1.28 Mohm rppd sized 1.7 times the LNA's feed, which also covers Qb's emitter
+resistance at the slow corners and leaves 7 mV or less.
+
+16. vbu split drifted with temperature
+--------------------------------------
+
+The replica's sink current was PTAT while the LNA current had been flattened,
+so the split moved by 15 mV either way over temperature. The sink now takes a
+70/30 PTAT and CTAT mix from vbuf.
+
+17. Loop margins lost to large resistors
+----------------------------------------
+
+The pole of the 300 kohm reference base resistor cut the beta helpers' phase
+margin to 39 deg at ff_cold, and the 1.28 Mohm resistor did the same to the
+vbu loop (44 deg). 150 fF across each resistor fixed both, and the dominant
+capacitors then shrank to 1.35 pF. The vbuf helper fell to 48 deg because the
+IF buffer's 2 pF sits on vbuf, and its own capacitor went up to 1.7 pF.
+
+18. Start-up runs aborted
+-------------------------
+
+Start-up transients stopped with "timestep too small" because the HBT
+temperature node became NaN whenever a step exceeded its 5 ns thermal time
+constant during the ramp (turning self-heating off removed it). bias_start now
+starts with uic and limits steps to 2 ns, which makes it the longest bench.
+
+19. Stage 2 under its mirror ratio
+----------------------------------
+
+Stage 2's 213 pH emitter coil has 0.7 ohm more resistance than stage 1's, so
+stage 2 ran 2.7 % low. Each stage has its own reference emitter resistor.
+
+20. Start-up device drove the gate line
+---------------------------------------
+
+The first start-up device pulled the PMOS gate line directly and drove the
+core into saturation while it started. It now drives the base line through
+20 kohm from a follower.
+
+21. Loop bench faults in ngspice
+--------------------------------
+
+``alter`` of a source's AC magnitude inside ``foreach`` mis-parsed, and
+altering a current source's AC magnitude upset the next operating point. The
+loop runs are unrolled and inject through a 1 S VCCS. The first operating
+point at ff_hot needed larger ``itl1`` and ``itl6``.
