@@ -55,7 +55,29 @@ The receiver noise figure is an estimate, because ngspice has no periodic
 noise analysis. The cascade budget (`make budget`) gives it from block figures
 by Friis.
 
-## 2. Getting started
+## 2. Design
+
+Each LNA stage stacks two npn13G2 common-emitter devices on one 3 mA current.
+The lower device Qa (four emitters, for noise) drives the upper device Qb (two
+emitters, for gain) through a coupling capacitor, and a high-impedance line
+with a cap_cmim bypass grounds Qb's emitter at RF. Stage 2's collector sees
+about 150 ohm through its output match, so its whole current swing reaches
+the load. The mixer is one 48 um sg13_lv_nmos switch with its gate held near
+threshold by a replica, and the IF buffer is an npn13G2 follower at 1.5 mA
+whose output network raises its emitter load to about 200 ohm at 5.8 GHz.
+Coils and lines are lumped models with Q = 15 at 60 GHz, kept outside the
+cells that will be drawn.
+
+The bias differs from the first plan in two ways, both found in the first
+transistor cut. Each LNA reference mixes PTAT and CTAT current (about 40 and
+60 %), because PTAT alone took the stage current from 2.1 to 4.4 mA over the
+corners. vbu comes from a divider, a low-current replica and resistor drops
+driven by an amplifier with a PMOS output, because diodes at Qb's current
+density would cost three times the bias budget and a follower cannot reach
+vbu at 2.4 V. `doc/design_review.rst` records the reviews of both changes,
+and `doc/failures.rst` every design failure met.
+
+## 3. Getting started
 
 Two commands do all the set-up on a fresh machine of this project's kind
 (Debian with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and `signoff`).
@@ -71,7 +93,7 @@ bash .ci/run
 (pytest), prints the open items of `signoff/pending`, and runs `signoff run`
 on each configuration in `signoff/`.
 
-## 3. Sign-off
+## 4. Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`). It simulates every bench at the five corners and the
@@ -80,7 +102,7 @@ mismatch samples, and judges each figure against the locked rows in
 signed off. While rows stand in `signoff/pending` the verdict is
 `SIGNOFF OPEN`, which is not a sign-off.
 
-## 4. Layout of the repository
+## 5. Layout of the repository
 
 The folders are listed below.
 
