@@ -147,3 +147,96 @@ before it was kept. The table gives each finding and what was done.
      - minor
      - Removed with the coil.
      - None needed.
+
+3. Review of the bias change
+----------------------------
+
+The first transistor cut changed the bias in two ways: each LNA reference
+mixes PTAT and CTAT current, and vbu comes from a divider, a low-current
+replica and resistor drops driven by an amplifier with a PMOS output. That
+change was reviewed by reading and arithmetic against the specification and
+the changed plan alone, after the cut had run. The table gives each finding
+and what was found or done. The runs named in the last column are recorded in
+``runs/review_runs.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 1
+     - By the mirror equation, a 40/60 PTAT and CTAT mix should make the stage
+       current fall with temperature (3.85 mA at -20 C to 2.41 mA at 85 C),
+       against the flat corner figures claimed.
+     - serious
+     - Set the mix from the mirror equation after fixing finding 2, or feed the
+       reference emitter resistor from the core alone.
+     - Simulated stage currents are 3.10, 2.85, 3.12, 3.51 and 3.35 mA at tt,
+       ss_cold, ss_hot, ff_cold and ff_hot (``bias_start``), so the flatness is
+       real in the model, but its mechanism is not shown. Open in
+       ``signoff/pending`` (``bias_beta_residual``).
+   * - 2
+     - The 300 kohm reference base resistor drops 42 mV against Qa's 18 mV,
+       so a residual that scales as 1/beta sets part of the stage current.
+     - serious
+     - 128 kohm (4 kohm times 32), made together with finding 1.
+     - Not run yet: a run with the HBT corner moved alone is proposed. Open in
+       ``signoff/pending`` (``bias_beta_residual``).
+   * - 3
+     - A self-biased CTAT branch without start-up would have a second stable
+       state near 0.43 mA per stage.
+     - serious if self-biased
+     - None needed. The CTAT branch is fed from a copy of the core current
+       (xmd into a two-diode stack, follower onto 30 kohm), so it is not
+       self-biased.
+     - ``bias_start`` at five corners and 30 seeds: least stage current
+       2.85 mA and 2.29 mA.
+   * - 4
+     - Devices below the model's 0.65 V VBE: the CTAT follower near 0.57 V
+       and the core's large side at 0.634 to 0.645 V at 85 C.
+     - serious
+     - Fewer, busier units (1 against 8) in the core and one or two emitters
+       at 23 uA in the CTAT branch.
+     - Not fixed. Open in ``signoff/pending`` (``core_vbe_range``).
+   * - 5
+     - The least of 30 stage-current samples is 26 % below typical, against
+       the 9 % sigma of the plan.
+     - minor
+     - Larger PMOS reference copies.
+     - ``lna_bias_mismatch``: sigma/mean 0.074 of both stages' current, least
+       single stage 2.29 mA (``bias_startup_mismatch``).
+   * - 6
+     - The VCE window has no room for mismatch at 2.6 V (ff_cold plus the
+       typical spread gives about 1.303 V).
+     - minor
+     - A 25 ohm supply feed if the window is missed.
+     - 30 seeds at ff_cold and at ss_cold with ``tools/simdeck.py``: 1.238 to
+       1.294 V at ff_cold and 1.123 to 1.200 V at ss_cold, inside the window
+       by 6 mV and 23 mV.
+   * - 7
+     - Bias devices with a collector on vdd or a high node may sit above the
+       model's 1.6 V VCE limit.
+     - serious
+     - Collector rppd on the helpers and references, a collector resistor
+       below the core's PMOS diode.
+     - Confirmed by ``benches/bias_vce.sp`` (run by hand with ``tools/simdeck.py`` at tt, ss_cold, ff_cold and ff_hot):
+       the beta helpers reach 1.62 V at tt and 1.78 V at ff_hot, the
+       references 1.65 V (ss_cold), the vbuf helper and reference 1.62 and
+       1.61 V, the core's large side 1.51 V (ff_cold). The start-up follower
+       sits at 1.90 V but is off with its base-emitter reverse biased. Not
+       fixed. Open in ``signoff/pending`` (``bias_device_vce``).
+   * - 8
+     - The bias draws 0.568 mA at typical against the 0.5 mA of the plan.
+     - minor
+     - State it. DC power is 20.8 mW against the 40 mW row.
+     - ``rx_dc``: 20.8 mW.
+   * - 9
+     - The vbu replica's sink shares the vbuf reference, so a 10 % change of
+       that reference moves the split by about 13 mV.
+     - minor
+     - A separate copy of the reference for the replica sink.
+     - Not run yet.

@@ -45,3 +45,25 @@ rx_cg at ss_hot gave 9.22 dB, and 19.46 dB at ff_cold.
 
 See `meas_checks.md`: the matched 3 dB attenuator reads 3.000 dB at 290 K and
 3.481 dB at 85 C, and the coil's Q is 15.00 at 60 GHz and 9.95 at 5.8 GHz.
+
+## 6. Runs for the review of the bias change
+
+`benches/bias_vce.sp` prints the VCE and VCB of every npn13G2 in the bias from
+an operating point of the whole receiver. It was run by hand with
+`python3 tools/simdeck.py benches/bias_vce.sp --corner CORNER`. The table gives
+the devices with the largest VCE.
+
+| Device | tt (V) | ss_cold (V) | ff_cold (V) | ff_hot (V) |
+|---|---|---|---|---|
+| xq2a to xq2p, core large side | 1.336 | 1.228 | 1.514 | 1.428 |
+| xqsu, start-up follower (off) | 1.736 | 1.587 | 1.794 | 1.898 |
+| xqh1, beta helper | 1.620 | 1.471 | 1.703 | 1.783 |
+| xqr1, reference | 1.544 | 1.654 | 1.607 | 1.402 |
+| xqhf, vbuf helper | 1.487 | 1.358 | 1.567 | 1.623 |
+| xqf, vbuf reference | 1.503 | 1.613 | 1.595 | 1.364 |
+
+The stacked VCEs under mismatch at the 2.6 V and 2.4 V cold corners came from
+30 seeds each of `python3 tools/simdeck.py benches/lna_dc.sp --corner CORNER
+--seed N` (N = 1 to 30), which loads the kit's mismatch libraries as signoff
+does. At ff_cold the four VCEs spanned 1.238 to 1.294 V, and at ss_cold 1.123
+to 1.200 V.
