@@ -3,7 +3,8 @@ Design failures
 
 Each entry is a failure met while designing, with its cause and the fix that
 was made. Figures come from schematic runs at typical unless an entry says
-otherwise.
+otherwise. Unless an entry names a bench, they were made in scratch folders
+during design, with decks that are not kept.
 
 1. First LNA cut near oscillation
 ---------------------------------
