@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all test unit pending signoff cg budget tables sim clean
+.PHONY: all test unit pending signoff cg budget tables sim bias-vce clean
 
 all: test
 
@@ -46,6 +46,10 @@ budget:
 
 tables:
 	$(PYTHON) char/characterise.py
+
+bias-vce:
+	$(PYTHON) tools/bias_vce.py
+	$(PYTHON) tools/simdeck.py benches/bias_vce.sp --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_bias_loop_copy.py: loop bench copy of the bias cell stays current
+# test_bias_loop_copy.py: bias copies in benches follow the cell
 # ==============================================================================
 import re
 from pathlib import Path
@@ -66,3 +66,12 @@ def test_changed_size_is_caught():
 def test_missing_subcircuit_fails():
     with pytest.raises(ValueError):
         devices("* empty\n", "bias")
+
+
+def test_vce_deck_is_current():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("bias_vce", ROOT / "tools/bias_vce.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    made = module.deck((ROOT / "cells/bias.sp").read_text())
+    assert made == (ROOT / "benches/bias_vce.sp").read_text()

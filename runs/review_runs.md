@@ -48,9 +48,9 @@ See `meas_checks.md`: the matched 3 dB attenuator reads 3.000 dB at 290 K and
 
 ## 6. Runs for the review of the bias change
 
-`benches/bias_vce.sp` prints the VCE and VCB of every npn13G2 in the bias from
-an operating point of the whole receiver. It was run by hand with
-`python3 tools/simdeck.py benches/bias_vce.sp --corner CORNER`. The table gives
+`benches/bias_vce.sp`, which `tools/bias_vce.py` writes from `cells/bias.sp`,
+prints the VCE and VCB of every npn13G2 in the bias from an operating point of
+the whole receiver. It was run with `make bias-vce CORNER=...`. The table gives
 the devices with the largest VCE.
 
 | Device | tt (V) | ss_cold (V) | ff_cold (V) | ff_hot (V) |
