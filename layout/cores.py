@@ -1,0 +1,394 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# cores.py: gdstk layout of the LNA cores and bias
+# ==============================================================================
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT  = Path(__file__).resolve().parents[1]
+OUT   = ROOT / "build/gds"
+KIT   = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+METAL1, VIA1, METAL2, VIA2, METAL3 = 8, 19, 10, 29, 30
+VIA3, METAL4, VIA4, METAL5         = 49, 50, 66, 67
+TOPVIA1, TOPMETAL1                 = 125, 126
+GATPOLY, CONT, NWELL               = 5, 6, 31
+PIN_TEXT                           = 25
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
+VIAS   = [VIA1, VIA2, VIA3, VIA4]
+
+VIA    = 0.19           # Via1 to Via4
+PITCH  = 0.48           # via pitch that clears the array spacing of 0.29
+TRACK  = 0.6            # default track width
+GAP    = 0.6            # track to track
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer))
+
+
+# ------------------------------------------------------------------------------
+# Kit devices
+# ------------------------------------------------------------------------------
+# PCells come from the kit's KLayout library through layout/pcells.py, which
+# runs under the kit's Python, one device at a time.
+class Kit:
+    def __init__(self):
+        self.specs = {}
+        self.cells = {}
+
+    def want(self, cell, **params):
+        key = cell + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
+        key = key.replace(".", "p").replace("&", "")
+        self.specs[key] = (cell, params)
+        return key
+
+    def make(self):
+        folder = OUT / "pcells"
+        args = [f"{key}={cell}:" + ",".join(f"{k}={v}" for k, v in params.items())
+                for key, (cell, params) in self.specs.items() if not (folder / f"{key}.gds").exists()]
+        if args:
+            python = os.environ.get("PYTHON_EXE", "python3")
+            subprocess.run([python, str(ROOT / "layout/pcells.py"), str(folder), *args], check=True)
+        for key in self.specs:
+            library = gdstk.read_gds(str(folder / f"{key}.gds"))
+            self.cells[key] = next(c for c in library.cells if c.name == key)
+
+    def __getitem__(self, key):
+        return self.cells[key]
+
+
+KITCELLS = gdstk.read_gds(str(KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
+
+
+# ------------------------------------------------------------------------------
+# Wiring
+# ------------------------------------------------------------------------------
+def via(cell, x, y, bottom, top, nx=1, ny=1):
+    """Via array from metal index bottom to top (1 = Metal1, 5 = Metal5)."""
+    x, y = snap(x), snap(y)
+    wx = (nx - 1) * PITCH + VIA
+    wy = (ny - 1) * PITCH + VIA
+    for level in range(bottom, top + 1):
+        rect(cell, METALS[level - 1], x - wx / 2 - 0.1, y - wy / 2 - 0.1, x + wx / 2 + 0.1, y + wy / 2 + 0.1)
+    for level in range(bottom, top):
+        for i in range(nx):
+            for j in range(ny):
+                cx = x - wx / 2 + VIA / 2 + i * PITCH
+                cy = y - wy / 2 + VIA / 2 + j * PITCH
+                rect(cell, VIAS[level - 1], cx - VIA / 2, cy - VIA / 2, cx + VIA / 2, cy + VIA / 2)
+
+
+def top_via(cell, x, y, bottom=2):
+    """TopMetal1 landing of 2 by 2 TopVia1 on a Metal5 pad, stacked down to bottom."""
+    x, y = snap(x), snap(y)
+    rect(cell, TOPMETAL1, x - 1.1, y - 1.1, x + 1.1, y + 1.1)
+    rect(cell, METAL5, x - 0.9, y - 0.9, x + 0.9, y + 0.9)
+    for dx in (-0.42, 0.42):
+        for dy in (-0.42, 0.42):
+            rect(cell, TOPVIA1, x + dx - 0.21, y + dy - 0.21, x + dx + 0.21, y + dy + 0.21)
+    via(cell, x, y, bottom, 5, 3, 3)
+
+
+def pin(cell, name, layer, x, y):
+    cell.add(gdstk.Label(name, (x, y), layer=layer, texttype=PIN_TEXT))
+
+
+class Net:
+    """One net drawn as a Metal3 track with Metal2 stubs down or up to its taps."""
+
+    def __init__(self, cell, name, y, width=TRACK):
+        self.cell, self.name, self.y, self.width = cell, name, y, width
+        self.xs = []
+
+    def stub(self, x, y, width=0.4, bottom=2, layer=2):
+        """A stub on Metal2 (or Metal4) from a landing at (x, y) to the track, with its vias."""
+        x = snap(x)
+        rect(self.cell, METALS[layer - 1], x - width / 2, y, x + width / 2, self.y)
+        nx = max(1, int((width - VIA - 0.2) / PITCH) + 1)
+        via(self.cell, x, self.y, min(3, layer), max(3, layer), nx, 1)
+        if bottom < layer:
+            via(self.cell, x, y, bottom, layer, nx, 1)
+        self.xs.append((x, width))
+
+    def edge(self, x, side):
+        """Track runs to the cell edge at x, where the port is labelled."""
+        self.xs.append((x, 0))
+        pin(self.cell, self.name, METAL3, x, self.y)
+
+    def draw(self):
+        left  = min(x - w / 2 for x, w in self.xs) - 0.15
+        right = max(x + w / 2 for x, w in self.xs) + 0.15
+        rect(self.cell, METAL3, left, self.y - self.width / 2, right, self.y + self.width / 2)
+
+
+# ------------------------------------------------------------------------------
+# Two device rows and two channels
+# ------------------------------------------------------------------------------
+# The low row holds the transistors and small parts. Each of their terminals
+# reaches a Metal3 track in the channel above ("T") or below ("B") on a Metal2
+# stub. The high row holds the large bypass capacitors, whose plates come down
+# into the channel above the low row. Every track runs to its port label at the
+# left ("L") or right ("R") cell edge.
+SPACE = 2.0             # device to device
+WIDE  = {"rf": 0.5, "power": 2.0, "bias": 0.5}
+STUB  = {"rf": 0.6, "power": 2.0, "bias": 0.4}
+
+
+class Floor:
+    def __init__(self, name, kit, kinds):
+        self.cell = gdstk.Cell(name)
+        self.kit = kit
+        self.kinds = kinds
+        self.x = 0.0
+        self.y0 = 0.0
+        self.layer = 2          # stubs of the low row on Metal2, of the high row on Metal4
+        self.taps = []          # (net, side, x, y, width, stub layer)
+        self.top = 0.0
+        self.bottom = 0.0
+
+    def place(self, key, x, y):
+        self.cell.add(gdstk.Reference(self.kit[key], (snap(x), snap(self.y0 + y))))
+
+    def box(self, layer, x0, y0, x1, y1):
+        rect(self.cell, layer, x0, self.y0 + y0, x1, self.y0 + y1)
+
+    def span(self, low, high):
+        self.bottom = min(self.bottom, self.y0 + low)
+        self.top = max(self.top, self.y0 + high)
+
+    def tap(self, net, side, x, y, width=None):
+        width = width or STUB[self.kinds.get(net, "bias")]
+        self.taps.append((net, side, snap(x), snap(self.y0 + y), width, self.layer))
+
+    # npn13G2 PCell: origin on the first emitter, collector strip above, base
+    # strip below, emitters tied on Metal2 between them and led out to the right.
+    def npn(self, key, nx, c, b, e, e_side):
+        x0 = snap(self.x + 3.35)
+        self.place(key, x0, 0)
+        right = 1.85 * nx - 0.925
+        for y, net, side, (ylo, yhi) in ((1.24, c, "T", (1.045, 1.435)), (-1.2, b, "B", (-1.35, -1.05))):
+            self.box(METAL1, x0 - 0.9, ylo, x0 + right - 0.05, yhi)
+            self.box(METAL2, x0 - 0.9, ylo, x0 + right - 0.05, yhi)
+            count = int((right + 0.85 - VIA - 0.1) / PITCH) + 1
+            for i in range(count):
+                cx = x0 - 0.9 + 0.05 + VIA / 2 + i * PITCH
+                self.box(VIA1, cx - VIA / 2, y - VIA / 2, cx + VIA / 2, y + VIA / 2)
+            self.tap(net, side, x0 + (right - 0.925) / 2, y, 1.0)
+        ex = snap(x0 + right + 1.2)
+        self.box(METAL2, x0 + right - 0.1, -0.785, ex + 0.5, 0.77)
+        self.tap(e, e_side, ex, 0, 1.0)
+        self.span(-3.33, 3.78)
+        self.x = x0 + max(5.55, right + 1.75) + SPACE
+
+    # rppd PCell standing upright: one contact below its body, one above. With
+    # both = True the lower contact is led up beside the body on Metal1, so both
+    # ends reach the channel above.
+    def res(self, key, w, l, low, high, both=False):
+        x0 = snap(self.x + (1.0 if both else 0.2))
+        self.place(key, x0, 0)
+        count = max(1, int((w - 0.06 - VIA - 0.2) / PITCH) + 1)
+        via(self.cell, x0 + w / 2, self.y0 + l + 0.28, 1, 2, count, 1)
+        self.tap(high, "T", x0 + w / 2, l + 0.28)
+        if both:
+            self.box(METAL1, x0 - 0.8, -0.43, x0 + w - 0.02, -0.13)
+            self.box(METAL1, x0 - 0.8, -0.43, x0 - 0.4, l + 1.2)
+            via(self.cell, x0 - 0.6, self.y0 + l + 1.0, 1, 2)
+            self.tap(low, "T", x0 - 0.6, l + 1.0)
+        else:
+            via(self.cell, x0 + w / 2, self.y0 - 0.28, 1, 2, count, 1)
+            self.tap(low, "B", x0 + w / 2, -0.28)
+        self.span(-0.61, l + 1.4)
+        self.x = x0 + w + 0.2 + SPACE
+
+    # cap_cmim PCell: bottom plate on Metal5, top plate on TopMetal1. Each plate
+    # leaves by a tab to a via stack above ("T") or below ("B") the cap.
+    def cap(self, key, w, top, top_side, bottom, bottom_side):
+        x0 = snap(self.x + 0.6)
+        self.place(key, x0, 0)
+        xt, xb = snap(x0 + w / 4), snap(x0 + 3 * w / 4)
+        if w < 6:
+            xt, xb = snap(x0 + w / 2 - 1.45), snap(x0 + w / 2 + 1.45)
+        yt = w + 2.2 if top_side == "T" else -2.2
+        self.box(TOPMETAL1, xt - 1.1, min(yt, w / 2), xt + 1.1, max(yt, w / 2))
+        top_via(self.cell, xt, self.y0 + yt, self.layer)
+        self.tap(top, top_side, xt, yt)
+        yb = w + 1.6 if bottom_side == "T" else -1.6
+        self.box(METAL5, xb - 1.0, min(yb, w / 2), xb + 1.0, max(yb, w / 2))
+        via(self.cell, xb, self.y0 + yb, self.layer, 5, 3, 3)
+        self.tap(bottom, bottom_side, xb, yb)
+        self.span(-3.4, w + 3.4)
+        self.x = x0 + w + 0.6 + SPACE + (2.0 if w < 6 else 0)
+
+    # sg13_hv_pmos PCell with source and bulk on vdd: sources join a Metal1 bar
+    # above, tied to an ntap1 strip in the same well; drains join a bar below;
+    # the gate fingers join a poly bar below the channel, contacted at its right.
+    def pmos(self, key, ng, fw, drain, gate, source="vdd"):
+        x0 = snap(self.x + 0.8)
+        self.place(key, x0, 0)
+        strips = [x0 + 0.07 + 1.38 * k for k in range(ng + 1)]
+        right = strips[-1] + 0.16
+        for k, x in enumerate(strips):
+            if k % 2 == 0:
+                self.box(METAL1, x, fw, x + 0.16, fw + 0.9)
+            else:
+                self.box(METAL1, x, -1.2, x + 0.16, 0)
+        self.box(METAL1, x0 + 0.07, fw + 0.6, right, fw + 0.9)
+        self.box(METAL1, strips[1], -1.2, strips[-1 if ng % 2 else -2] + 0.16, -0.9)
+        via(self.cell, (strips[1] + strips[-1 if ng % 2 else -2] + 0.16) / 2, self.y0 - 1.05, 1, 2)
+        self.tap(drain, "B", (strips[1] + strips[-1 if ng % 2 else -2] + 0.16) / 2, -1.05)
+
+        self.box(GATPOLY, x0 + 0.34, -0.5, right + 0.9, -0.18)
+        xg = right + 0.6
+        self.box(GATPOLY, xg - 0.15, -0.5, xg + 0.15, -0.18)
+        self.box(CONT, xg - 0.08, -0.42, xg + 0.08, -0.26)
+        self.box(METAL1, xg - 0.2, -0.6, xg + 0.2, -0.08)
+        via(self.cell, xg, self.y0 - 0.34, 1, 2)
+        self.tap(gate, "B", xg, -0.34)
+
+        tap_key = self.kit.want("ntap1", w=f"{right - x0 + 0.6:.2f}u", l="0.78u", Calculate="w&l")
+        self.kit.make()
+        self.place(tap_key, x0, fw + 1.4)
+        self.box(METAL1, x0 + 0.07, fw + 0.6, x0 + 0.5, fw + 1.6)
+        self.box(NWELL, x0 - 0.62, -0.62, right + 1.3, fw + 2.42)
+        via(self.cell, (x0 + right) / 2, self.y0 + fw + 1.8, 1, 2)
+        self.tap(source, "T", (x0 + right) / 2, fw + 1.8)
+        self.span(-1.3, fw + 2.5)
+        self.x = right + 1.3 + SPACE
+
+    # Channels, tracks, port labels and the ground frame.
+    def finish(self, low, high, tracks, pins):
+        for kind, key, *args in low:
+            getattr(self, kind)(key, *args)
+        width = self.x
+
+        levels = {}
+        level = self.top + 1.0
+        for net in tracks["T"]:
+            w = WIDE[self.kinds.get(net, "bias")]
+            levels[net] = level + w / 2
+            level += w + GAP
+        self.x, self.y0, self.layer = 0.0, level + 3.6, 4
+        for kind, key, *args in high:
+            getattr(self, kind)(key, *args)
+        width = snap(max(width, self.x) + 2.0)
+        top_edge = max(self.top, level) + 3.0
+        level = self.bottom - 1.0
+        for net in tracks["B"]:
+            w = WIDE[self.kinds.get(net, "bias")]
+            levels[net] = level - w / 2
+            level -= w + GAP
+        bottom_edge = level - 3.0
+        left, right = -4.0, width + 2.0
+
+        drawn = {}
+        for net, side, x, ytap, w, layer in self.taps:
+            if net not in levels:
+                sys.exit(f"cores: net {net} has no track")
+            if layer == 2 and (side == "T") != (levels[net] > ytap):
+                sys.exit(f"cores: net {net} is tapped from side {side} but its track is on the other")
+            track = drawn.setdefault(net, Net(self.cell, net, levels[net], WIDE[self.kinds.get(net, "bias")]))
+            track.stub(x, ytap, w, layer, layer)
+        for net, side in pins.items():
+            track = drawn.setdefault(net, Net(self.cell, net, levels[net], WIDE[self.kinds.get(net, "bias")]))
+            track.edge(left + 1.0 if side == "L" else right - 1.0, side)
+        if "vss" in drawn:
+            drawn["vss"].xs += [(left + 0.75, 1.2), (right - 0.75, 1.2)]
+        for track in drawn.values():
+            track.draw()
+        self.frame(left, bottom_edge, right, top_edge, levels.get("vss"))
+        return (right - left) * (top_edge - bottom_edge)
+
+    def frame(self, x0, y0, x1, y1, vss_track):
+        """ptap1 strips and a Metal1 ring round the cell, tied to the vss track."""
+        across = self.kit.want("ptap1", w=f"{x1 - x0:.2f}u", l="0.78u", Calculate="w&l")
+        upward = self.kit.want("ptap1", w="0.78u", l=f"{y1 - y0 - 4.0:.2f}u", Calculate="w&l")
+        self.kit.make()
+        self.y0 = 0.0
+        for key, x, y in ((across, x0, y0 + 0.36), (across, x0, y1 - 1.14),
+                          (upward, x0 + 0.36, y0 + 2.0), (upward, x1 - 1.14, y0 + 2.0)):
+            self.place(key, x, y)
+        for a, b, c, d in ((x0, y0, x1, y0 + 1.5), (x0, y1 - 1.5, x1, y1),
+                           (x0, y0, x0 + 1.5, y1), (x1 - 1.5, y0, x1, y1)):
+            rect(self.cell, METAL1, a, b, c, d)
+        pin(self.cell, "vss", METAL1, x0 + 0.75, (y0 + y1) / 2)
+        if vss_track is not None:
+            for x in (x0 + 0.75, x1 - 0.75):
+                rect(self.cell, METAL3, x - 0.6, vss_track - 1.0, x + 0.6, vss_track + 1.0)
+                via(self.cell, x, vss_track, 1, 3, 1, 3)
+
+
+# ------------------------------------------------------------------------------
+# LNA stages
+# ------------------------------------------------------------------------------
+# The transistors sit at the ends of the low row, next to the edges where
+# their coils attach, so the RF tracks stay short. Bypass and decoupling
+# capacitors fill the high row, on nodes that are grounded at RF.
+KINDS = {"in": "rf", "bx": "rf", "ba": "rf", "ea": "rf", "ca": "rf", "eb": "rf", "bi": "rf",
+         "bb": "rf", "cb": "rf", "out": "rf", "vdd": "power", "vst": "power", "vss": "power"}
+
+
+def lna1_core(kit):
+    want = kit.want
+    low = [
+        ("cap", want("cmim", w="13.27u", l="13.27u"), 13.27, "in", "T", "bx", "B"),
+        ("npn", want("npn13G2", Nx=4), 4, "ca", "ba", "ea", "B"),
+        ("cap", want("cmim", w="7.52u", l="7.52u"), 7.52, "ca", "T", "bi", "B"),
+        ("res", want("rppd", w="2u", l="1.20u", b=0), 2, 1.20, "ca", "eb", True),
+        ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "ba", "nla"),
+        ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "vbl", "nla"),
+        ("res", want("rppd", w="20u", l="1.3u", b=0), 20, 1.3, "vdd", "vst"),
+        ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "vbu", "nlb"),
+        ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "bb", "nlb"),
+        ("res", want("rppd", w="2u", l="7.50u", b=0), 2, 7.50, "vst", "cb", True),
+        ("npn", want("npn13G2", Nx=2), 2, "cb", "bb", "eb", "T"),
+        ("cap", want("cmim", w="5.10u", l="5.10u"), 5.10, "cb", "T", "out", "T"),
+    ]
+    high = [
+        ("cap", want("cmim", w="20u", l="20u"), 20, "nla", "B", "vss", "B"),
+        ("cap", want("cmim", w="30u", l="30u"), 30, "vst", "B", "vss", "B"),
+        ("cap", want("cmim", w="20u", l="20u"), 20, "nlb", "B", "vss", "B"),
+        ("cap", want("cmim", w="25u", l="25u"), 25, "eb", "B", "vss", "B"),
+    ]
+    tracks = {"T": ["ca", "cb", "in", "out", "eb", "nla", "nlb", "vst", "vss"],
+              "B": ["bx", "ba", "ea", "bi", "bb", "vbl", "vbu", "vdd"]}
+    pins = {"in": "L", "bx": "L", "ba": "L", "ea": "L", "ca": "L", "bi": "L", "vbl": "L",
+            "vdd": "R", "vst": "R", "vbu": "R", "bb": "R", "eb": "R", "cb": "R", "out": "R"}
+    return draw("lna1_core", kit, low, high, tracks, pins)
+
+
+def draw(name, kit, low, high, tracks, pins):
+    kit.make()
+    floor = Floor(name, kit, KINDS)
+    area = floor.finish(low, high, tracks, pins)
+    return floor.cell, area
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    kit = Kit()
+    for make in (lna1_core,):
+        cell, area = make(kit)
+        library = gdstk.Library("bagnar", unit=1e-6, precision=1e-9)
+        library.add(cell, *cell.dependencies(True))
+        library.write_gds(str(OUT / f"{cell.name}.gds"))
+        print(f"{cell.name}: {area:.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
