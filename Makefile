@@ -2,12 +2,16 @@
 # Makefile: Bagnar tables, benches, tests and sign-off
 # ==============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+SIGNOFF    ?= signoff
+DRAWN      := lna1_core lna2_core bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all test unit pending signoff cg budget tables sim bias-vce clean
+export PYTHON_EXE
+
+.PHONY: all test unit pending layout pictures signoff cg budget tables sim bias-vce clean
 
 all: test
 
@@ -15,7 +19,7 @@ all: test
 # Tests
 # ------------------------------------------------------------------------------
 
-test: unit pending signoff
+test: unit pending layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -30,6 +34,17 @@ signoff:
 		echo "==== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# The PCells run under the kit's Python, which has the klayout module.
+
+layout:
+	$(PYTHON) layout/cores.py
+
+pictures: layout
+	$(PYTHON_EXE) layout/snapshot.py $(foreach cell,$(DRAWN),build/gds/$(cell).gds doc/$(cell).png)
 
 # ------------------------------------------------------------------------------
 # Design work

@@ -186,10 +186,10 @@ class Floor:
             for i in range(count):
                 cx = x0 - 0.9 + 0.05 + VIA / 2 + i * PITCH
                 self.box(VIA1, cx - VIA / 2, y - VIA / 2, cx + VIA / 2, y + VIA / 2)
-            self.tap(net, side, x0 + (right - 0.925) / 2, y, 1.0)
+            self.tap(net, side, x0 + (right - 0.925) / 2, y, 0.6)
         ex = snap(x0 + right + 1.2)
         self.box(METAL2, x0 + right - 0.1, -0.785, ex + 0.5, 0.77)
-        self.tap(e, e_side, ex, 0, 1.0)
+        self.tap(e, e_side, ex, 0, 0.8)
         self.span(-3.33, 3.78)
         self.x = x0 + max(5.55, right + 1.75) + SPACE
 
@@ -343,7 +343,6 @@ KINDS = {"in": "rf", "bx": "rf", "ba": "rf", "ea": "rf", "ca": "rf", "eb": "rf",
 def lna1_core(kit):
     want = kit.want
     low = [
-        ("cap", want("cmim", w="13.27u", l="13.27u"), 13.27, "in", "T", "bx", "B"),
         ("npn", want("npn13G2", Nx=4), 4, "ca", "ba", "ea", "B"),
         ("cap", want("cmim", w="7.52u", l="7.52u"), 7.52, "ca", "T", "bi", "B"),
         ("res", want("rppd", w="2u", l="1.20u", b=0), 2, 1.20, "ca", "eb", True),
@@ -357,13 +356,14 @@ def lna1_core(kit):
         ("cap", want("cmim", w="5.10u", l="5.10u"), 5.10, "cb", "T", "out", "T"),
     ]
     high = [
+        ("cap", want("cmim", w="13.27u", l="13.27u"), 13.27, "in", "B", "bx", "B"),
         ("cap", want("cmim", w="20u", l="20u"), 20, "nla", "B", "vss", "B"),
         ("cap", want("cmim", w="30u", l="30u"), 30, "vst", "B", "vss", "B"),
         ("cap", want("cmim", w="20u", l="20u"), 20, "nlb", "B", "vss", "B"),
         ("cap", want("cmim", w="25u", l="25u"), 25, "eb", "B", "vss", "B"),
     ]
-    tracks = {"T": ["ca", "cb", "in", "out", "eb", "nla", "nlb", "vst", "vss"],
-              "B": ["bx", "ba", "ea", "bi", "bb", "vbl", "vbu", "vdd"]}
+    tracks = {"T": ["ca", "cb", "out", "eb", "in", "bx", "nla", "nlb", "vst", "vss"],
+              "B": ["ba", "ea", "bi", "bb", "vbl", "vbu", "vdd"]}
     pins = {"in": "L", "bx": "L", "ba": "L", "ea": "L", "ca": "L", "bi": "L", "vbl": "L",
             "vdd": "R", "vst": "R", "vbu": "R", "bb": "R", "eb": "R", "cb": "R", "out": "R"}
     return draw("lna1_core", kit, low, high, tracks, pins)

@@ -15,10 +15,10 @@ def snapshot(gds, png, width=900):
     view.load_layout(gds, True)
     view.load_layer_props(LAYERS)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox()
     height = int(width * box.height() / box.width()) + 1
-    view.save_image(png, width, max(height, 200))
+    view.zoom_box(box)
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
