@@ -155,6 +155,7 @@ class Floor:
         self.x = 0.0
         self.y0 = 0.0
         self.layer = 2          # stubs of the low row on Metal2, of the high row on Metal4
+        self.strap = 0.0        # end of the last npn13G2's emitter strap
         self.taps = []          # (net, side, x, y, width, stub layer)
         self.top = 0.0
         self.bottom = 0.0
@@ -188,6 +189,7 @@ class Floor:
                 self.box(VIA1, cx - VIA / 2, y - VIA / 2, cx + VIA / 2, y + VIA / 2)
             self.tap(net, side, x0 + (right - 0.925) / 2, y, 0.6)
         ex = snap(x0 + right + 1.2)
+        self.strap = ex
         self.box(METAL2, x0 + right - 0.1, -0.785, ex + 0.5, 0.77)
         self.tap(e, e_side, ex, 0, 0.8)
         self.span(-3.33, 3.78)
@@ -231,6 +233,25 @@ class Floor:
         self.tap(bottom, bottom_side, xb, yb)
         self.span(-3.4, w + 3.4)
         self.x = x0 + w + 0.6 + SPACE + (2.0 if w < 6 else 0)
+
+    # Bypass cap_cmim beside the npn13G2 just placed, centred on the row. Its top
+    # plate reaches that device's emitter strap straight across on TopMetal1,
+    # so the emitter is grounded at RF without a detour through a channel.
+    def bypass(self, key, w, bottom, bottom_side):
+        x0 = snap(max(self.x, self.strap + 2.2) + 1.2)
+        y0 = snap(-w / 2)
+        self.place(key, x0, y0)
+        xt = snap(x0 - 2.2)
+        self.box(TOPMETAL1, xt, -1.1, x0 + 2.0, 1.1)
+        top_via(self.cell, xt, self.y0, self.layer)
+        self.box(METAL2, self.strap - 0.5, -0.75, xt, 0.75)
+        xb = snap(x0 + w / 2)
+        yb = w / 2 + 1.6 if bottom_side == "T" else -w / 2 - 1.6
+        self.box(METAL5, xb - 1.0, min(yb, 0), xb + 1.0, max(yb, 0))
+        via(self.cell, xb, self.y0 + yb, self.layer, 5, 3, 3)
+        self.tap(bottom, bottom_side, xb, yb)
+        self.span(y0 - 3.4, y0 + w + 3.4)
+        self.x = x0 + w + 0.6 + SPACE
 
     # sg13_hv_pmos PCell with source and bulk on vdd: sources join a Metal1 bar
     # above, tied to an ntap1 strip in the same well; drains join a bar below;
@@ -278,7 +299,7 @@ class Floor:
         level = self.top + 1.0
         for net in tracks["T"]:
             w = WIDE[self.kinds.get(net, "bias")]
-            levels[net] = level + w / 2
+            levels[net, "T"] = level + w / 2
             level += w + GAP
         self.x, self.y0, self.layer = 0.0, level + 3.6, 4
         for kind, key, *args in high:
@@ -288,30 +309,31 @@ class Floor:
         level = self.bottom - 1.0
         for net in tracks["B"]:
             w = WIDE[self.kinds.get(net, "bias")]
-            levels[net] = level - w / 2
+            levels[net, "B"] = level - w / 2
             level -= w + GAP
         bottom_edge = level - 3.0
         left, right = -4.0, width + 2.0
 
         drawn = {}
+
+        def track(key):
+            if key not in levels:
+                sys.exit(f"cores: net {key[0]} has no track on side {key[1]}")
+            return drawn.setdefault(key, Net(self.cell, key[0], levels[key], WIDE[self.kinds.get(key[0], "bias")]))
+
         for net, side, x, ytap, w, layer in self.taps:
-            if net not in levels:
-                sys.exit(f"cores: net {net} has no track")
-            if layer == 2 and (side == "T") != (levels[net] > ytap):
-                sys.exit(f"cores: net {net} is tapped from side {side} but its track is on the other")
-            track = drawn.setdefault(net, Net(self.cell, net, levels[net], WIDE[self.kinds.get(net, "bias")]))
-            track.stub(x, ytap, w, layer, layer)
+            track((net, "T" if layer == 4 else side)).stub(x, ytap, w, layer, layer)
         for net, side in pins.items():
-            track = drawn.setdefault(net, Net(self.cell, net, levels[net], WIDE[self.kinds.get(net, "bias")]))
-            track.edge(left + 1.0 if side == "L" else right - 1.0, side)
-        if "vss" in drawn:
-            drawn["vss"].xs += [(left + 0.75, 1.2), (right - 0.75, 1.2)]
-        for track in drawn.values():
-            track.draw()
-        self.frame(left, bottom_edge, right, top_edge, levels.get("vss"))
+            track((net, "T") if (net, "T") in levels else (net, "B")).edge(left + 1.0 if side == "L" else right - 1.0, side)
+        for key in drawn:
+            if key[0] == "vss":
+                drawn[key].xs += [(left + 0.75, 1.2), (right - 0.75, 1.2)]
+        for line in drawn.values():
+            line.draw()
+        self.frame(left, bottom_edge, right, top_edge, [levels[key] for key in levels if key[0] == "vss"])
         return (right - left) * (top_edge - bottom_edge)
 
-    def frame(self, x0, y0, x1, y1, vss_track):
+    def frame(self, x0, y0, x1, y1, vss_tracks):
         """ptap1 strips and a Metal1 ring round the cell, tied to the vss track."""
         across = self.kit.want("ptap1", w=f"{x1 - x0:.2f}u", l="0.78u", Calculate="w&l")
         upward = self.kit.want("ptap1", w="0.78u", l=f"{y1 - y0 - 4.0:.2f}u", Calculate="w&l")
@@ -324,7 +346,7 @@ class Floor:
                            (x0, y0, x0 + 1.5, y1), (x1 - 1.5, y0, x1, y1)):
             rect(self.cell, METAL1, a, b, c, d)
         pin(self.cell, "vss", METAL1, x0 + 0.75, (y0 + y1) / 2)
-        if vss_track is not None:
+        for vss_track in vss_tracks:
             for x in (x0 + 0.75, x1 - 0.75):
                 rect(self.cell, METAL3, x - 0.6, vss_track - 1.0, x + 0.6, vss_track + 1.0)
                 via(self.cell, x, vss_track, 1, 3, 1, 3)
@@ -352,18 +374,18 @@ def lna1_core(kit):
         ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "vbu", "nlb"),
         ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "bb", "nlb"),
         ("res", want("rppd", w="2u", l="7.50u", b=0), 2, 7.50, "vst", "cb", True),
-        ("npn", want("npn13G2", Nx=2), 2, "cb", "bb", "eb", "T"),
         ("cap", want("cmim", w="5.10u", l="5.10u"), 5.10, "cb", "T", "out", "T"),
+        ("npn", want("npn13G2", Nx=2), 2, "cb", "bb", "eb", "T"),
+        ("bypass", want("cmim", w="25u", l="25u"), 25, "vss", "B"),
     ]
     high = [
         ("cap", want("cmim", w="13.27u", l="13.27u"), 13.27, "in", "B", "bx", "B"),
         ("cap", want("cmim", w="20u", l="20u"), 20, "nla", "B", "vss", "B"),
         ("cap", want("cmim", w="30u", l="30u"), 30, "vst", "B", "vss", "B"),
         ("cap", want("cmim", w="20u", l="20u"), 20, "nlb", "B", "vss", "B"),
-        ("cap", want("cmim", w="25u", l="25u"), 25, "eb", "B", "vss", "B"),
     ]
     tracks = {"T": ["ca", "cb", "out", "eb", "in", "bx", "nla", "nlb", "vst", "vss"],
-              "B": ["ba", "ea", "bi", "bb", "vbl", "vbu", "vdd"]}
+              "B": ["ba", "ea", "bi", "bb", "vbl", "vbu", "vdd", "vss"]}
     pins = {"in": "L", "bx": "L", "ba": "L", "ea": "L", "ca": "L", "bi": "L", "vbl": "L",
             "vdd": "R", "vst": "R", "vbu": "R", "bb": "R", "eb": "R", "cb": "R", "out": "R"}
     return draw("lna1_core", kit, low, high, tracks, pins)
