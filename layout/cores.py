@@ -2,6 +2,7 @@
 # ==============================================================================
 # cores.py: gdstk layout of the LNA cores and bias
 # ==============================================================================
+import math
 import os
 import subprocess
 import sys
@@ -57,12 +58,13 @@ class Kit:
 
     def make(self):
         folder = OUT / "pcells"
-        args = [f"{key}={cell}:" + ",".join(f"{k}={v}" for k, v in params.items())
-                for key, (cell, params) in self.specs.items() if not (folder / f"{key}.gds").exists()]
+        wanted = [key for key in self.specs if key not in self.cells]
+        args = [f"{key}={self.specs[key][0]}:" + ",".join(f"{k}={v}" for k, v in self.specs[key][1].items())
+                for key in wanted if not (folder / f"{key}.gds").exists()]
         if args:
             python = os.environ.get("PYTHON_EXE", "python3")
             subprocess.run([python, str(ROOT / "layout/pcells.py"), str(folder), *args], check=True)
-        for key in self.specs:
+        for key in wanted:
             library = gdstk.read_gds(str(folder / f"{key}.gds"))
             self.cells[key] = next(c for c in library.cells if c.name == key)
 
@@ -92,7 +94,7 @@ def via(cell, x, y, bottom, top, nx=1, ny=1):
 
 
 def top_via(cell, x, y, bottom=2):
-    """TopMetal1 landing of 2 by 2 TopVia1 on a Metal5 pad, stacked down to bottom."""
+    """TopMetal1 landing of 2 by 2 TopVia1 on a Metal5 pad, stacked down to metal bottom."""
     x, y = snap(x), snap(y)
     rect(cell, TOPMETAL1, x - 1.1, y - 1.1, x + 1.1, y + 1.1)
     rect(cell, METAL5, x - 0.9, y - 0.9, x + 0.9, y + 0.9)
@@ -107,24 +109,24 @@ def pin(cell, name, layer, x, y):
 
 
 class Net:
-    """One net drawn as a Metal3 track with Metal2 stubs down or up to its taps."""
+    """One Metal3 track, with stubs up or down to its taps."""
 
     def __init__(self, cell, name, y, width=TRACK):
         self.cell, self.name, self.y, self.width = cell, name, y, width
         self.xs = []
 
-    def stub(self, x, y, width=0.4, bottom=2, layer=2):
-        """A stub on Metal2 (or Metal4) from a landing at (x, y) to the track, with its vias."""
+    def stub(self, x, y, width=0.4, landing=2, layer=2):
+        """A stub on Metal2 or Metal4 from a landing at (x, y) to the track, with its vias."""
         x = snap(x)
         rect(self.cell, METALS[layer - 1], x - width / 2, y, x + width / 2, self.y)
         nx = max(1, int((width - VIA - 0.2) / PITCH) + 1)
         via(self.cell, x, self.y, min(3, layer), max(3, layer), nx, 1)
-        if bottom < layer:
-            via(self.cell, x, y, bottom, layer, nx, 1)
+        if landing != layer:
+            via(self.cell, x, y, min(landing, layer), max(landing, layer), nx, 1)
         self.xs.append((x, width))
 
     def edge(self, x, side):
-        """Track runs to the cell edge at x, where the port is labelled."""
+        """The track runs to the cell edge at x, where its port is labelled."""
         self.xs.append((x, 0))
         pin(self.cell, self.name, METAL3, x, self.y)
 
@@ -134,45 +136,45 @@ class Net:
         rect(self.cell, METAL3, left, self.y - self.width / 2, right, self.y + self.width / 2)
 
 
+
 # ------------------------------------------------------------------------------
-# Two device rows and two channels
+# Rows and channels
 # ------------------------------------------------------------------------------
-# The low row holds the transistors and small parts. Each of their terminals
-# reaches a Metal3 track in the channel above ("T") or below ("B") on a Metal2
-# stub. The high row holds the large bypass capacitors, whose plates come down
-# into the channel above the low row. Every track runs to its port label at the
-# left ("L") or right ("R") cell edge.
+# Devices sit in rows, each row left to right on one baseline. A terminal
+# reaches the channel above its row ("T") on a Metal2 stub or the channel
+# below ("B") on a Metal4 stub, so the stubs of two rows never meet in the
+# channel between them. Each channel holds one Metal3 track for every net
+# tapped there. A net with tracks in several channels is joined by a Metal4
+# spine beside the rows, and each port is labelled where its track meets the
+# left ("L") or right ("R") edge.
 SPACE = 2.0             # device to device
 WIDE  = {"rf": 0.5, "power": 2.0, "bias": 0.5}
 STUB  = {"rf": 0.6, "power": 2.0, "bias": 0.4}
+RPPD_SPACE = 0.18       # rppd PCell's default poly space between segments
 
 
-class Floor:
+class Row:
     def __init__(self, name, kit, kinds):
         self.cell = gdstk.Cell(name)
-        self.kit = kit
-        self.kinds = kinds
+        self.kit, self.kinds = kit, kinds
         self.x = 0.0
-        self.y0 = 0.0
-        self.layer = 2          # stubs of the low row on Metal2, of the high row on Metal4
+        self.top, self.bottom = 0.0, 0.0
         self.strap = 0.0        # end of the last npn13G2's emitter strap
-        self.taps = []          # (net, side, x, y, width, stub layer)
-        self.top = 0.0
-        self.bottom = 0.0
+        self.taps = []          # (net, side, x, y, width, landing metal)
 
-    def place(self, key, x, y):
-        self.cell.add(gdstk.Reference(self.kit[key], (snap(x), snap(self.y0 + y))))
+    def place(self, key, x, y, rotation=0):
+        self.cell.add(gdstk.Reference(self.kit[key], (snap(x), snap(y)), rotation=rotation))
 
     def box(self, layer, x0, y0, x1, y1):
-        rect(self.cell, layer, x0, self.y0 + y0, x1, self.y0 + y1)
+        rect(self.cell, layer, x0, y0, x1, y1)
 
     def span(self, low, high):
-        self.bottom = min(self.bottom, self.y0 + low)
-        self.top = max(self.top, self.y0 + high)
+        self.bottom = min(self.bottom, low)
+        self.top = max(self.top, high)
 
-    def tap(self, net, side, x, y, width=None):
+    def tap(self, net, side, x, y, width=None, landing=2):
         width = width or STUB[self.kinds.get(net, "bias")]
-        self.taps.append((net, side, snap(x), snap(self.y0 + y), width, self.layer))
+        self.taps.append((net, side, snap(x), snap(y), width, landing))
 
     # npn13G2 PCell: origin on the first emitter, collector strip above, base
     # strip below, emitters tied on Metal2 between them and led out to the right.
@@ -195,25 +197,32 @@ class Floor:
         self.span(-3.33, 3.78)
         self.x = x0 + max(5.55, right + 1.75) + SPACE
 
-    # rppd PCell standing upright: one contact below its body, one above. With
-    # both = True the lower contact is led up beside the body on Metal1, so both
-    # ends reach the channel above.
-    def res(self, key, w, l, low, high, both=False):
-        x0 = snap(self.x + (1.0 if both else 0.2))
-        self.place(key, x0, 0)
+    # rppd PCell standing upright, segments of length l side by side. With an
+    # even number of bends one contact is below and one above; with an odd
+    # number both are below, or both above when the PCell is turned over. With
+    # up = True an unbent resistor's lower contact is led up beside its body on
+    # Metal1, so both ends reach the channel above.
+    def res(self, key, w, l, low, high, b=0, up=False):
+        pitch = w + RPPD_SPACE
+        wide = b * pitch + w
+        x0 = snap(self.x + (1.0 if up else 0.2))
         count = max(1, int((w - 0.06 - VIA - 0.2) / PITCH) + 1)
-        via(self.cell, x0 + w / 2, self.y0 + l + 0.28, 1, 2, count, 1)
-        self.tap(high, "T", x0 + w / 2, l + 0.28)
-        if both:
+        width = None if w < 1 or up else min(w, 2.0)
+        ends = [(x0 + w / 2, -0.28, low), (x0 + b * pitch + w / 2, l + 0.28 if b % 2 == 0 else -0.28, high)]
+        if b % 2 and up:
+            self.place(key, x0 + wide, l, rotation=math.pi)
+            ends = [(x0 + wide - x + x0, l - y, net) for x, y, net in ends]
+        else:
+            self.place(key, x0, 0)
+        if up and b == 0:
             self.box(METAL1, x0 - 0.8, -0.43, x0 + w - 0.02, -0.13)
             self.box(METAL1, x0 - 0.8, -0.43, x0 - 0.4, l + 1.2)
-            via(self.cell, x0 - 0.6, self.y0 + l + 1.0, 1, 2)
-            self.tap(low, "T", x0 - 0.6, l + 1.0)
-        else:
-            via(self.cell, x0 + w / 2, self.y0 - 0.28, 1, 2, count, 1)
-            self.tap(low, "B", x0 + w / 2, -0.28)
-        self.span(-0.61, l + 1.4)
-        self.x = x0 + w + 0.2 + SPACE
+            ends[0] = (x0 - 0.6, l + 1.0, low)
+        for x, y, net in ends:
+            via(self.cell, x, y, 1, 2, count if abs(y + 0.28) < 0.01 or abs(y - l - 0.28) < 0.01 else 1, 1)
+            self.tap(net, "T" if y > 0 else "B", x, y, width)
+        self.span(-0.65, l + 1.4)
+        self.x = x0 + wide + 0.2 + SPACE
 
     # cap_cmim PCell: bottom plate on Metal5, top plate on TopMetal1. Each plate
     # leaves by a tab to a via stack above ("T") or below ("B") the cap.
@@ -225,12 +234,11 @@ class Floor:
             xt, xb = snap(x0 + w / 2 - 1.45), snap(x0 + w / 2 + 1.45)
         yt = w + 2.2 if top_side == "T" else -2.2
         self.box(TOPMETAL1, xt - 1.1, min(yt, w / 2), xt + 1.1, max(yt, w / 2))
-        top_via(self.cell, xt, self.y0 + yt, self.layer)
-        self.tap(top, top_side, xt, yt)
+        top_via(self.cell, xt, yt, 5)
+        self.tap(top, top_side, xt, yt, landing=5)
         yb = w + 1.6 if bottom_side == "T" else -1.6
         self.box(METAL5, xb - 1.0, min(yb, w / 2), xb + 1.0, max(yb, w / 2))
-        via(self.cell, xb, self.y0 + yb, self.layer, 5, 3, 3)
-        self.tap(bottom, bottom_side, xb, yb)
+        self.tap(bottom, bottom_side, xb, yb, landing=5)
         self.span(-3.4, w + 3.4)
         self.x = x0 + w + 0.6 + SPACE + (2.0 if w < 6 else 0)
 
@@ -243,13 +251,12 @@ class Floor:
         self.place(key, x0, y0)
         xt = snap(x0 - 2.2)
         self.box(TOPMETAL1, xt, -1.1, x0 + 2.0, 1.1)
-        top_via(self.cell, xt, self.y0, self.layer)
+        top_via(self.cell, xt, 0)
         self.box(METAL2, self.strap - 0.5, -0.75, xt, 0.75)
         xb = snap(x0 + w / 2)
         yb = w / 2 + 1.6 if bottom_side == "T" else -w / 2 - 1.6
         self.box(METAL5, xb - 1.0, min(yb, 0), xb + 1.0, max(yb, 0))
-        via(self.cell, xb, self.y0 + yb, self.layer, 5, 3, 3)
-        self.tap(bottom, bottom_side, xb, yb)
+        self.tap(bottom, bottom_side, xb, yb, landing=5)
         self.span(y0 - 3.4, y0 + w + 3.4)
         self.x = x0 + w + 0.6 + SPACE
 
@@ -261,105 +268,143 @@ class Floor:
         self.place(key, x0, 0)
         strips = [x0 + 0.07 + 1.38 * k for k in range(ng + 1)]
         right = strips[-1] + 0.16
+        drains = strips[1::2]
         for k, x in enumerate(strips):
             if k % 2 == 0:
                 self.box(METAL1, x, fw, x + 0.16, fw + 0.9)
             else:
                 self.box(METAL1, x, -1.2, x + 0.16, 0)
         self.box(METAL1, x0 + 0.07, fw + 0.6, right, fw + 0.9)
-        self.box(METAL1, strips[1], -1.2, strips[-1 if ng % 2 else -2] + 0.16, -0.9)
-        via(self.cell, (strips[1] + strips[-1 if ng % 2 else -2] + 0.16) / 2, self.y0 - 1.05, 1, 2)
-        self.tap(drain, "B", (strips[1] + strips[-1 if ng % 2 else -2] + 0.16) / 2, -1.05)
+        self.box(METAL1, drains[0], -1.2, drains[-1] + 0.16, -0.9)
+        xd = snap((drains[0] + drains[-1] + 0.16) / 2)
+        via(self.cell, xd, -1.05, 1, 2)
+        self.tap(drain, "B", xd, -1.05)
 
         self.box(GATPOLY, x0 + 0.34, -0.5, right + 0.9, -0.18)
-        xg = right + 0.6
-        self.box(GATPOLY, xg - 0.15, -0.5, xg + 0.15, -0.18)
+        xg = snap(right + 0.6)
         self.box(CONT, xg - 0.08, -0.42, xg + 0.08, -0.26)
         self.box(METAL1, xg - 0.2, -0.6, xg + 0.2, -0.08)
-        via(self.cell, xg, self.y0 - 0.34, 1, 2)
+        via(self.cell, xg, -0.34, 1, 2)
         self.tap(gate, "B", xg, -0.34)
 
-        tap_key = self.kit.want("ntap1", w=f"{right - x0 + 0.6:.2f}u", l="0.78u", Calculate="w&l")
+        well = self.kit.want("ntap1", w=f"{right - x0 + 0.6:.2f}u", l="0.78u", Calculate="w&l")
         self.kit.make()
-        self.place(tap_key, x0, fw + 1.4)
+        self.place(well, x0, fw + 1.4)
         self.box(METAL1, x0 + 0.07, fw + 0.6, x0 + 0.5, fw + 1.6)
         self.box(NWELL, x0 - 0.62, -0.62, right + 1.3, fw + 2.42)
-        via(self.cell, (x0 + right) / 2, self.y0 + fw + 1.8, 1, 2)
+        via(self.cell, (x0 + right) / 2, fw + 1.8, 1, 2)
         self.tap(source, "T", (x0 + right) / 2, fw + 1.8)
         self.span(-1.3, fw + 2.5)
         self.x = right + 1.3 + SPACE
 
-    # Channels, tracks, port labels and the ground frame.
-    def finish(self, low, high, tracks, pins):
-        for kind, key, *args in low:
-            getattr(self, kind)(key, *args)
-        width = self.x
 
-        levels = {}
-        level = self.top + 1.0
-        for net in tracks["T"]:
-            w = WIDE[self.kinds.get(net, "bias")]
-            levels[net, "T"] = level + w / 2
-            level += w + GAP
-        self.x, self.y0, self.layer = 0.0, level + 3.6, 4
-        for kind, key, *args in high:
-            getattr(self, kind)(key, *args)
-        width = snap(max(width, self.x) + 2.0)
-        top_edge = max(self.top, level) + 3.0
-        level = self.bottom - 1.0
-        for net in tracks["B"]:
-            w = WIDE[self.kinds.get(net, "bias")]
-            levels[net, "B"] = level - w / 2
-            level -= w + GAP
-        bottom_edge = level - 3.0
-        left, right = -4.0, width + 2.0
+class Floor:
+    def __init__(self, name, kit, kinds):
+        self.name, self.kit, self.kinds = name, kit, kinds
+        self.cell = gdstk.Cell(name)
 
-        drawn = {}
+    def width_of(self, net):
+        return WIDE[self.kinds.get(net, "bias")]
 
-        def track(key):
-            if key not in levels:
-                sys.exit(f"cores: net {key[0]} has no track on side {key[1]}")
-            return drawn.setdefault(key, Net(self.cell, key[0], levels[key], WIDE[self.kinds.get(key[0], "bias")]))
+    def build(self, rows, channels, pins):
+        self.kit.make()
+        drawn = []
+        for index, devices in enumerate(rows):
+            row = Row(f"{self.name}_row{index}", self.kit, self.kinds)
+            for kind, key, *args in devices:
+                getattr(row, kind)(key, *args)
+            drawn.append(row)
 
-        for net, side, x, ytap, w, layer in self.taps:
-            track((net, "T" if layer == 4 else side)).stub(x, ytap, w, layer, layer)
+        # Channels and rows stacked from the bottom
+        levels, base = {}, []
+        y = 0.0
+        for index in range(len(rows) + 1):
+            y += 1.0
+            for net in channels[index]:
+                levels[net, index] = y + self.width_of(net) / 2
+                y += self.width_of(net) + GAP
+            y += 1.0
+            if index < len(rows):
+                base.append(snap(y - drawn[index].bottom))
+                y = base[-1] + drawn[index].top
+        height = y
+
+        # Spines for nets tapped in several channels
+        width = max(row.x for row in drawn)
+        used = {}
+        for (net, index) in levels:
+            used.setdefault(net, []).append(index)
+        spines, count = {}, {"L": 0, "R": 0}
+        for net, indices in used.items():
+            if len(indices) > 1 and net != "vss":
+                side = pins.get(net, "L")
+                count[side] += 1
+                spines[net] = -1.0 - 1.2 * count[side] if side == "L" else width + 1.0 + 1.2 * count[side]
+        left = snap(-1.0 - 1.2 * count["L"] - 3.0)
+        right = snap(width + 1.0 + 1.2 * count["R"] + 3.0)
+
+        # Rows, stubs, tracks, spines and ports
+        for row, y0 in zip(drawn, base):
+            self.cell.add(gdstk.Reference(row.cell, (0, y0)))
+        tracks = {key: Net(self.cell, key[0], level, self.width_of(key[0])) for key, level in levels.items()}
+        for index, (row, y0) in enumerate(zip(drawn, base)):
+            for net, side, x, y, w, landing in row.taps:
+                key = (net, index + 1 if side == "T" else index)
+                if key not in tracks:
+                    sys.exit(f"cores: {self.name}: net {net} has no track in channel {key[1]}")
+                tracks[key].stub(x, y0 + y, w, landing, 2 if side == "T" else 4)
+        for net, x in spines.items():
+            ys = [levels[net, index] for index in used[net]]
+            rect(self.cell, METAL4, x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
+            for index in used[net]:
+                via(self.cell, x, levels[net, index], 3, 4)
+                tracks[net, index].xs.append((x, 0.6))
         for net, side in pins.items():
-            track((net, "T") if (net, "T") in levels else (net, "B")).edge(left + 1.0 if side == "L" else right - 1.0, side)
-        for key in drawn:
-            if key[0] == "vss":
-                drawn[key].xs += [(left + 0.75, 1.2), (right - 0.75, 1.2)]
-        for line in drawn.values():
-            line.draw()
-        self.frame(left, bottom_edge, right, top_edge, [levels[key] for key in levels if key[0] == "vss"])
-        return (right - left) * (top_edge - bottom_edge)
+            index = min(used[net])
+            tracks[net, index].edge(left + 1.0 if side == "L" else right - 1.0, side)
+        for (net, index), track in tracks.items():
+            if not track.xs:
+                continue
+            if net == "vss":
+                track.xs += [(left + 0.75, 1.2), (right - 0.75, 1.2)]
+            track.draw()
+        self.frame(left, 0.0 - 3.0, right, height + 3.0, [levels[key] for key in levels if key[0] == "vss"],
+                   self.width_of("vss"))
+        return (right - left) * (height + 6.0)
 
-    def frame(self, x0, y0, x1, y1, vss_tracks):
-        """ptap1 strips and a Metal1 ring round the cell, tied to the vss track."""
+    def frame(self, x0, y0, x1, y1, vss_tracks, vss_width):
+        """ptap1 strips and a Metal1 ring round the cell, tied to the vss tracks."""
         across = self.kit.want("ptap1", w=f"{x1 - x0:.2f}u", l="0.78u", Calculate="w&l")
         upward = self.kit.want("ptap1", w="0.78u", l=f"{y1 - y0 - 4.0:.2f}u", Calculate="w&l")
         self.kit.make()
-        self.y0 = 0.0
         for key, x, y in ((across, x0, y0 + 0.36), (across, x0, y1 - 1.14),
                           (upward, x0 + 0.36, y0 + 2.0), (upward, x1 - 1.14, y0 + 2.0)):
-            self.place(key, x, y)
+            self.cell.add(gdstk.Reference(self.kit[key], (snap(x), snap(y))))
         for a, b, c, d in ((x0, y0, x1, y0 + 1.5), (x0, y1 - 1.5, x1, y1),
                            (x0, y0, x0 + 1.5, y1), (x1 - 1.5, y0, x1, y1)):
             rect(self.cell, METAL1, a, b, c, d)
         pin(self.cell, "vss", METAL1, x0 + 0.75, (y0 + y1) / 2)
-        for vss_track in vss_tracks:
+        rows = max(1, int((vss_width - VIA - 0.2) / PITCH) + 1)
+        for track in vss_tracks:
             for x in (x0 + 0.75, x1 - 0.75):
-                rect(self.cell, METAL3, x - 0.6, vss_track - 1.0, x + 0.6, vss_track + 1.0)
-                via(self.cell, x, vss_track, 1, 3, 1, 3)
+                via(self.cell, x, track, 1, 3, 1, rows)
+
+
+def draw(name, kit, kinds, rows, channels, pins):
+    floor = Floor(name, kit, kinds)
+    area = floor.build(rows, channels, pins)
+    return floor.cell, area
 
 
 # ------------------------------------------------------------------------------
 # LNA stages
 # ------------------------------------------------------------------------------
 # The transistors sit at the ends of the low row, next to the edges where
-# their coils attach, so the RF tracks stay short. Bypass and decoupling
-# capacitors fill the high row, on nodes that are grounded at RF.
-KINDS = {"in": "rf", "bx": "rf", "ba": "rf", "ea": "rf", "ca": "rf", "eb": "rf", "bi": "rf",
-         "bb": "rf", "cb": "rf", "out": "rf", "vdd": "power", "vst": "power", "vss": "power"}
+# their coils attach, so the RF tracks stay short. Qb's bypass sits beside its
+# emitter. The decoupling capacitors fill the high row, on nodes that are
+# grounded at RF.
+LNA = {"in": "rf", "bx": "rf", "ba": "rf", "ea": "rf", "ca": "rf", "eb": "rf", "bi": "rf",
+       "bb": "rf", "cb": "rf", "out": "rf", "vdd": "power", "vst": "power", "vss": "power"}
 
 
 def lna1_core(kit):
@@ -367,13 +412,13 @@ def lna1_core(kit):
     low = [
         ("npn", want("npn13G2", Nx=4), 4, "ca", "ba", "ea", "B"),
         ("cap", want("cmim", w="7.52u", l="7.52u"), 7.52, "ca", "T", "bi", "B"),
-        ("res", want("rppd", w="2u", l="1.20u", b=0), 2, 1.20, "ca", "eb", True),
+        ("res", want("rppd", w="2u", l="1.20u", b=0), 2, 1.20, "ca", "eb", 0, True),
         ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "ba", "nla"),
         ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "vbl", "nla"),
         ("res", want("rppd", w="20u", l="1.3u", b=0), 20, 1.3, "vdd", "vst"),
         ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "vbu", "nlb"),
         ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "bb", "nlb"),
-        ("res", want("rppd", w="2u", l="7.50u", b=0), 2, 7.50, "vst", "cb", True),
+        ("res", want("rppd", w="2u", l="7.50u", b=0), 2, 7.50, "vst", "cb", 0, True),
         ("cap", want("cmim", w="5.10u", l="5.10u"), 5.10, "cb", "T", "out", "T"),
         ("npn", want("npn13G2", Nx=2), 2, "cb", "bb", "eb", "T"),
         ("bypass", want("cmim", w="25u", l="25u"), 25, "vss", "B"),
@@ -384,18 +429,12 @@ def lna1_core(kit):
         ("cap", want("cmim", w="30u", l="30u"), 30, "vst", "B", "vss", "B"),
         ("cap", want("cmim", w="20u", l="20u"), 20, "nlb", "B", "vss", "B"),
     ]
-    tracks = {"T": ["ca", "cb", "out", "eb", "in", "bx", "nla", "nlb", "vst", "vss"],
-              "B": ["ba", "ea", "bi", "bb", "vbl", "vbu", "vdd", "vss"]}
+    channels = [["vss", "vdd", "vbu", "vbl", "bb", "bi", "ea", "ba"],
+                ["ca", "cb", "out", "eb", "in", "bx", "nla", "nlb", "vst", "vss"],
+                []]
     pins = {"in": "L", "bx": "L", "ba": "L", "ea": "L", "ca": "L", "bi": "L", "vbl": "L",
             "vdd": "R", "vst": "R", "vbu": "R", "bb": "R", "eb": "R", "cb": "R", "out": "R"}
-    return draw("lna1_core", kit, low, high, tracks, pins)
-
-
-def draw(name, kit, low, high, tracks, pins):
-    kit.make()
-    floor = Floor(name, kit, KINDS)
-    area = floor.finish(low, high, tracks, pins)
-    return floor.cell, area
+    return draw("lna1_core", kit, LNA, [low, high], channels, pins)
 
 
 # ------------------------------------------------------------------------------
