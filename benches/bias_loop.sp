@@ -15,10 +15,9 @@
 .subckt bias_loopcut vdd vss vbl1 vbl2 vbu vbuf iref_mix core_x base help1 help2 helpf rep_x rep_b
 
 * core
-xm1    core_x gate  vdd    vdd sg13_hv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
-xm2    gate   gate  vdd    vdd sg13_hv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
-xq1a   base   base  vss    vss npn13G2 Nx=1
-xq1b   base   base  vss    vss npn13G2 Nx=1
+xm1    core_x   gate  vdd    vdd sg13_hv_pmos w=26.4u l=1u ng=3 as=6.34p ad=6.34p ps=36.8u pd=36.8u
+xm2    gate   gate  vdd    vdd sg13_hv_pmos w=26.4u l=1u ng=3 as=6.34p ad=6.34p ps=36.8u pd=36.8u
+xq1    base   base  vss    vss npn13G2 Nx=1
 xq2a   gate   base  core_e vss npn13G2 Nx=1
 xq2b   gate   base  core_e vss npn13G2 Nx=1
 xq2c   gate   base  core_e vss npn13G2 Nx=1
@@ -27,84 +26,88 @@ xq2e   gate   base  core_e vss npn13G2 Nx=1
 xq2f   gate   base  core_e vss npn13G2 Nx=1
 xq2g   gate   base  core_e vss npn13G2 Nx=1
 xq2h   gate   base  core_e vss npn13G2 Nx=1
-xq2i   gate   base  core_e vss npn13G2 Nx=1
-xq2j   gate   base  core_e vss npn13G2 Nx=1
-xq2k   gate   base  core_e vss npn13G2 Nx=1
-xq2l   gate   base  core_e vss npn13G2 Nx=1
-xq2m   gate   base  core_e vss npn13G2 Nx=1
-xq2n   gate   base  core_e vss npn13G2 Nx=1
-xq2o   gate   base  core_e vss npn13G2 Nx=1
-xq2p   gate   base  core_e vss npn13G2 Nx=1
-xrcore core_e vss   vss    rppd w=2u    l=5.25u
+xrcore core_e vss   vss    rppd w=2u    l=4.8u
 
 * start-up
-xrsu   vdd     start   vss rppd w=0.5u  l=480u
+xrsu   vdd     start   vss rppd w=0.5u  l=79.4u b=5
 xqsu   vdd     start   start_e vss npn13G2 Nx=1
 xrsue  start_e base    vss rppd w=0.5u  l=38.2u
 xqoff  start   base    vss vss npn13G2 Nx=1
 
 * ctat current
-xmd    ctat_top gate     vdd    vdd sg13_hv_pmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xmd    ctat_top gate     vdd    vdd sg13_hv_pmos w=3.2u l=1u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u
 xqd2   ctat_top ctat_top ctat_mid vss npn13G2 Nx=1
 xqd1   ctat_mid ctat_mid vss    vss npn13G2 Nx=1
 xqc    ctat_g   ctat_top ctat_e vss npn13G2 Nx=1
-xrctat ctat_e   vss      vss    rppd w=0.5u  l=57.4u
+xrctat ctat_e   vss      vss    rppd w=0.5u  l=59u
 xmhd   ctat_g   ctat_g   vdd    vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * stage 1 reference, helper cut at help1
-xmr1   ref1_c gate    vdd    vdd sg13_hv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xmh1   ref1_c ctat_g  vdd    vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xcr1   ref1_c vss            cap_cmim w=30u l=30u
-xqh1   vdd    ref1_c  help1  vss npn13G2 Nx=1
-xrl1   vbl1   vss     vss    rppd w=0.5u  l=169u
-xrb1   vbl1   ref1_b  vss    rppd w=0.5u  l=576u
-xcb1   vbl1   ref1_b         cap_cmim w=10u l=10u
-xqr1   ref1_c ref1_b  ref1_e vss npn13G2 Nx=1
-xre1   ref1_e vss     vss    rppd w=1u    l=2.68u
+xmr1   ref1_c   gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmh1   ref1_c   ctat_g  vdd    vdd sg13_hv_pmos w=6u  l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xcr1   ref1_c   vss            cap_cmim w=21u l=21u
+xrh1   vdd      help1_c vss    rppd w=0.5u  l=38.2u
+xqh1   help1_c  ref1_c  help1   vss npn13G2 Nx=1
+xrl1   vbl1     vss     vss    rppd w=0.5u  l=84.1u b=1
+xrb1   vbl1     ref1_b  vss    rppd w=0.5u  l=66.4u b=9
+xcb1   vbl1     ref1_b         cap_cmim w=10u l=10u
+xrc1   ref1_c   ref1_q  vss    rppd w=0.5u  l=7.6u
+xqr1   ref1_q   ref1_b  ref1_e vss npn13G2 Nx=1
+xre1   ref1_e   vss     vss    rppd w=1u    l=6.75u
 
 * stage 2 reference, helper cut at help2
-xmr2   ref2_c gate    vdd    vdd sg13_hv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xmh2   ref2_c ctat_g  vdd    vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xcr2   ref2_c vss            cap_cmim w=30u l=30u
-xqh2   vdd    ref2_c  help2  vss npn13G2 Nx=1
-xrl2   vbl2   vss     vss    rppd w=0.5u  l=169u
-xrb2   vbl2   ref2_b  vss    rppd w=0.5u  l=576u
-xcb2   vbl2   ref2_b         cap_cmim w=10u l=10u
-xqr2   ref2_c ref2_b  ref2_e vss npn13G2 Nx=1
-xre2   ref2_e vss     vss    rppd w=1u    l=2.77u
+xmr2   ref2_c   gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmh2   ref2_c   ctat_g  vdd    vdd sg13_hv_pmos w=6u  l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xcr2   ref2_c   vss            cap_cmim w=21u l=21u
+xrh2   vdd      help2_c vss    rppd w=0.5u  l=38.2u
+xqh2   help2_c  ref2_c  help2   vss npn13G2 Nx=1
+xrl2   vbl2     vss     vss    rppd w=0.5u  l=84.1u b=1
+xrb2   vbl2     ref2_b  vss    rppd w=0.5u  l=66.4u b=9
+xcb2   vbl2     ref2_b         cap_cmim w=10u l=10u
+xrc2   ref2_c   ref2_q  vss    rppd w=0.5u  l=7.6u
+xqr2   ref2_q   ref2_b  ref2_e vss npn13G2 Nx=1
+xre2   ref2_e   vss     vss    rppd w=1u    l=6.92u
 
 * buffer sink reference, helper cut at helpf
-xmf    buf_c  gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmhf   buf_c  ctat_g  vdd    vdd sg13_hv_pmos w=5u  l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xcf    buf_c  vss            cap_cmim w=34u l=34u
-xqhf   vdd    buf_c   helpf  vss npn13G2 Nx=1
-xrlf   vbuf   vss     vss    rppd w=0.5u  l=172.8u
-xqf    buf_c  vbuf    buf_e  vss npn13G2 Nx=1
-xrf    buf_e  vss     vss    rppd w=1u    l=20u
+xmf    buf_c    gate    vdd    vdd sg13_hv_pmos w=5u   l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmhf   buf_c    ctat_g  vdd    vdd sg13_hv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xcf    buf_c    vss            cap_cmim w=24u l=24u
+xrhf   vdd      helpf_c vss    rppd w=0.5u  l=38.2u
+xqhf   helpf_c  buf_c   helpf   vss npn13G2 Nx=1
+xrlf   vbuf     vss     vss    rppd w=0.5u  l=86.0u b=1
+xrcf   buf_c    buf_q   vss    rppd w=0.5u  l=15.2u
+xqf    buf_q    vbuf    buf_e  vss npn13G2 Nx=1
+xrf    buf_e    vss     vss    rppd w=1u    l=41.8u
 
 * mixer replica current
-xmx    iref_mix gate  vdd    vdd sg13_hv_pmos w=6.4u l=1u ng=1 as=2.18p ad=2.18p ps=13.48u pd=13.48u
+xmx    iref_mix gate    vdd    vdd sg13_hv_pmos w=6.4u l=1u ng=1 as=2.18p ad=2.18p ps=13.48u pd=13.48u
 
 * upper base generator, cut between rep_x and rep_b
-xrdt   vdd    half    vss    rppd w=0.5u  l=961u
-xrdb   half   vss     vss    rppd w=0.5u  l=961u
-xrby   vbu    rep_x   vss    rppd w=0.5u  l=2461u
-xcby   vbu    rep_x          cap_cmim w=10u l=10u
-xqy    vdd    rep_b   rep_e  vss npn13G2 Nx=1
-xry    rep_e  sense   vss    rppd w=0.5u  l=7.6u
-xqs    sense  vbuf    sink_e vss npn13G2 Nx=1
-xrs    sink_e vss     vss    rppd w=0.5u  l=20u
-xqp1   load   sense   tail1  vss npn13G2 Nx=1
-xqp2   drive  half    tail2  vss npn13G2 Nx=1
-xrd1   tail1  tail    vss    rppd w=0.5u  l=18.96u
-xrd2   tail2  tail    vss    rppd w=0.5u  l=18.96u
-xrt    tail   vss     vss    rppd w=0.5u  l=55u
-xma    load   load    vdd    vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmb    drive  load    vdd    vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmu    vbu    drive   vdd    vdd sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-xrbl   vbu    vss     vss    rppd w=0.5u  l=404u
-xcm    drive  miller         cap_cmim w=30u l=30u
-xrm    miller vbu     vss    rppd w=0.5u  l=20u
+xrdt   vdd      half    vss    rppd w=0.5u  l=79.4u b=5
+xrdb   half     vss     vss    rppd w=0.5u  l=79.4u b=5
+xrby   vbu      rep_x   vss    rppd w=0.5u  l=97.74u b=24
+xcby   vbu      rep_x          cap_cmim w=10u l=10u
+xqy    vdd      rep_b   rep_e  vss npn13G2 Nx=1
+xry    rep_e    sense   vss    rppd w=0.5u  l=7.6u
+xqs    sense    sink_b  sink_e vss npn13G2 Nx=1
+xrs    sink_e   vss     vss    rppd w=0.5u  l=20u
+xqp1   load     sense   tail1  vss npn13G2 Nx=1
+xqp2   drive    half    tail2  vss npn13G2 Nx=1
+xrd1   tail1    tail    vss    rppd w=0.5u  l=18.96u
+xrd2   tail2    tail    vss    rppd w=0.5u  l=18.96u
+xrt    tail     vss     vss    rppd w=0.5u  l=38.2u
+xma    load     load    vdd    vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmb    drive    load    vdd    vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmu    vbu      drive   vdd    vdd sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+xrbl   vbu      vss     vss    rppd w=0.5u  l=66.7u b=5
+xcm    drive    miller         cap_cmim w=21u l=21u
+xrm    miller   vbu     vss    rppd w=0.5u  l=20u
+
+* replica sink reference
+xmsp   sink_b   gate    vdd    vdd sg13_hv_pmos w=2.55u l=1u ng=1 as=0.87p ad=0.87p ps=5.78u pd=5.78u
+xmsc   sink_b   ctat_g  vdd    vdd sg13_hv_pmos w=1.25u l=1u ng=1 as=0.43p ad=0.43p ps=3.18u pd=3.18u
+xqsr   sink_b   sink_b  sinkr_e vss npn13G2 Nx=1
+xrsr   sinkr_e  vss     vss    rppd w=0.5u  l=42.4u
 
 * estimated wire loads
 cwgate gate     vss 20f
@@ -115,6 +118,7 @@ cwvbl2 vbl2     vss 10f
 cwvbu  vbu      vss 10f
 cwvbuf vbuf     vss 10f
 cwmix  iref_mix vss 10f
+cwsink sink_b   vss 5f
 
 .ends bias_loopcut
 
