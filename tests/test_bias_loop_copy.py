@@ -58,7 +58,7 @@ def test_copy_matches_cell():
 def test_changed_size_is_caught():
     bias = (ROOT / "cells/bias.sp").read_text()
     bench = (ROOT / "benches/bias_loop.sp").read_text()
-    changed = re.sub(r"(?m)^(xcr1\s.*)w=30u", r"\1w=20u", bias)
+    changed = re.sub(r"(?m)^(xcr1\s.*?)w=[0-9.]+u", r"\g<1>w=99u", bias)
     assert changed != bias
     assert differences(changed, bench) != []
 
