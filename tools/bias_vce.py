@@ -53,7 +53,11 @@ def deck(text):
     lines.append("let ibias_ua = i(vbias)*1e6")
     lines.append("let ilna1_ma = @q.xlna.xs1.xqa.qnpn13g2[ic]*1e3")
     lines.append("let ilna2_ma = @q.xlna.xs2.xqa.qnpn13g2[ic]*1e3")
-    lines.append("print ibias_ua ilna1_ma ilna2_ma")
+    lines.append("let ib_qa1_ua = @q.xlna.xs1.xqa.qnpn13g2[ib]*1e6")
+    lines.append("let ib_qa2_ua = @q.xlna.xs2.xqa.qnpn13g2[ib]*1e6")
+    lines.append("let ib_xqr1_na = @q.xbias.xqr1.qnpn13g2[ib]*1e9")
+    lines.append("let ib_xqr2_na = @q.xbias.xqr2.qnpn13g2[ib]*1e9")
+    lines.append("print ibias_ua ilna1_ma ilna2_ma ib_qa1_ua ib_qa2_ua ib_xqr1_na ib_xqr2_na")
     for prefix in ("vce", "vbe", "ic"):
         suffix = "_ua" if prefix == "ic" else ""
         lines.append("print " + " ".join(f"{prefix}_{name}{suffix}" for name in names))
