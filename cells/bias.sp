@@ -9,11 +9,12 @@
 * ------------------------------------------------------------------------------
 * The two sides are separate unit devices because the kit draws one mismatch
 * sample per instance, and copies made with m would share it. One busy unit
-* against eight keeps the large side's VBE above the model's 0.65 V at 85 C.
-xm1    base   gate  vdd    vdd sg13_hv_pmos w=26.4u l=1u ng=3 as=6.34p ad=6.34p ps=36.8u pd=36.8u  $ VSG 1.11 V at 87 uA
+* against eight keeps the large side's VBE near 0.66 V at 85 C, inside
+* the model's 0.65 V limit, where sixteen small units fell to 0.63 V.
+xm1    base   gate  vdd    vdd sg13_hv_pmos w=26.4u l=1u ng=3 as=6.34p ad=6.34p ps=36.8u pd=36.8u  $ VSG 1.11 V at 88 uA, copies keep their widths
 xm2    gate   gate  vdd    vdd sg13_hv_pmos w=26.4u l=1u ng=3 as=6.34p ad=6.34p ps=36.8u pd=36.8u
-xq1    base   base  vss    vss npn13G2 Nx=1                        $ 87 uA, VBE 0.77 V
-xq2a   gate   base  core_e vss npn13G2 Nx=1                        $ 8 units against 1
+xq1    base   base  vss    vss npn13G2 Nx=1                        $ 88 uA, VBE 0.79 V
+xq2a   gate   base  core_e vss npn13G2 Nx=1                        $ 11 uA each, 8 units against 1
 xq2b   gate   base  core_e vss npn13G2 Nx=1
 xq2c   gate   base  core_e vss npn13G2 Nx=1
 xq2d   gate   base  core_e vss npn13G2 Nx=1
@@ -21,7 +22,7 @@ xq2e   gate   base  core_e vss npn13G2 Nx=1
 xq2f   gate   base  core_e vss npn13G2 Nx=1
 xq2g   gate   base  core_e vss npn13G2 Nx=1
 xq2h   gate   base  core_e vss npn13G2 Nx=1
-xrcore core_e vss   vss    rppd w=2u    l=4.8u                     $ 660 ohm, 58 mV across it
+xrcore core_e vss   vss    rppd w=2u    l=4.8u                     $ 660 ohm, 58 mV across it at 88 uA
 
 * ------------------------------------------------------------------------------
 * Start-up
@@ -29,7 +30,7 @@ xrcore core_e vss   vss    rppd w=2u    l=4.8u                     $ 660 ohm, 58
 * xqsu feeds the base line while the core is off. Once the core runs, xqoff
 * saturates and holds start near 15 mV, so xqsu is off. Both devices sit
 * outside the model's VCE and VBE range by design and are exempt from it.
-xrsu   vdd     start   vss rppd w=0.5u  l=79.4u b=5                $ 250 kohm, 10 uA
+xrsu   vdd     start   vss rppd w=0.5u  l=79.4u b=5                $ 247 kohm, 10 uA
 xqsu   vdd     start   start_e vss npn13G2 Nx=1
 xrsue  start_e base    vss rppd w=0.5u  l=38.2u                    $ 20 kohm limits the kick
 xqoff  start   base    vss vss npn13G2 Nx=1
@@ -41,30 +42,31 @@ xqoff  start   base    vss vss npn13G2 Nx=1
 * reference current comes from here, which flattens the LNA current over
 * temperature. Only then does the process spread fit inside 2.5 to 4 mA, because
 * Qa's self-heating and emitter resistance already widen it.
-xmd    ctat_top gate     vdd    vdd sg13_hv_pmos w=3.2u l=1u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u  $ 11 uA, diodes above 0.65 V at 85 C
+xmd    ctat_top gate     vdd    vdd sg13_hv_pmos w=3.2u l=1u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u  $ 11 uA, diodes at 0.66 V at ff_hot
 xqd2   ctat_top ctat_top ctat_mid vss npn13G2 Nx=1
 xqd1   ctat_mid ctat_mid vss    vss npn13G2 Nx=1
 xqc    ctat_g   ctat_top ctat_e vss npn13G2 Nx=1
-xrctat ctat_e   vss      vss    rppd w=0.5u  l=59u                  $ 30.8 kohm, 23 uA at 0.69 V
+xrctat ctat_e   vss      vss    rppd w=0.5u  l=59u                  $ 30.8 kohm, 23 uA at 0.71 V
 xmhd   ctat_g   ctat_g   vdd    vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * ------------------------------------------------------------------------------
 * LNA stage 1 reference and beta helper
 * ------------------------------------------------------------------------------
-* Qa (Nx=4) copies xqr1 (Nx=1) at 64 times its current. xrc1 and xrh1 hold
-* both devices below 1.6 V VCE. Base drops match when
-* Rb = Rfeed * IB(Qa) / IB(xqr1), with Rfeed the 4 kohm of Qa's base feed.
+* Qa (Nx=4) copies xqr1 (Nx=1) at 63 times its current. xrc1 and xrh1 hold
+* both devices below the model's 1.6 V VCE. The base drops cancel when
+* Rb = Rfeed * IB(Qa) / IB(xqr1), with Rfeed the 3.98 kohm of Qa's base feed.
+* At tt that is 3.98 kohm * 4.90 uA / 56.8 nA = 343 kohm.
 xmr1   ref1_c   gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ 31 uA PTAT
 xmh1   ref1_c   ctat_g  vdd    vdd sg13_hv_pmos w=6u  l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ 17 uA CTAT
 xcr1   ref1_c   vss            cap_cmim w=21u l=21u                $ 0.66 pF, dominant pole, 72 deg at ff_hot
 xrh1   vdd      help1_c vss    rppd w=0.5u  l=38.2u                $ 20 kohm, 0.3 V
 xqh1   help1_c  ref1_c  vbl1   vss npn13G2 Nx=1                    $ 15 uA, 10 uA bleed plus Qa's base current
 xrl1   vbl1     vss     vss    rppd w=0.5u  l=84.1u b=1            $ 88 kohm bleed
-xrb1   vbl1     ref1_b  vss    rppd w=0.5u  l=66.4u b=9            $ 349 kohm
+xrb1   vbl1     ref1_b  vss    rppd w=0.5u  l=66.4u b=9            $ 345 kohm
 xcb1   vbl1     ref1_b         cap_cmim w=10u l=10u                $ 150 fF, bypasses the pole of xrb1
-xrc1   ref1_c   ref1_q  vss    rppd w=0.5u  l=7.6u                 $ 4.09 kohm, 0.2 V
-xqr1   ref1_q   ref1_b  ref1_e vss npn13G2 Nx=1                    $ 48 uA
-xre1   ref1_e   vss     vss    rppd w=1u    l=6.75u                $ 1.83 kohm, Qa at 3.15 mA
+xrc1   ref1_c   ref1_q  vss    rppd w=0.5u  l=7.6u                 $ 4.09 kohm, 0.21 V
+xqr1   ref1_q   ref1_b  ref1_e vss npn13G2 Nx=1                    $ 51 uA
+xre1   ref1_e   vss     vss    rppd w=1u    l=6.75u                $ 1.83 kohm, Qa at 3.17 mA
 
 * ------------------------------------------------------------------------------
 * LNA stage 2 reference and beta helper
@@ -80,7 +82,7 @@ xrb2   vbl2     ref2_b  vss    rppd w=0.5u  l=66.4u b=9
 xcb2   vbl2     ref2_b         cap_cmim w=10u l=10u
 xrc2   ref2_c   ref2_q  vss    rppd w=0.5u  l=7.6u
 xqr2   ref2_q   ref2_b  ref2_e vss npn13G2 Nx=1
-xre2   ref2_e   vss     vss    rppd w=1u    l=6.92u                $ 1.87 kohm, Qa at 3.15 mA
+xre2   ref2_e   vss     vss    rppd w=1u    l=6.92u                $ 1.87 kohm, Qa at 3.18 mA
 
 * ------------------------------------------------------------------------------
 * IF buffer sink reference
@@ -92,8 +94,8 @@ xrhf   vdd      helpf_c vss    rppd w=0.5u  l=38.2u                $ 20 kohm
 xqhf   helpf_c  buf_c   vbuf   vss npn13G2 Nx=1
 xrlf   vbuf     vss     vss    rppd w=0.5u  l=86.0u b=1            $ 90 kohm bleed, 11 uA
 xrcf   buf_c    buf_q   vss    rppd w=0.5u  l=15.2u                $ 8.04 kohm, 0.19 V
-xqf    buf_q    vbuf    buf_e  vss npn13G2 Nx=1                    $ 23.5 uA
-xrf    buf_e    vss     vss    rppd w=1u    l=41.8u                $ 10.9 kohm, sink at 1.5 mA
+xqf    buf_q    vbuf    buf_e  vss npn13G2 Nx=1                    $ 24 uA
+xrf    buf_e    vss     vss    rppd w=1u    l=41.8u                $ 10.9 kohm, sink at 1.51 mA
 
 * ------------------------------------------------------------------------------
 * Mixer replica current
@@ -109,15 +111,15 @@ xmx    iref_mix gate    vdd    vdd sg13_hv_pmos w=6.4u l=1u ng=1 as=2.18p ad=2.1
 * 3 mA and xqy's at 25 uA less half of the stage's 60 mV feed drop. xrby
 * carries xqy's base current and drops 40 mV, 1.7 times Qb's base drop in its
 * 4 kohm feed, so vbu also rises with the slow corners' emitter resistance in Qb.
-xrdt   vdd      half    vss    rppd w=0.5u  l=79.4u b=5            $ 250 kohm
+xrdt   vdd      half    vss    rppd w=0.5u  l=79.4u b=5            $ 247 kohm, 5 uA
 xrdb   half     vss     vss    rppd w=0.5u  l=79.4u b=5
-xrby   vbu      rep_b   vss    rppd w=0.5u  l=97.74u b=24          $ 1.28 Mohm
+xrby   vbu      rep_b   vss    rppd w=0.5u  l=97.74u b=24          $ 1.26 Mohm, kept because a busier replica costs 25 uA
 xcby   vbu      rep_b          cap_cmim w=10u l=10u                $ 150 fF, bypasses the pole of xrby
 xqy    vdd      rep_b   rep_e  vss npn13G2 Nx=1
 xry    rep_e    sense   vss    rppd w=0.5u  l=7.6u                 $ 4.09 kohm
 xqs    sense    sink_b  sink_e vss npn13G2 Nx=1                    $ 25 uA
 xrs    sink_e   vss     vss    rppd w=0.5u  l=20u                  $ 10.5 kohm, 0.26 V
-xqp1   load     sense   tail1  vss npn13G2 Nx=1                    $ 11 uA each side
+xqp1   load     sense   tail1  vss npn13G2 Nx=1                    $ 11 uA each side, VBE 0.654 V at ff_lv_hot
 xqp2   drive    half    tail2  vss npn13G2 Nx=1
 xrd1   tail1    tail    vss    rppd w=0.5u  l=18.96u               $ 10 kohm, cuts the pair's offset
 xrd2   tail2    tail    vss    rppd w=0.5u  l=18.96u
@@ -136,8 +138,8 @@ xrm    miller   vbu     vss    rppd w=0.5u  l=20u                  $ 10.5 kohm z
 * buffer's loop and the vbu split are set apart. xqs runs at twice its current.
 xmsp   sink_b   gate    vdd    vdd sg13_hv_pmos w=2.55u l=1u ng=1 as=0.87p ad=0.87p ps=5.78u pd=5.78u  $ 8.4 uA PTAT
 xmsc   sink_b   ctat_g  vdd    vdd sg13_hv_pmos w=1.25u l=1u ng=1 as=0.43p ad=0.43p ps=3.18u pd=3.18u  $ 3.6 uA CTAT
-xqsr   sink_b   sink_b  sinkr_e vss npn13G2 Nx=1                   $ 12.5 uA
-xrsr   sinkr_e  vss     vss    rppd w=0.5u  l=42.4u                $ 22.2 kohm
+xqsr   sink_b   sink_b  sinkr_e vss npn13G2 Nx=1                   $ 12.7 uA
+xrsr   sinkr_e  vss     vss    rppd w=0.5u  l=42.4u                $ 22.2 kohm, xqs at 24.9 uA
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
