@@ -13,3 +13,4 @@ The files are listed below with the command that made them.
 | `bench_times.md` | the same run, from its run folders | CPU time of each bench run |
 | `review_runs.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0` | the runs that the design review asks for |
 | `meas_checks.md` | `python3 -m pytest tests/test_nf.py tests/test_passives.py` decks | NF measurement and coil Q checks |
+| `bias_range.md` | `signoff sim` of bias_vce, bias_loop, bias_start and lna_dc, single corners and crossings | bias devices inside the model's range, loop margins, start-up, start-up fault |
