@@ -15,7 +15,7 @@
 .subckt bias_loopcut vdd vss vbl1 vbl2 vbu vbuf iref_mix core_x base help1 help2 helpf rep_x rep_b
 
 * core
-xm1    core_x   gate  vdd    vdd sg13_hv_pmos w=26.4u l=1u ng=3 as=6.34p ad=6.34p ps=36.8u pd=36.8u
+xm1    core_x gate  vdd    vdd sg13_hv_pmos w=26.4u l=1u ng=3 as=6.34p ad=6.34p ps=36.8u pd=36.8u
 xm2    gate   gate  vdd    vdd sg13_hv_pmos w=26.4u l=1u ng=3 as=6.34p ad=6.34p ps=36.8u pd=36.8u
 xq1    base   base  vss    vss npn13G2 Nx=1
 xq2a   gate   base  core_e vss npn13G2 Nx=1
@@ -47,7 +47,7 @@ xmr1   ref1_c   gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p 
 xmh1   ref1_c   ctat_g  vdd    vdd sg13_hv_pmos w=6u  l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xcr1   ref1_c   vss            cap_cmim w=21u l=21u
 xrh1   vdd      help1_c vss    rppd w=0.5u  l=38.2u
-xqh1   help1_c  ref1_c  help1   vss npn13G2 Nx=1
+xqh1   help1_c  ref1_c  help1  vss npn13G2 Nx=1
 xrl1   vbl1     vss     vss    rppd w=0.5u  l=84.1u b=1
 xrb1   vbl1     ref1_b  vss    rppd w=0.5u  l=66.4u b=9
 xcb1   vbl1     ref1_b         cap_cmim w=10u l=10u
@@ -60,7 +60,7 @@ xmr2   ref2_c   gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p 
 xmh2   ref2_c   ctat_g  vdd    vdd sg13_hv_pmos w=6u  l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xcr2   ref2_c   vss            cap_cmim w=21u l=21u
 xrh2   vdd      help2_c vss    rppd w=0.5u  l=38.2u
-xqh2   help2_c  ref2_c  help2   vss npn13G2 Nx=1
+xqh2   help2_c  ref2_c  help2  vss npn13G2 Nx=1
 xrl2   vbl2     vss     vss    rppd w=0.5u  l=84.1u b=1
 xrb2   vbl2     ref2_b  vss    rppd w=0.5u  l=66.4u b=9
 xcb2   vbl2     ref2_b         cap_cmim w=10u l=10u
@@ -73,7 +73,7 @@ xmf    buf_c    gate    vdd    vdd sg13_hv_pmos w=5u   l=1u ng=1 as=1.7p ad=1.7p
 xmhf   buf_c    ctat_g  vdd    vdd sg13_hv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xcf    buf_c    vss            cap_cmim w=24u l=24u
 xrhf   vdd      helpf_c vss    rppd w=0.5u  l=38.2u
-xqhf   helpf_c  buf_c   helpf   vss npn13G2 Nx=1
+xqhf   helpf_c  buf_c   helpf  vss npn13G2 Nx=1
 xrlf   vbuf     vss     vss    rppd w=0.5u  l=86.0u b=1
 xrcf   buf_c    buf_q   vss    rppd w=0.5u  l=15.2u
 xqf    buf_q    vbuf    buf_e  vss npn13G2 Nx=1
