@@ -39,8 +39,8 @@ xmd    ctat_top gate     vdd    vdd sg13_hv_pmos w=3.2u l=1u ng=1 as=1.09p ad=1.
 xqd2   ctat_top ctat_top ctat_mid vss npn13G2 Nx=1
 xqd1   ctat_mid ctat_mid vss    vss npn13G2 Nx=1
 xqc    ctat_g   ctat_top ctat_e vss npn13G2 Nx=1
-xrctat ctat_e   vss      vss    rppd w=0.5u  l=59u
-xmhd   ctat_g   ctat_g   vdd    vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrctat ctat_e   vss      vss    rppd w=0.5u  l=58.75u b=1
+xmhd   ctat_g   ctat_g   vdd    vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * stage 1 reference, helper cut at help1
 xmr1   ref1_c   gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -85,12 +85,12 @@ xmx    iref_mix gate    vdd    vdd sg13_hv_pmos w=6.4u l=1u ng=1 as=2.18p ad=2.1
 * upper base generator, cut between rep_x and rep_b
 xrdt   vdd      half    vss    rppd w=0.5u  l=79.4u b=5
 xrdb   half     vss     vss    rppd w=0.5u  l=79.4u b=5
-xrby   vbu      rep_x   vss    rppd w=0.5u  l=97.74u b=24
+xrby   vbu      rep_x   vss    rppd w=0.5u  l=81.0u b=19
 xcby   vbu      rep_x          cap_cmim w=10u l=10u
 xqy    vdd      rep_b   rep_e  vss npn13G2 Nx=1
-xry    rep_e    sense   vss    rppd w=0.5u  l=7.6u
+xry    rep_e    sense   vss    rppd w=0.5u  l=4.56u
 xqs    sense    sink_b  sink_e vss npn13G2 Nx=1
-xrs    sink_e   vss     vss    rppd w=0.5u  l=20u
+xrs    sink_e   vss     vss    rppd w=0.5u  l=12.92u
 xqp1   load     sense   tail1  vss npn13G2 Nx=1
 xqp2   drive    half    tail2  vss npn13G2 Nx=1
 xrd1   tail1    tail    vss    rppd w=0.5u  l=18.96u

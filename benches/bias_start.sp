@@ -10,9 +10,10 @@ rlo   lo_in  0 50
 rif   if_out 0 50
 xrx   vdd 0 rf_in lo_in if_out rx
 
-* Gear integration avoids a NaN temperature in the IF buffer's sink during the
-* 1 us ramp at ff_hot, where trapezoidal steps stalled at 0.45 us.
-.option method=gear
+* Gear integration with a tighter reltol avoids a NaN temperature in the IF
+* buffer's sink during the 1 us ramp at ff_hot, where the default settings and
+* gear alone both stalled at 0.45 us, when the core turns on.
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

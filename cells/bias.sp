@@ -45,9 +45,9 @@ xqoff  start   base    vss vss npn13G2 Nx=1
 xmd    ctat_top gate     vdd    vdd sg13_hv_pmos w=3.2u l=1u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u  $ 11 uA, diodes at 0.66 V at ff_hot
 xqd2   ctat_top ctat_top ctat_mid vss npn13G2 Nx=1
 xqd1   ctat_mid ctat_mid vss    vss npn13G2 Nx=1
-xqc    ctat_g   ctat_top ctat_e vss npn13G2 Nx=1
-xrctat ctat_e   vss      vss    rppd w=0.5u  l=59u                  $ 30.8 kohm, 23 uA at 0.71 V
-xmhd   ctat_g   ctat_g   vdd    vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xqc    ctat_g   ctat_top ctat_e vss npn13G2 Nx=1                   $ VBE 0.654 V at ff_hot
+xrctat ctat_e   vss      vss    rppd w=0.5u  l=58.75u b=1           $ 61.6 kohm, 12 uA at 0.74 V
+xmhd   ctat_g   ctat_g   vdd    vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ------------------------------------------------------------------------------
 * LNA stage 1 reference and beta helper
@@ -55,7 +55,7 @@ xmhd   ctat_g   ctat_g   vdd    vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72
 * Qa (Nx=4) copies xqr1 (Nx=1) at 63 times its current. xrc1 and xrh1 hold
 * both devices below the model's 1.6 V VCE. The base drops cancel when
 * Rb = Rfeed * IB(Qa) / IB(xqr1), with Rfeed the 3.98 kohm of Qa's base feed.
-* At tt that is 3.98 kohm * 4.90 uA / 56.8 nA = 343 kohm.
+* At tt that is 3.98 kohm * 4.94 uA / 57.1 nA = 345 kohm.
 xmr1   ref1_c   gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ 31 uA PTAT
 xmh1   ref1_c   ctat_g  vdd    vdd sg13_hv_pmos w=6u  l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ 17 uA CTAT
 xcr1   ref1_c   vss            cap_cmim w=21u l=21u                $ 0.66 pF, dominant pole, 72 deg at ff_hot
@@ -66,7 +66,7 @@ xrb1   vbl1     ref1_b  vss    rppd w=0.5u  l=66.4u b=9            $ 345 kohm
 xcb1   vbl1     ref1_b         cap_cmim w=10u l=10u                $ 150 fF, bypasses the pole of xrb1
 xrc1   ref1_c   ref1_q  vss    rppd w=0.5u  l=7.6u                 $ 4.09 kohm, 0.21 V
 xqr1   ref1_q   ref1_b  ref1_e vss npn13G2 Nx=1                    $ 51 uA
-xre1   ref1_e   vss     vss    rppd w=1u    l=6.75u                $ 1.83 kohm, Qa at 3.17 mA
+xre1   ref1_e   vss     vss    rppd w=1u    l=6.75u                $ 1.83 kohm, Qa at 3.19 mA
 
 * ------------------------------------------------------------------------------
 * LNA stage 2 reference and beta helper
@@ -82,7 +82,7 @@ xrb2   vbl2     ref2_b  vss    rppd w=0.5u  l=66.4u b=9
 xcb2   vbl2     ref2_b         cap_cmim w=10u l=10u
 xrc2   ref2_c   ref2_q  vss    rppd w=0.5u  l=7.6u
 xqr2   ref2_q   ref2_b  ref2_e vss npn13G2 Nx=1
-xre2   ref2_e   vss     vss    rppd w=1u    l=6.92u                $ 1.87 kohm, Qa at 3.18 mA
+xre2   ref2_e   vss     vss    rppd w=1u    l=6.92u                $ 1.87 kohm, Qa at 3.20 mA
 
 * ------------------------------------------------------------------------------
 * IF buffer sink reference
@@ -107,18 +107,20 @@ xmx    iref_mix gate    vdd    vdd sg13_hv_pmos w=6.4u l=1u ng=1 as=2.18p ad=2.1
 * ------------------------------------------------------------------------------
 * vbu sits only 0.26 V below vdd at ss_cold, so a PMOS drives it. The loop
 * holds sense at half the supply, which puts vbu at vdd/2 + VBE(xqy) + the
-* drops in xry and xrby. xry adds 103 mV, the difference between Qb's VBE at
-* 3 mA and xqy's at 25 uA less half of the stage's 60 mV feed drop. xrby
-* carries xqy's base current and drops 40 mV, 1.7 times Qb's base drop in its
+* drops in xry and xrby. xry adds 92 mV, the difference between Qb's VBE at
+* 3 mA and xqy's at 37 uA less half of the stage's 60 mV feed drop. xrby
+* carries xqy's base current and drops 39 mV, 1.6 times Qb's base drop in its
 * 4 kohm feed, so vbu also rises with the slow corners' emitter resistance in Qb.
+* xqy runs at 37 uA so that its base current is large enough for xrby to stay
+* at 840 kohm.
 xrdt   vdd      half    vss    rppd w=0.5u  l=79.4u b=5            $ 247 kohm, 5 uA
 xrdb   half     vss     vss    rppd w=0.5u  l=79.4u b=5
-xrby   vbu      rep_b   vss    rppd w=0.5u  l=97.74u b=24          $ 1.26 Mohm, kept because a busier replica costs 25 uA
+xrby   vbu      rep_b   vss    rppd w=0.5u  l=81.0u b=19           $ 840 kohm
 xcby   vbu      rep_b          cap_cmim w=10u l=10u                $ 150 fF, bypasses the pole of xrby
 xqy    vdd      rep_b   rep_e  vss npn13G2 Nx=1
-xry    rep_e    sense   vss    rppd w=0.5u  l=7.6u                 $ 4.09 kohm
-xqs    sense    sink_b  sink_e vss npn13G2 Nx=1                    $ 25 uA
-xrs    sink_e   vss     vss    rppd w=0.5u  l=20u                  $ 10.5 kohm, 0.26 V
+xry    rep_e    sense   vss    rppd w=0.5u  l=4.56u                $ 2.51 kohm
+xqs    sense    sink_b  sink_e vss npn13G2 Nx=1                    $ 37 uA
+xrs    sink_e   vss     vss    rppd w=0.5u  l=12.92u               $ 6.86 kohm, 0.25 V
 xqp1   load     sense   tail1  vss npn13G2 Nx=1                    $ 11 uA each side, VBE 0.654 V at ff_lv_hot
 xqp2   drive    half    tail2  vss npn13G2 Nx=1
 xrd1   tail1    tail    vss    rppd w=0.5u  l=18.96u               $ 10 kohm, cuts the pair's offset
@@ -126,20 +128,21 @@ xrd2   tail2    tail    vss    rppd w=0.5u  l=18.96u
 xrt    tail     vss     vss    rppd w=0.5u  l=38.2u                $ 20 kohm tail
 xma    load     load    vdd    vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmb    drive    load    vdd    vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmu    vbu      drive   vdd    vdd sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ 23 uA, still in control at 0.26 V VSD
+xmu    vbu      drive   vdd    vdd sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ still in control at 0.26 V VSD
 xrbl   vbu      vss     vss    rppd w=0.5u  l=66.7u b=5            $ 210 kohm bleed
-xcm    drive    miller         cap_cmim w=21u l=21u                $ 0.66 pF Miller, 66 deg at ff_hot
+xcm    drive    miller         cap_cmim w=21u l=21u                $ 0.66 pF Miller, 65 deg at ff_hot
 xrm    miller   vbu     vss    rppd w=0.5u  l=20u                  $ 10.5 kohm zero
 
 * ------------------------------------------------------------------------------
 * Replica sink reference
 * ------------------------------------------------------------------------------
 * xqs has its own 70/30 PTAT and CTAT reference rather than vbuf, so the IF
-* buffer's loop and the vbu split are set apart. xqs runs at twice its current.
+* buffer's loop and the vbu split are set apart. xqs runs at 2.9 times its
+* current.
 xmsp   sink_b   gate    vdd    vdd sg13_hv_pmos w=2.55u l=1u ng=1 as=0.87p ad=0.87p ps=5.78u pd=5.78u  $ 8.4 uA PTAT
 xmsc   sink_b   ctat_g  vdd    vdd sg13_hv_pmos w=1.25u l=1u ng=1 as=0.43p ad=0.43p ps=3.18u pd=3.18u  $ 3.6 uA CTAT
 xqsr   sink_b   sink_b  sinkr_e vss npn13G2 Nx=1                   $ 12.7 uA
-xrsr   sinkr_e  vss     vss    rppd w=0.5u  l=42.4u                $ 22.2 kohm, xqs at 24.9 uA
+xrsr   sinkr_e  vss     vss    rppd w=0.5u  l=42.4u                $ 22.2 kohm, xqs at 36.8 uA
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
