@@ -28,7 +28,7 @@ xrcore core_e vss   vss    rppd w=2u    l=4.8u                     $ 660 ohm, 58
 * Start-up
 * ------------------------------------------------------------------------------
 * xqsu feeds the base line while the core is off. Once the core runs, xqoff
-* saturates and holds start near 15 mV, so xqsu is off. Both devices sit
+* saturates and holds start near 11 mV, so xqsu is off. Both devices sit
 * outside the model's VCE and VBE range by design and are exempt from it.
 xrsu   vdd     start   vss rppd w=0.5u  l=79.4u b=5                $ 247 kohm, 10 uA
 xqsu   vdd     start   start_e vss npn13G2 Nx=1
