@@ -112,6 +112,10 @@ alone, with `maxord=2`, with a lower `gmin` or with tighter `abstol` and
 decoupling capacitors. Gear with `reltol=1e-4`, and gear with a 0.5 ns step
 cap, each passed, and the bench now sets the first.
 
+Under mismatch, `signoff sim signoff/bagnar.toml bias_start --corner tt --out build/startmm -j 2`
+(30 fixed-seed samples) gave a least stage current of 2.295 mA (sample 20)
+and a largest of 3.407 mA.
+
 The start-up fault (`tests/faults/startup_clamp.patch`) was applied with
 `patch -p1` to a copy of the work tree under `build/`, and
 `signoff sim signoff/bagnar.toml bias_start --corner tt --out build/fault_tt -j 1 --samples 0`
@@ -150,14 +154,38 @@ the five corners on this cell and on the former one) gave a sink current within
 largest vbu change is -7.7 mV at ss_hot, where the stage current also fell from
 3.12 to 3.03 mA.
 
-## 6. Resistor length
+Under mismatch, `signoff sim signoff/bagnar.toml lna_dc --corner tt --out build/dcmm2 -j 2`
+(30 fixed-seed samples) gave VCE from 1.172 to 1.246 V and an LNA current
+spread (sigma/mean) of 0.067, against 0.074 before.
+
+## 6. Other rows the bias moves
+
+The stage current moves the LNA's gain and noise, so the rows below were run
+once on this cell with
+`signoff sim signoff/bagnar.toml lna_noise lna_sp rx_cg --corner ss_hot,ff_cold -j 2 --samples 0`
+and `signoff sim signoff/bagnar.toml rx_dc rx_cg --corner tt -j 2 --samples 0`.
+The former figures come from the whole sign-off run recorded in
+`runs/signoff_schematic_values.csv`, and for S21 from `runs/review_runs.md`.
+
+| Figure | Corner | Now | Before |
+|---|---|---|---|
+| LNA NF (dB) | ss_hot | 5.53 | 5.52 |
+| LNA S11 worst (dB) | ff_cold | -10.98 | -11.28 |
+| LNA S21 at 60 GHz (dB) | ss_hot | 12.27 | 12.4 |
+| LNA mu least | ff_cold | 1.049 | 1.049 |
+| Conversion gain (dB) | ss_hot | 8.99 | 9.22 |
+| Conversion gain (dB) | ff_cold | 19.64 | 19.46 |
+| Conversion gain (dB) | tt | 14.78 | 14.78 |
+| DC power (mW) | tt | 21.11 | 20.81 |
+
+## 7. Resistor length
 
 The bias holds 2.99 Mohm of rppd, against 3.69 Mohm before, both by the kit
 model's length formula. The upper-base divider went from two 500 kohm
 resistors to two 247 kohm resistors, and xrby from 1.26 Mohm to 840 kohm,
 because the replica xqy now runs at 37 uA and so draws more base current. The
 CTAT branch went from 23 uA to 12 uA, which paid for that current and
-doubled xrctat to 61.6 kohm. xrby stays the largest resistor. Halving it again
-would need the replica at 50 uA, about 13 uA over the 0.5 mA budget. Every
-rppd longer than 60 um is written as a serpentine (`l` per segment and `b`
-bends, as the kit's model and PCell count them).
+doubled xrctat to 61.6 kohm. xrby stays the largest resistor. Cutting it to
+about 620 kohm would need the replica at 50 uA, about 13 uA over the 0.5 mA
+budget. Every rppd longer than 60 um is written as a serpentine (`l` per
+segment and `b` bends, as the kit's model and PCell count them).
