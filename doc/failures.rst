@@ -180,3 +180,29 @@ core into saturation while it started. It now drives the base line through
 altering a current source's AC magnitude upset the next operating point. The
 loop runs are unrolled and inject through a 1 S VCCS. The first operating
 point at ff_hot needed larger ``itl1`` and ``itl6``.
+
+22. Stage-current spread widened with the reference collector resistors
+-----------------------------------------------------------------------
+
+The collector resistors that hold the references below 1.6 V of VCE also
+lowered their VCB, and with it the avalanche current that had held the stage
+current down at ff_cold (the reference base current there had been -19 nA).
+The first cut of the change spanned 2.61 to 4.26 mA over the corners. The
+references now take about 65 % PTAT and 35 % CTAT current, which gives 2.72
+to 3.81 mA (``bias_start``, schematic). The rest of the spread comes from the
+rppd corner and the HBT corner.
+
+23. Start-up transient stopped at ff_hot
+----------------------------------------
+
+The 1 us ramp of ``bias_start`` stopped at 0.45 us, as the core turned on,
+with a NaN temperature in the IF buffer's sink device. Gear alone,
+``maxord=2``, a lower gmin, a tighter abstol and the former larger loop
+capacitors all failed the same way. The bench now runs with gear and
+``reltol=1e-4``.
+
+24. vbu loop without its bleed
+------------------------------
+
+Removing the 210 kohm bleed on vbu left two poles below 1 kHz (phase of
+-167 deg at 1 kHz at ff_cold, ``bias_loop``). The bleed stays.
