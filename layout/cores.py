@@ -207,7 +207,7 @@ class Row:
         wide = b * pitch + w
         x0 = snap(self.x + (1.0 if up else 0.2))
         count = max(1, int((w - 0.06 - VIA - 0.2) / PITCH) + 1)
-        width = None if w < 1 or up else min(w, 2.0)
+        width = 0.4 if b or up else (None if w < 1 else min(w, 2.0))
         ends = [(x0 + w / 2, -0.28, low), (x0 + b * pitch + w / 2, l + 0.28 if b % 2 == 0 else -0.28, high)]
         if b % 2 and up:
             self.place(key, x0 + wide, l, rotation=math.pi)
@@ -438,12 +438,107 @@ def lna1_core(kit):
 
 
 # ------------------------------------------------------------------------------
+# Bias
+# ------------------------------------------------------------------------------
+# The core's nine units form one common-centroid row, the lone diode in the
+# middle and a dummy at each end. The PMOS mirror pair is interdigitated finger
+# by finger, with its copies beside it. Long resistors and loop capacitors
+# share the top row.
+BIAS = {"vdd": "power", "vss": "power"}
+
+
+def bias(kit):
+    want = kit.want
+
+    def q(c, b, e, side="B"):
+        return ("npn", want("npn13G2", Nx=1), 1, c, b, e, side)
+
+    def r(w, l, low, high, b=0, up=False):
+        return ("res", want("rppd", w=f"{w}u", l=f"{l}u", b=b), w, l, low, high, b, up)
+
+    def cap(size, top, bottom):
+        return ("cap", want("cmim", w=f"{size}u", l=f"{size}u"), size, top, "B", bottom, "B")
+
+    def p(w, drain, gate, ng=1):
+        return ("pmos", want("pmosHV", w=f"{w}u", l="1u", ng=ng), ng, w / ng, drain, gate)
+
+    dummy = q("vss", "vss", "vss")
+    core = [dummy] + [q("gate", "base", "core_e")] * 4 + [q("base", "base", "vss")] \
+        + [q("gate", "base", "core_e")] * 4 + [dummy]
+    start = [r(2, 4.8, "core_e", "vss"),
+             q("start", "base", "vss"), q("vdd", "start", "start_e"),
+             q("ctat_top", "ctat_top", "ctat_mid"), q("ctat_mid", "ctat_mid", "vss"),
+             q("ctat_g", "ctat_top", "ctat_e")]
+    references = [
+        r(0.5, 7.6, "ref1_c", "ref1_q"), q("ref1_q", "ref1_b", "ref1_e"), r(1, 6.75, "ref1_e", "vss"),
+        q("help1_c", "ref1_c", "vbl1"),
+        r(0.5, 7.6, "ref2_c", "ref2_q"), q("ref2_q", "ref2_b", "ref2_e"), r(1, 6.92, "ref2_e", "vss"),
+        q("help2_c", "ref2_c", "vbl2"),
+        r(0.5, 15.2, "buf_c", "buf_q"), q("buf_q", "vbuf", "buf_e"), q("helpf_c", "buf_c", "vbuf"),
+        q("vdd", "rep_b", "rep_e"), r(0.5, 4.56, "rep_e", "sense"),
+        q("sense", "sink_b", "sink_e"), q("sink_b", "sink_b", "sinkr_e"), r(0.5, 12.92, "sink_e", "vss"),
+        q("load", "sense", "tail1"), r(0.5, 18.96, "tail1", "tail"),
+        r(0.5, 18.96, "tail2", "tail"), q("drive", "half", "tail2"),
+        r(0.5, 20, "miller", "vbu"),
+    ]
+    mirrors = [p(8.8, "base", "gate"), p(8.8, "gate", "gate")] * 3 + [
+        p(10, "ref1_c", "gate"), p(10, "ref2_c", "gate"), p(5, "buf_c", "gate"), p(6.4, "iref_mix", "gate"),
+        p(2.55, "sink_b", "gate"), p(3.2, "ctat_top", "gate"),
+        p(4, "ctat_g", "ctat_g"), p(6, "ref1_c", "ctat_g"), p(6, "ref2_c", "ctat_g"),
+        p(2.5, "buf_c", "ctat_g"), p(1.25, "sink_b", "ctat_g"),
+        p(8, "load", "load"), p(8, "drive", "load"), p(80, "vbu", "drive", 8)]
+    passives = [
+        r(0.5, 79.4, "vdd", "start", 5), r(0.5, 38.2, "start_e", "base"), r(0.5, 58.75, "ctat_e", "vss", 1),
+        r(0.5, 38.2, "help1_c", "vdd"), r(0.5, 84.1, "vbl1", "vss", 1), r(0.5, 66.4, "vbl1", "ref1_b", 9),
+        cap(10, "vbl1", "ref1_b"), cap(21, "ref1_c", "vss"),
+        r(0.5, 38.2, "help2_c", "vdd"), r(0.5, 84.1, "vbl2", "vss", 1), r(0.5, 66.4, "vbl2", "ref2_b", 9),
+        cap(10, "vbl2", "ref2_b"), cap(21, "ref2_c", "vss"),
+        r(0.5, 38.2, "helpf_c", "vdd"), r(0.5, 86.0, "vbuf", "vss", 1), r(1, 41.8, "buf_e", "vss"),
+        cap(24, "buf_c", "vss"),
+        r(0.5, 79.4, "vdd", "half", 5), r(0.5, 79.4, "half", "vss", 5), r(0.5, 81.0, "vbu", "rep_b", 19),
+        cap(10, "vbu", "rep_b"), r(0.5, 66.7, "vbu", "vss", 5), r(0.5, 38.2, "tail", "vss"),
+        r(0.5, 42.4, "sinkr_e", "vss"), cap(21, "drive", "miller"),
+    ]
+    rows = [core + start, references, mirrors, passives]
+
+    channels = [[], [], [], [], []]
+    for index, devices in enumerate(rows):
+        for kind, key, *args in devices:
+            for net, side in taps(kind, args):
+                channel = channels[index + 1 if side == "T" else index]
+                if net not in channel:
+                    channel.append(net)
+    pins = {"vbl1": "L", "vbl2": "L", "vbu": "L", "vbuf": "R", "iref_mix": "R", "vdd": "R"}
+    return draw("bias", kit, BIAS, rows, channels, pins)
+
+
+def taps(kind, args):
+    """The nets a device reaches and the side each leaves by."""
+    if kind == "npn":
+        nx, c, b, e, e_side = args
+        return [(c, "T"), (b, "B"), (e, e_side)]
+    if kind == "res":
+        w, l, low, high, b, up = args
+        if b % 2:
+            side = "T" if up else "B"
+            return [(low, side), (high, side)]
+        return [(low, "T" if up else "B"), (high, "T")]
+    if kind == "cap":
+        w, top, top_side, bottom, bottom_side = args
+        return [(top, top_side), (bottom, bottom_side)]
+    if kind == "pmos":
+        ng, fw, drain, gate = args
+        return [(drain, "B"), (gate, "B"), ("vdd", "T")]
+    raise SystemExit(f"cores: no taps for {kind}")
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     kit = Kit()
-    for make in (lna1_core,):
+    for make in (lna1_core, bias):
         cell, area = make(kit)
         library = gdstk.Library("bagnar", unit=1e-6, precision=1e-9)
         library.add(cell, *cell.dependencies(True))
