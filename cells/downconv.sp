@@ -24,9 +24,9 @@ xlrf   rf     mix_rf  coil l=75p
 * ------------------------------------------------------------------------------
 * LO match
 * ------------------------------------------------------------------------------
-* The two coils with xclo give about 0.53 V of gate swing for 0 dBm at
-* 54.2 GHz. The gate peaks at 1.13 V at tt and at most 1.23 V over the corners
-* and the LO band.
+* The two coils with xclo match the split switch's gate (16.8 - j36.9 ohm in
+* circuit at 54.2 GHz) and give about 0.45 V of gate swing for 0 dBm, with the
+* gate peaking at 1.01 V at tt.
 xllo   lo     mix_lo  coil l=260p
 xllosh mix_lo vss     coil l=330p
 

@@ -9,8 +9,17 @@
 * ------------------------------------------------------------------------------
 * Switch
 * ------------------------------------------------------------------------------
-* No DC drain current flows. The drain rests at 0 V through xrdc.
-xmsw   if       gate     vss vss sg13_lv_nmos w=48u   l=0.13u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u  $ Ron 14.6 ohm at VGS 1.2 V (699 ohm um, sg13_lv_nmos.csv)
+* Six rfnmos cells of 8 um with 4 fingers of 2 um, inside the kit cell's
+* 10 um and 40-finger limits. The RF model adds about 40 ohm of gate resistance
+* to each instance, so the split sets the simulated gate resistance (9.9 ohm
+* for all six at 54.2 GHz). No DC drain current flows, and the drain rests at
+* 0 V through xrdc.
+xmsw1  if       gate     vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u rfmode=1  $ 48 um in all, Ron 14.6 ohm at VGS 1.2 V (699 ohm um, sg13_lv_nmos.csv)
+xmsw2  if       gate     vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u rfmode=1
+xmsw3  if       gate     vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u rfmode=1
+xmsw4  if       gate     vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u rfmode=1
+xmsw5  if       gate     vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u rfmode=1
+xmsw6  if       gate     vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u rfmode=1
 xrdc   if       vss      vss     rppd         w=0.5u  l=19.2u                                          $ 10 kohm drain return
 
 * ------------------------------------------------------------------------------
