@@ -29,8 +29,12 @@ xdown vdd 0 rf lo if_out iref_mix vbuf downconv
 * holds the IF tone alone once the networks have settled.
 .control
 set num_threads=1
-save v(if_out)
+save v(if_out) v(xdown.xmix.gate)
 tran 0.5p 8n 0 0.5p
+
+* Gate peak against the thin-oxide rating
+meas tran gate_peak_v max v(xdown.xmix.gate) from=3n to=8n
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

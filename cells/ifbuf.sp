@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 * xrstop keeps the follower's input resistance positive. With the capacitive
 * emitter load the bare base branch reads about -85 ohm near 15 GHz.
-xcif   in    vss          cap_cmim w=8.6u  l=8.6u     $ 111 fF, shunt C of the IF low-pass
+xcif   in    vss          cap_cmim w=7.25u l=7.25u    $ 80 fF, shunt C of the IF low-pass
 xcin   in    b1           cap_cmim w=40.8u l=40.8u    $ 2.5 pF coupling, 11 ohm at the IF
 xrstop b1    base  vss    rppd     w=2u    l=1.28u    $ 200 ohm base stopper
 xrtop  vdd   base  vss    rppd     w=1u    l=38.6u    $ 10 kohm, base at 0.79 vdd

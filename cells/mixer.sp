@@ -27,7 +27,7 @@ xrdc   if       vss      vss     rppd         w=0.5u  l=19.2u                   
 * ------------------------------------------------------------------------------
 * The replica shares the switch length, so the gate tracks Vth (0.53 V at tt)
 * over process and temperature.
-xmrep  iref_mix iref_mix vss vss sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VGS 0.61 V at 20 uA
+xmrep  iref_mix iref_mix vss vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ VGS 0.70 V at 21 uA (42 uA/um, sg13_lv_nmos.csv)
 xcrep  iref_mix vss              cap_cmim     w=18u   l=18u                                            $ 0.5 pF, shunts LO leaking through xrfeed
 xrfeed iref_mix gate     vss     rppd         w=0.5u  l=9.46u                                          $ 5 kohm, 28 uW of LO lost in it
 
@@ -35,7 +35,7 @@ xrfeed iref_mix gate     vss     rppd         w=0.5u  l=9.46u                   
 * LO and RF coupling
 * ------------------------------------------------------------------------------
 xclo   lo       gate             cap_cmim     w=11.5u l=11.5u                                          $ 200 fF, series C of the LO match
-xcrf   if       rf               cap_cmim     w=10.5u l=10.5u                                          $ 165 fF, 166 ohm at the IF
+xcrf   if       rf               cap_cmim     w=8.89u l=8.89u                                          $ 120 fF, 229 ohm at the IF
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
