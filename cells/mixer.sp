@@ -29,7 +29,7 @@ xrdc   if       vss      vss     rppd         w=0.5u  l=19.2u                   
 * over process and temperature.
 xmrep  iref_mix iref_mix vss vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ VGS 0.70 V at 21 uA (42 uA/um, sg13_lv_nmos.csv)
 xcrep  iref_mix vss              cap_cmim     w=18u   l=18u                                            $ 0.5 pF, shunts LO leaking through xrfeed
-xrfeed iref_mix gate     vss     rppd         w=0.5u  l=9.46u                                          $ 5 kohm, 28 uW of LO lost in it
+xrfeed iref_mix gate     vss     rppd         w=0.5u  l=9.46u                                          $ 5 kohm, 20 uW of LO lost in it
 
 * ------------------------------------------------------------------------------
 * LO and RF coupling
