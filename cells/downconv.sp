@@ -37,7 +37,7 @@ xllosh mix_lo vss     coil l=330p
 * ------------------------------------------------------------------------------
 * With xcif this coil peaks the IF response near 6.1 GHz and lifts the IF
 * voltage at the buffer's high-impedance input. The IF response stays within
-* 2.1 dB from 4.7 to 6.9 GHz at tt.
+* about 2 dB from 4.7 to 6.9 GHz at tt.
 xlif   drain  buf_in  coil l=7n
 
 * ------------------------------------------------------------------------------
