@@ -9,8 +9,17 @@
 * ------------------------------------------------------------------------------
 * Switch
 * ------------------------------------------------------------------------------
-* No DC drain current flows. The drain rests at 0 V through xrdc.
-xmsw   if       gate     vss vss sg13_lv_nmos w=48u   l=0.13u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u  $ Ron 14.6 ohm at VGS 1.2 V (699 ohm um, sg13_lv_nmos.csv)
+* Six rfnmos cells of 8 um with 4 fingers of 2 um, inside the kit cell's
+* 10 um and 40-finger limits. The RF model adds about 40 ohm of gate resistance
+* to each instance, so the split sets the simulated gate resistance (9.9 ohm
+* for all six at 54.2 GHz). No DC drain current flows, and the drain rests at
+* 0 V through xrdc.
+xmsw1  if       gate     vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u rfmode=1  $ 48 um in all, Ron 14.6 ohm at VGS 1.2 V (699 ohm um, sg13_lv_nmos.csv)
+xmsw2  if       gate     vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u rfmode=1
+xmsw3  if       gate     vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u rfmode=1
+xmsw4  if       gate     vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u rfmode=1
+xmsw5  if       gate     vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u rfmode=1
+xmsw6  if       gate     vss vss sg13_lv_nmos w=8u    l=0.13u ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u rfmode=1
 xrdc   if       vss      vss     rppd         w=0.5u  l=19.2u                                          $ 10 kohm drain return
 
 * ------------------------------------------------------------------------------
@@ -18,15 +27,15 @@ xrdc   if       vss      vss     rppd         w=0.5u  l=19.2u                   
 * ------------------------------------------------------------------------------
 * The replica shares the switch length, so the gate tracks Vth (0.53 V at tt)
 * over process and temperature.
-xmrep  iref_mix iref_mix vss vss sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ VGS 0.61 V at 20 uA
+xmrep  iref_mix iref_mix vss vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ VGS 0.70 V at 21 uA (42 uA/um, sg13_lv_nmos.csv)
 xcrep  iref_mix vss              cap_cmim     w=18u   l=18u                                            $ 0.5 pF, shunts LO leaking through xrfeed
-xrfeed iref_mix gate     vss     rppd         w=0.5u  l=9.46u                                          $ 5 kohm, 28 uW of LO lost in it
+xrfeed iref_mix gate     vss     rppd         w=0.5u  l=9.46u                                          $ 5 kohm, 20 uW of LO lost in it
 
 * ------------------------------------------------------------------------------
 * LO and RF coupling
 * ------------------------------------------------------------------------------
 xclo   lo       gate             cap_cmim     w=11.5u l=11.5u                                          $ 200 fF, series C of the LO match
-xcrf   if       rf               cap_cmim     w=10.5u l=10.5u                                          $ 165 fF, 166 ohm at the IF
+xcrf   if       rf               cap_cmim     w=8.89u l=8.89u                                          $ 120 fF, 229 ohm at the IF
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
