@@ -61,10 +61,11 @@ gain after Qb1. The receiver's input P1dB is -22.8 dBm at typical
 ------------------------------------
 
 The first mixer cut gave -13.9 dB of downconverter gain with only 0.44 V of
-gate swing. With ``rfmode=1`` the kit adds 45 to 65 ohm of gate resistance per
-instance whatever the width, so 0 dBm cannot drive a wide switch. The switch
-uses the default ``rfmode=0``. With ``rfmode=1`` the same design reads
--5.86 dB at typical, which stays a risk for the extracted mixer.
+gate swing. With ``rfmode=1`` the kit adds gate resistance to every instance,
+so 0 dBm cannot drive one wide switch. The switch first used the default
+``rfmode=0``, where the same design read -5.86 dB at typical with
+``rfmode=1``. The fixed part is about 40 ohm per instance, so the simulated
+resistance follows the split, and entries 25 and 26 give the fix.
 
 7. IF low-pass used only as a block
 -----------------------------------
@@ -206,3 +207,35 @@ capacitors all failed the same way. The bench now runs with gear and
 
 Removing the 210 kohm bleed on vbu left two poles below 1 kHz (phase of
 -167 deg at 1 kHz at ff_cold, ``bias_loop``). The bleed stays.
+
+25. RF-model transient stopped at the first step
+------------------------------------------------
+
+With the switch on ``rfmode=1`` every transient stopped with "timestep too
+small". The RF model's non-quasi-static channel states of a conducting
+instance cut the first step to 6e-25 s, where the bias block's self-heated
+start-up device no longer converges. One ``rfmode=1`` device beside the bias,
+fed from ideal sources, failed the same way at VGS = 0.6 V and passed at 0 V.
+``method=gear``, ``chgtol``, ``itl4``, ``abstol``, ``newtrunc`` and ``xmu``
+changed nothing, and ``trtol=10`` was fragile. ``trtol=20`` in the sign-off
+options makes every transient converge, and it moved ``down_cg``, ``lna_dc``
+and ``bias_start`` at typical by less than 0.001 of their figures, because the
+benches cap the step. The attempts are in ``runs/mixer_rfmode.md``.
+
+26. Gain lost to the switch's gate resistance
+---------------------------------------------
+
+On the RF model the 48 um switch cost 1.2 dB of downconverter gain, through
+its gate resistance and LO lost through the gate-drain capacitance into the
+drain networks. The switch is now six instances of 8 um with four fingers
+each, as the kit's rfnmos cell would draw it (9.9 ohm of gate resistance for
+the six at 54.2 GHz), with the gate bias raised to 0.70 V, a 7 nH IF step-up
+with 80 fF, and a 50 pH, 300 pH and 120 fF RF feed. ``down_cg`` reads
+-2.28 dB at typical (schematic).
+
+27. Peaky IF low-pass
+---------------------
+
+7.5 nH with 70 fF gave the most downconverter gain at ss_hot (-2.53 dB) but
+2.5 dB of IF ripple at typical. The IF low-pass is 7 nH with 80 fF, with about
+2 dB of ripple from 4.7 to 6.9 GHz (scratch sweeps at typical, schematic).

@@ -334,10 +334,15 @@ class Floor:
         used = {}
         for (net, index) in levels:
             used.setdefault(net, []).append(index)
+        middle = {}
+        for row in drawn:
+            for net, side, x, *rest in row.taps:
+                middle.setdefault(net, []).append(x)
         spines, count = {}, {"L": 0, "R": 0}
         for net, indices in used.items():
             if len(indices) > 1 and net != "vss":
-                side = pins.get(net, "L")
+                centre = sum(middle[net]) / len(middle[net])
+                side = pins.get(net, "L" if centre < width / 2 else "R")
                 count[side] += 1
                 spines[net] = -1.0 - 1.2 * count[side] if side == "L" else width + 1.0 + 1.2 * count[side]
         left = snap(-1.0 - 1.2 * count["L"] - 3.0)
