@@ -109,7 +109,7 @@ xmsc   sink_b   ctat_g  vdd    vdd sg13_hv_pmos w=1.25u l=1u ng=1 as=0.43p ad=0.
 xqsr   sink_b   sink_b  sinkr_e vss npn13G2 Nx=1
 xrsr   sinkr_e  vss     vss    rppd w=0.5u  l=42.4u
 
-* estimated wire loads
+* estimated wire loads, which the drawn cell replaces by its extracted wiring
 cwgate gate     vss 20f
 cwbase base     vss 10f
 cwctat ctat_g   vss 10f

@@ -144,17 +144,4 @@ xmsc   sink_b   ctat_g  vdd    vdd sg13_hv_pmos w=1.25u l=1u ng=1 as=0.43p ad=0.
 xqsr   sink_b   sink_b  sinkr_e vss npn13G2 Nx=1                   $ 12.7 uA
 xrsr   sinkr_e  vss     vss    rppd w=0.5u  l=42.4u                $ 22.2 kohm, xqs at 36.8 uA
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cwgate gate     vss 20f
-cwbase base     vss 10f
-cwctat ctat_g   vss 10f
-cwvbl1 vbl1     vss 10f
-cwvbl2 vbl2     vss 10f
-cwvbu  vbu      vss 10f
-cwvbuf vbuf     vss 10f
-cwmix  iref_mix vss 10f
-cwsink sink_b   vss 5f
-
 .ends bias

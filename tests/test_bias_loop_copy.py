@@ -33,6 +33,14 @@ def devices(text, name):
     return lines
 
 
+def kit_devices(lines):
+    """Kit devices of a copy, less the estimated wire loads (cw...) it keeps."""
+    ideal = [words for words in lines if words[0][0] in "cC" and not words[0].lower().startswith("cw")]
+    if ideal:
+        raise ValueError(f"ideal elements other than wire loads: {ideal}")
+    return [words for words in lines if words[0][0] in "xX"]
+
+
 def rejoined(cut_lines):
     out = []
     for words in cut_lines:
@@ -45,7 +53,7 @@ def rejoined(cut_lines):
 
 def differences(bias_text, bench_text):
     cell = sorted(" ".join(words) for words in devices(bias_text, "bias"))
-    copy = rejoined(devices(bench_text, "bias_loopcut"))
+    copy = rejoined(kit_devices(devices(bench_text, "bias_loopcut")))
     return sorted(set(cell) ^ set(copy)) + ([] if len(cell) == len(copy) else ["device count differs"])
 
 
@@ -61,6 +69,19 @@ def test_changed_size_is_caught():
     changed = re.sub(r"(?m)^(xcr1\s.*?)w=[0-9.]+u", r"\g<1>w=99u", bias)
     assert changed != bias
     assert differences(changed, bench) != []
+
+
+def test_drawn_cell_has_no_ideal_element():
+    bias = (ROOT / "cells/bias.sp").read_text()
+    assert all(words[0][0] in "xX" for words in devices(bias, "bias"))
+
+
+def test_stray_capacitor_in_copy_is_caught():
+    bench = (ROOT / "benches/bias_loop.sp").read_text()
+    stray = bench.replace("xcr1   ref1_c", "cstray ref1_c vss 1p\nxcr1   ref1_c", 1)
+    assert stray != bench
+    with pytest.raises(ValueError):
+        kit_devices(devices(stray, "bias_loopcut"))
 
 
 def test_missing_subcircuit_fails():
