@@ -23,9 +23,11 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 * Both runs start from zero with uic and keep every step at or below 2 ns. The
 * HBT thermal nodes have a 5 ns time constant, and longer steps during the
-* ramp let a Newton iterate reach a NaN temperature, which ends the run.
+* ramp let a Newton iterate reach a NaN temperature, which ends the run. The
+* short ramp keeps its steps at 0.5 ns, because with 2 ns it stalled at the
+* fast, hot, low-supply crossing as the IF buffer's sink turned on.
 save @q.xrx.xlna.xs1.xqa.qnpn13g2[ic] @q.xrx.xlna.xs2.xqa.qnpn13g2[ic]
-tran 10n 5u 0 2n uic
+tran 10n 5u 0 0.5n uic
 meas tran ilna1_1us avg @q.xrx.xlna.xs1.xqa.qnpn13g2[ic] from=4.5u to=5u
 meas tran ilna2_1us avg @q.xrx.xlna.xs2.xqa.qnpn13g2[ic] from=4.5u to=5u
 let ilna1_1us_ma = ilna1_1us*1e3
