@@ -239,3 +239,22 @@ with 80 fF, and a 50 pH, 300 pH and 120 fF RF feed. ``down_cg`` reads
 7.5 nH with 70 fF gave the most downconverter gain at ss_hot (-2.53 dB) but
 2.5 dB of IF ripple at typical. The IF low-pass is 7 nH with 80 fF, with about
 2 dB of ripple from 4.7 to 6.9 GHz (scratch sweeps at typical, schematic).
+
+28. RF-model transient failed at the crossed corners
+----------------------------------------------------
+
+With ``trtol=20`` the downconverter's transient started at the five locked
+corners but stopped at its first step (5 fs) at ten of the twelve crossed
+corners, again with the bias block's saturated start-up device named.
+Turning that device's self-heating off changed nothing, and ``method=gear``
+or a lower ``gmin`` with ``trtol=20`` failed too. ``trtol=50`` starts every
+crossing, and it moved ``down_cg`` at tt and ss_hot by at most 0.003 dB, so
+the sign-off options carry it (``runs/crossed_corners.md``).
+
+29. Start-up transient stalled at the fast, hot, low-supply crossing
+--------------------------------------------------------------------
+
+``bias_start`` on the schematic bias stopped at 0.48 us of the 1 us ramp at
+ff, 2.4 V, 85 C with a NaN temperature in the IF buffer's sink, as in entry
+23. The short ramp now keeps its steps at 0.5 ns, and both ramps then ran to
+the end there with the drawn bias extracted (3.69 mA per stage).
