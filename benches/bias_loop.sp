@@ -39,8 +39,8 @@ xmd    ctat_top gate     vdd    vdd sg13_hv_pmos w=3.2u l=1u ng=1 as=1.09p ad=1.
 xqd2   ctat_top ctat_top ctat_mid vss npn13G2 Nx=1
 xqd1   ctat_mid ctat_mid vss    vss npn13G2 Nx=1
 xqc    ctat_g   ctat_top ctat_e vss npn13G2 Nx=1
-xrctat ctat_e   vss      vss    rppd w=0.5u  l=58.75u b=1
-xmhd   ctat_g   ctat_g   vdd    vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrctat ctat_e   vss      vss    rppd w=0.5u  l=47u b=1
+xmhd   ctat_g   ctat_g   vdd    vdd sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * stage 1 reference, helper cut at help1
 xmr1   ref1_c   gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u

@@ -46,8 +46,8 @@ xmd    ctat_top gate     vdd    vdd sg13_hv_pmos w=3.2u l=1u ng=1 as=1.09p ad=1.
 xqd2   ctat_top ctat_top ctat_mid vss npn13G2 Nx=1
 xqd1   ctat_mid ctat_mid vss    vss npn13G2 Nx=1
 xqc    ctat_g   ctat_top ctat_e vss npn13G2 Nx=1                   $ VBE 0.654 V at ff_hot
-xrctat ctat_e   vss      vss    rppd w=0.5u  l=58.75u b=1           $ 61.6 kohm, 12 uA at 0.74 V
-xmhd   ctat_g   ctat_g   vdd    vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrctat ctat_e   vss      vss    rppd w=0.5u  l=47u b=1              $ 49.3 kohm, 15 uA, keeps xqc above 0.65 V at every crossing
+xmhd   ctat_g   ctat_g   vdd    vdd sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u    $ widened with xqc's current, so the copies keep their currents
 
 * ------------------------------------------------------------------------------
 * LNA stage 1 reference and beta helper

@@ -489,11 +489,11 @@ def bias(kit):
     mirrors = [p(8.8, "base", "gate"), p(8.8, "gate", "gate")] * 3 + [
         p(10, "ref1_c", "gate"), p(10, "ref2_c", "gate"), p(5, "buf_c", "gate"), p(6.4, "iref_mix", "gate"),
         p(2.55, "sink_b", "gate"), p(3.2, "ctat_top", "gate"),
-        p(4, "ctat_g", "ctat_g"), p(6, "ref1_c", "ctat_g"), p(6, "ref2_c", "ctat_g"),
+        p(5, "ctat_g", "ctat_g"), p(6, "ref1_c", "ctat_g"), p(6, "ref2_c", "ctat_g"),
         p(2.5, "buf_c", "ctat_g"), p(1.25, "sink_b", "ctat_g"),
         p(8, "load", "load"), p(8, "drive", "load"), p(80, "vbu", "drive", 8)]
     passives = [
-        r(0.5, 79.4, "vdd", "start", 5), r(0.5, 38.2, "start_e", "base"), r(0.5, 58.75, "ctat_e", "vss", 1),
+        r(0.5, 79.4, "vdd", "start", 5), r(0.5, 38.2, "start_e", "base"), r(0.5, 47, "ctat_e", "vss", 1),
         r(0.5, 38.2, "help1_c", "vdd"), r(0.5, 84.1, "vbl1", "vss", 1), r(0.5, 66.4, "vbl1", "ref1_b", 9),
         cap(10, "vbl1", "ref1_b"), cap(21, "ref1_c", "vss"),
         r(0.5, 38.2, "help2_c", "vdd"), r(0.5, 84.1, "vbl2", "vss", 1), r(0.5, 66.4, "vbl2", "ref2_b", 9),

@@ -189,3 +189,14 @@ doubled xrctat to 61.6 kohm. xrby stays the largest resistor. Cutting it to
 about 620 kohm would need the replica at 50 uA, about 13 uA over the 0.5 mA
 budget. Every rppd longer than 60 um is written as a serpentine (`l` per
 segment and `b` bends, as the kit's model and PCell count them).
+
+## 7. CTAT follower raised for the crossed corners
+
+At the crossing of fast transistors with slow passives at 85 C the CTAT
+follower xqc read 0.648 V, below the model's range (`runs/crossed_corners.md`).
+xrctat went from 61.6 to 49.3 kohm and xmhd from 4 to 5 um, so xqc carries
+about 15 uA while every CTAT copy keeps its current. With the drawn bias
+extracted, `signoff sim build/crossed.toml bias_vce --corner CORNERS -j 6
+--samples 0` then gave the least VBE as 0.651 V (xqp2) at that crossing and
+0.660 V at ff_hot, and stage currents of 3.18 and 3.19 mA at tt (3.19 and 3.20
+before). The tables above predate this change.
