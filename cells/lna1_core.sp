@@ -21,21 +21,21 @@ xqa    ca  ba  ea  vss     npn13G2  Nx=4                $ 0.75 mA per emitter, N
 xra1   vbl nla     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm, keeps the helper off the decoupling
 xcla   nla vss             cap_cmim w=20u    l=20u      $ 0.6 pF
 xra2   nla ba      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke, 0.1 dB of NF
-xrca   ca  eb      vss     rppd     w=2u     l=1.20u    $ 190 ohm, de-Qs the interstage tank
+xrca   ca  eb      vss     rppd     w=2u     l=2.04u    $ 300 ohm, de-Qs the interstage tank
 
 * ------------------------------------------------------------------------------
 * Upper device
 * ------------------------------------------------------------------------------
-* Qb's base swing sets the LNA's compression, so xrca holds Qa's voltage gain
-* down and xrcb stays light to keep the stage gain after Qb.
+* Qb's collector swing sets the stage's compression, so xrcb loads it to about
+* 120 ohm and xcout delivers the current into stage 2's low input resistance.
 xcbyp  eb  vss             cap_cmim w=25u    l=25u      $ 0.94 pF, grounds Qb's emitter at RF
 xcc    ca  bi              cap_cmim w=7.52u  l=7.52u    $ 85 fF interstage coupling
 xqb    cb  bb  eb  vss     npn13G2  Nx=2                $ 1.5 mA per emitter, fT 334 GHz, fmax 442 GHz (npn13g2.csv)
 xrb1   vbu nlb     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm
 xclb   nlb vss             cap_cmim w=20u    l=20u      $ 0.6 pF
 xrb2   nlb bb      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke
-xrcb   cb  vst     vss     rppd     w=2u     l=7.50u    $ 1 kohm, flattens the band
-xcout  cb  out             cap_cmim w=5.10u  l=5.10u    $ 39 fF, series C into stage 2
+xrcb   cb  vst     vss     rppd     w=2u     l=0.65u    $ 120 ohm, holds the collector swing for P1dB
+xcout  cb  out             cap_cmim w=6.27u  l=6.27u    $ 60 fF, series C into stage 2
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
