@@ -26,7 +26,7 @@ xld1   s1_cb  s1_vst  coil l=209p
 xs2    vdd vss s2_ba s2_ea s2_ca s2_eb s2_es s2_bi s2_bb s2_cb rf_out s2_vst vbl2 vbu lna2_core
 xle2   s2_ea  vss     coil l=60p                        $ low input resistance, takes stage 1's current
 xtl2   s2_ca  s2_eb   line l=95p c=17f                  $ 75 ohm line, shortened for the 45 fF arm
-xles2  s2_es  s2_eb   coil l=250p                       $ degenerates Qb, 94 ohm at 60 GHz
+xles2  s2_es  s2_eb   coil l=200p                       $ degenerates Qb, 75 ohm at 60 GHz
 xlbb2  s2_bi  s2_bb   coil l=75p
 xld2   s2_cb  s2_vst  coil l=184p                       $ with xcout, 75 ohm at Qb's collector
 

@@ -19,20 +19,21 @@ xcsup  vst vss         cap_cmim w=30u    l=30u      $ 1.35 pF, cold end of the l
 xcin   in  bx              cap_cmim w=13.27u l=13.27u   $ 264 fF, series C of the input match
 xqa    ca  ba  ea  vss     npn13G2  Nx=4                $ 0.75 mA per emitter, NFmin 1.73 dB, Zopt 116+j107 (npn13g2.csv)
 xra1   vbl nla     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm, keeps the helper off the decoupling
-xcla   nla vss             cap_cmim w=20u    l=20u      $ 0.6 pF
+xcla   nla vss             cap_cmim w=11.5u  l=11.5u    $ 0.2 pF, settles in 0.5 ns
 xra2   nla ba      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke, 0.1 dB of NF
-xrca   ca  eb      vss     rppd     w=2u     l=2.04u    $ 300 ohm, de-Qs the interstage tank
+xrca   ca  eb      vss     rppd     w=2u     l=3.58u    $ 500 ohm, de-Qs the interstage tank
 
 * ------------------------------------------------------------------------------
 * Upper device
 * ------------------------------------------------------------------------------
 * Qb's collector swing sets the stage's compression, so xrcb loads it to about
 * 120 ohm and xcout delivers the current into stage 2's low input resistance.
-xcbyp  eb  vss             cap_cmim w=25u    l=25u      $ 0.94 pF, grounds Qb's emitter at RF
+xcbyp  eb  vss             cap_cmim w=16.28u l=16.28u   $ 0.4 pF, grounds Qb's emitter at RF and keeps its kick above the thermal tail
 xcc    ca  bi              cap_cmim w=7.52u  l=7.52u    $ 85 fF interstage coupling
 xqb    cb  bb  eb  vss     npn13G2  Nx=2                $ 1.5 mA per emitter, fT 334 GHz, fmax 442 GHz (npn13g2.csv)
 xrb1   vbu nlb     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm
-xclb   nlb vss             cap_cmim w=20u    l=20u      $ 0.6 pF
+xclb   nlb vss             cap_cmim w=11.5u  l=11.5u    $ 0.2 pF
+xcvb   vbu vss             cap_cmim w=36.46u l=36.46u   $ 2 pF, holds vbu while the bias loop is slow
 xrb2   nlb bb      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke
 xrcb   cb  vst     vss     rppd     w=2u     l=0.65u    $ 120 ohm, holds the collector swing for P1dB
 xcout  cb  out             cap_cmim w=6.27u  l=6.27u    $ 60 fF, series C into stage 2

@@ -37,7 +37,7 @@ def band_values(freq, values, low, high):
 
 
 def figures(freq, s11, s12, s21, s22, low, high):
-    """The five figures of one sweep, in printing order."""
+    """The six figures of one sweep, in printing order."""
     freq = np.asarray(freq, dtype=float)
     if freq.size < 2:
         raise MeasureError("sweep holds fewer than two frequencies")
@@ -49,12 +49,14 @@ def figures(freq, s11, s12, s21, s22, low, high):
     s21_db = db(s21)
     s21_band = band_values(freq, s21_db, low, high)
     s11_band = band_values(freq, db(s11), low, high)
+    stability = mu(s11, s12, s21, s22)
     return [
         ("s21_ripple_db", float(s21_band.max() - s21_band.min())),
         ("s11_max_db",    float(s11_band.max())),
         ("s21_peak_db",   float(s21_band.max())),
         ("s21_60_db",     float(np.interp(CENTER, freq, s21_db))),
-        ("mu_min",        float(mu(s11, s12, s21, s22).min())),
+        ("mu_min",        float(stability.min())),
+        ("mu_min_ghz",    float(freq[np.argmin(stability)] / 1e9)),
     ]
 
 

@@ -115,6 +115,18 @@ def test_least_mu_is_taken_outside_the_band_too():
     at_100_ghz = mu(s11[99:100], s12[99:100], s21[99:100], s22[99:100])[0]
     assert at_100_ghz < 1 < mu(s11[:1], s12[:1], s21[:1], s22[:1])[0]
     assert result["mu_min"] == pytest.approx(at_100_ghz)
+    assert result["mu_min_ghz"] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("mild, worst", [(20, 90), (90, 20)])
+def test_frequency_of_least_mu_in_either_order(mild, worst):
+    freq = np.linspace(1e9, 120e9, 120)
+    s11 = s22 = np.full(freq.shape, 0.1 + 0j)
+    s21 = np.full(freq.shape, 3.0 + 0j)
+    s12 = np.full(freq.shape, 0.01 + 0j)
+    s12[mild - 1], s12[worst - 1] = 0.2, 0.3
+    result = dict(figures(freq, s11, s12, s21, s22, *BAND))
+    assert result["mu_min_ghz"] == pytest.approx(float(worst))
 
 
 def test_band_outside_sweep_fails():
@@ -135,7 +147,7 @@ def test_attenuator_from_ngspice(tmp_path):
     result = parse(done.stdout)
 
     s11, s21, s12, s22 = pi_network(np.array([60e9]), 292.0, 17.6)
-    assert list(result) == ["s21_ripple_db", "s11_max_db", "s21_peak_db", "s21_60_db", "mu_min"]
+    assert list(result) == ["s21_ripple_db", "s11_max_db", "s21_peak_db", "s21_60_db", "mu_min", "mu_min_ghz"]
     assert result["s21_ripple_db"] == pytest.approx(0.0, abs=1e-6)
     assert result["s21_60_db"] == pytest.approx(20 * np.log10(abs(s21[0])), abs=1e-4)
     assert result["s21_60_db"] == pytest.approx(-3.0, abs=0.01)
