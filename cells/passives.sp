@@ -19,13 +19,14 @@ rp a  b {wq*17.4}
 * Line, three lumped pi sections
 * ------------------------------------------------------------------------------
 * l and c are the whole line's inductance and capacitance. Each section's
-* inductor is a coil with the same losses.
-.subckt line a b l=100p c=20f
-c1 a  0  {c/6}
-x1 a  n1 coil l={l/3}
-c2 n1 0  {c/3}
-x2 n1 n2 coil l={l/3}
-c3 n2 0  {c/3}
-x3 n2 b  coil l={l/3}
-c4 b  0  {c/6}
+* inductor is a coil with the same losses, and the shunt capacitors return to
+* the gnd pin, which every instance ties to its cell's ground.
+.subckt line a b gnd l=100p c=20f
+c1 a  gnd {c/6}
+x1 a  n1  coil l={l/3}
+c2 n1 gnd {c/3}
+x2 n1 n2  coil l={l/3}
+c3 n2 gnd {c/3}
+x3 n2 b   coil l={l/3}
+c4 b  gnd {c/6}
 .ends line
