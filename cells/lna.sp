@@ -11,10 +11,11 @@
 * ------------------------------------------------------------------------------
 * Stage 1
 * ------------------------------------------------------------------------------
-xs1    vdd vss rf_in s1_bx s1_ba s1_ea s1_ca s1_eb s1_bi s1_bb s1_cb s2_ba s1_vst vbl1 vbu lna1_core
+xs1    vdd vss rf_in s1_bx s1_ba s1_ea s1_ca s1_eb s1_es s1_bi s1_bb s1_cb s2_ba s1_vst vbl1 vbu lna1_core
 xlb1   s1_bx  s1_ba   coil l=158p                       $ input match with xcin
 xle1   s1_ea  vss     coil l=32p                        $ sets the real part of Zin
 xtl1   s1_ca  s1_eb   vss line l=145p c=26f             $ 75 ohm line, Qa's load
+xles1  s1_es  s1_eb   coil l=60p                        $ degenerates Qb, linear to the input P1dB
 xlbb1  s1_bi  s1_bb   coil l=81p
 xld1   s1_cb  s1_vst  coil l=209p
 
@@ -24,7 +25,7 @@ xld1   s1_cb  s1_vst  coil l=209p
 * Qb's emitter coil sets the stage gain without noise, and the output match
 * presents 75 ohm to Qb so its collector swing stays low.
 xs2    vdd vss s2_ba s2_ea s2_ca s2_eb s2_es s2_bi s2_bb s2_cb rf_out s2_vst vbl2 vbu lna2_core
-xle2   s2_ea  vss     coil l=60p                        $ low input resistance, takes stage 1's current
+xle2   s2_ea  vss     coil l=150p                       $ keeps Qa's base-emitter swing small
 xtl2   s2_ca  s2_eb   vss line l=95p c=17f              $ 75 ohm line, shortened for the 45 fF arm
 xles2  s2_es  s2_eb   coil l=200p                       $ degenerates Qb, 75 ohm at 60 GHz
 xlbb2  s2_bi  s2_bb   coil l=75p
