@@ -23,13 +23,13 @@ xld1   s1_cb  s1_vst  coil l=209p
 * Stage 2
 * ------------------------------------------------------------------------------
 * Qb's emitter coil sets the stage gain without noise, and the output match
-* presents 75 ohm to Qb so its collector swing stays low.
+* presents about 70 ohm to Qb so its collector swing stays low.
 xs2    vdd vss s2_ba s2_ea s2_ca s2_eb s2_es s2_bi s2_bb s2_cb rf_out s2_vst vbl2 vbu lna2_core
 xle2   s2_ea  vss     coil l=150p                       $ keeps Qa's base-emitter swing small
 xtl2   s2_ca  s2_eb   vss line l=95p c=17f              $ 75 ohm line, shortened for the 45 fF arm
 xles2  s2_es  s2_eb   coil l=200p                       $ degenerates Qb, 75 ohm at 60 GHz
 xlbb2  s2_bi  s2_bb   coil l=75p
-xld2   s2_cb  s2_vst  coil l=184p                       $ with xcout, 75 ohm at Qb's collector
+xld2   s2_cb  s2_vst  coil l=184p                       $ with xcout, about 70 ohm at Qb's collector
 
 * ------------------------------------------------------------------------------
 * Output
