@@ -15,7 +15,7 @@ xs1    vdd vss rf_in s1_bx s1_ba s1_ea s1_ca s1_eb s1_es s1_bi s1_bb s1_cb s2_ba
 xlb1   s1_bx  s1_ba   coil l=158p                       $ input match with xcin
 xle1   s1_ea  vss     coil l=32p                        $ sets the real part of Zin
 xtl1   s1_ca  s1_eb   vss line l=145p c=26f             $ 75 ohm line, Qa's load
-xles1  s1_es  s1_eb   coil l=60p                        $ degenerates Qb, linear to the input P1dB
+xles1  s1_es  s1_eb   coil l=100p                       $ degenerates Qb, linear to the input P1dB
 xlbb1  s1_bi  s1_bb   coil l=81p
 xld1   s1_cb  s1_vst  coil l=209p
 

@@ -17,44 +17,44 @@ divider of 45 fF and 30 fF at Qb's base, so no node moves S21 by more than
 
 | Node | S21 at 60 GHz (dB) | Change (dB) |
 |---|---|---|
-| none | 13.526 | |
-| rf_in | 13.530 | +0.004 |
-| s1_bx | 13.534 | +0.008 |
-| s1_ba | 13.488 | -0.038 |
-| s1_ea | 13.516 | -0.010 |
-| s1_ca | 13.514 | -0.012 |
-| s1_eb | 13.528 | +0.002 |
-| s1_es | 13.510 | -0.016 |
-| s1_bi | 13.510 | -0.016 |
-| s1_bb | 13.508 | -0.018 |
-| s1_cb | 13.593 | +0.067 |
-| s1_vst | 13.526 | +0.000 |
-| xs1_nla | 13.526 | +0.000 |
-| xs1_nlb | 13.526 | +0.000 |
-| s2_ba | 13.514 | -0.012 |
-| s2_ea | 13.418 | -0.108 |
-| s2_ca | 13.591 | +0.065 |
-| s2_eb | 13.529 | +0.003 |
-| s2_es | 13.413 | -0.113 |
-| s2_bi | 13.490 | -0.036 |
-| s2_bb | 13.513 | -0.013 |
-| s2_cb | 13.550 | +0.024 |
-| s2_vst | 13.526 | +0.000 |
-| xs2_nla | 13.526 | +0.000 |
-| xs2_nlb | 13.526 | +0.000 |
-| rf_out | 13.591 | +0.065 |
-| vbl1 | 13.526 | +0.000 |
-| vbl2 | 13.526 | +0.000 |
-| vbu | 13.526 | +0.000 |
-| s1_ca to s1_bi | 13.534 | +0.008 |
-| s1_cb to s2_ba | 13.543 | +0.017 |
-| s2_ca to s2_bi | 13.616 | +0.090 |
-| s2_cb to rf_out | 13.494 | -0.032 |
+| none | 11.857 | |
+| rf_in | 11.858 | +0.001 |
+| s1_bx | 11.865 | +0.008 |
+| s1_ba | 11.807 | -0.050 |
+| s1_ea | 11.847 | -0.011 |
+| s1_ca | 11.871 | +0.014 |
+| s1_eb | 11.859 | +0.002 |
+| s1_es | 11.816 | -0.042 |
+| s1_bi | 11.853 | -0.005 |
+| s1_bb | 11.866 | +0.008 |
+| s1_cb | 11.943 | +0.085 |
+| s1_vst | 11.858 | +0.000 |
+| xs1_nla | 11.857 | +0.000 |
+| xs1_nlb | 11.857 | -0.000 |
+| s2_ba | 11.855 | -0.002 |
+| s2_ea | 11.748 | -0.110 |
+| s2_ca | 11.922 | +0.065 |
+| s2_eb | 11.860 | +0.003 |
+| s2_es | 11.745 | -0.113 |
+| s2_bi | 11.822 | -0.035 |
+| s2_bb | 11.844 | -0.013 |
+| s2_cb | 11.881 | +0.024 |
+| s2_vst | 11.857 | +0.000 |
+| xs2_nla | 11.857 | -0.000 |
+| xs2_nlb | 11.857 | +0.000 |
+| rf_out | 11.922 | +0.065 |
+| vbl1 | 11.857 | +0.000 |
+| vbl2 | 11.857 | +0.000 |
+| vbu | 11.857 | +0.000 |
+| s1_ca to s1_bi | 11.864 | +0.006 |
+| s1_cb to s2_ba | 11.875 | +0.018 |
+| s2_ca to s2_bi | 11.948 | +0.090 |
+| s2_cb to rf_out | 11.825 | -0.032 |
 
 ## 2. Noise figure with 3 fF on every core node
 
 With 3 fF on each of the 28 nodes of the table above at once, `lna_noise`
-gave an NF of 5.105 dB at ss_hot, against 5.067 dB without them. The aim
+gave an NF of 5.301 dB at ss_hot, against 5.280 dB without them. The aim
 for this run is at most 5.5 dB.
 
 ## 3. Resistance of Qa's base and emitter runs
@@ -81,9 +81,9 @@ via array of 24 cuts at the device end.
 
 The NF cost of each run was measured at ss_hot with 2 ohm of ideal resistance
 put in series at Qa's base and at its emitter, in scratch copies of the
-`lna_noise` deck. The base took the NF from 5.067 to 5.224 dB (0.078 dB per
-ohm) and the emitter to 5.159 dB (0.046 dB per ohm). The base figure is about
+`lna_noise` deck. The base took the NF from 5.280 to 5.440 dB (0.080 dB per
+ohm) and the emitter to 5.372 dB (0.046 dB per ohm). The base figure is about
 eight times the 0.01 dB per ohm that the review assumed. With the high
 variant and about 20 % more for 85 C (a metal temperature coefficient of 0.35 %/K, assumed and not
 taken from the kit), the wiring costs about 0.15 dB, so the estimate for the
-extracted core at ss_hot is 5.105 + 0.15 = 5.26 dB.
+extracted core at ss_hot is 5.30 + 0.15 = 5.45 dB.

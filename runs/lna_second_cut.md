@@ -9,19 +9,20 @@ RF-model switch was merged, with `trtol=20` from `signoff/bagnar.toml`.
 ## 1. LNA benches at the five corners
 
 The table gives each figure of `lna_sp`, `lna_noise`, `lna_dc` and
-`bias_loop`. The least mu sits at 17 or 18 GHz at every corner, below the
+`bias_loop`. The `bias_loop` runs were made before the last change (stage 1's
+emitter coil from 60 to 100 pH), which does not reach the bias loops. The least mu sits at 17 or 18 GHz at every corner, below the
 band.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| S21 at 60 GHz (dB) | 13.53 | 12.99 | 10.32 | 16.26 | 13.80 |
-| S21 ripple, 57 to 62 GHz (dB) | 0.48 | 0.62 | 0.63 | 0.32 | 0.33 |
-| S11 worst, 57 to 62 GHz (dB) | -14.56 | -14.34 | -15.66 | -14.59 | -14.04 |
+| S21 at 60 GHz (dB) | 11.86 | 11.50 | 8.93 | 14.26 | 11.97 |
+| S21 ripple, 57 to 62 GHz (dB) | 0.32 | 0.45 | 0.45 | 0.22 | 0.20 |
+| S11 worst, 57 to 62 GHz (dB) | -11.82 | -11.95 | -13.47 | -11.16 | -11.24 |
 | mu least, 1 to 120 GHz | 1.0757 | 1.0781 | 1.0782 | 1.0731 | 1.0732 |
 | frequency of least mu (GHz) | 17 | 17 | 17 | 18 | 18 |
-| NF at 60 GHz (dB) | 3.595 | 3.642 | 5.067 | 2.542 | 3.632 |
-| VCE least (V) | 1.2111 | 1.1577 | 1.1598 | 1.2617 | 1.2634 |
-| VCE largest (V) | 1.2204 | 1.1745 | 1.1676 | 1.2678 | 1.2684 |
+| NF at 60 GHz (dB) | 3.743 | 3.776 | 5.280 | 2.645 | 3.802 |
+| VCE least (V) | 1.2111 | 1.1577 | 1.1602 | 1.2622 | 1.2634 |
+| VCE largest (V) | 1.2204 | 1.1745 | 1.1672 | 1.2673 | 1.2684 |
 | stage current, both stages (mA) | 6.22 | 5.72 | 6.22 | 7.07 | 6.73 |
 | bias loop phase margin, least (deg) | 66.6 | 72.2 | 74.2 | 60.5 | 59.2 |
 
@@ -38,32 +39,34 @@ the upper emitter bypasses are 0.4 pF.
 
 | Node | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| s1_ca | 45.8 | 47.5 | 43.5 | 48.2 | 44.6 |
-| s1_eb | 28.3 | 28.3 | 23.6 | 34.4 | 29.0 |
-| s1_es | 51.6 | 51.5 | 45.9 | 60.5 | 52.4 |
-| s1_bi | 40.6 | 39.1 | 37.5 | 42.5 | 41.6 |
-| s1_bb | 42.1 | 41.5 | 40.7 | 43.6 | 42.7 |
-| s1_cb | 69.8 | 68.2 | 75.2 | 69.4 | 73.1 |
-| s1_vst | 63.0 | 59.1 | 50.5 | 63.5 | 63.5 |
+| s1_ca | 45.8 | 47.6 | 43.6 | 48.2 | 44.7 |
+| s1_eb | 28.4 | 28.3 | 23.7 | 34.4 | 29.1 |
+| s1_es | 53.1 | 53.1 | 47.6 | 61.8 | 53.9 |
+| s1_bi | 40.6 | 39.1 | 37.5 | 42.6 | 41.7 |
+| s1_bb | 42.8 | 42.1 | 41.3 | 43.6 | 42.9 |
+| s1_cb | 70.0 | 68.4 | 75.4 | 69.6 | 73.3 |
+| s1_vst | 63.0 | 59.2 | 50.5 | 63.5 | 63.5 |
 | s1_nla | 28.6 | 26.3 | 30.3 | 31.5 | 30.8 |
 | s1_nlb | 27.8 | 25.9 | 24.2 | 30.7 | 29.3 |
 | s2_ca | 45.6 | 50.6 | 47.5 | 41.6 | 42.7 |
 | s2_eb | 28.9 | 29.7 | 29.9 | 28.7 | 28.5 |
 | s2_es | 46.8 | 48.5 | 49.1 | 44.6 | 45.2 |
-| s2_bi | 38.1 | 36.1 | 35.6 | 39.7 | 39.7 |
+| s2_bi | 38.1 | 36.0 | 35.6 | 39.7 | 39.7 |
 | s2_bb | 38.3 | 36.4 | 36.2 | 40.2 | 40.1 |
 | s2_cb | 67.5 | 64.4 | 70.8 | 68.7 | 70.4 |
 | s2_vst | 52.6 | 54.8 | 51.6 | 49.3 | 51.2 |
 | s2_nla | 32.7 | 32.1 | 36.5 | 28.6 | 28.6 |
 | s2_nlb | 28.1 | 25.4 | 24.2 | 31.1 | 30.4 |
-| least (kick_decay_min_db) | 27.8 | 25.4 | 23.6 | 28.6 | 28.5 |
+| least (kick_decay_min_db) | 27.8 | 25.4 | 23.7 | 28.6 | 28.5 |
 
 ## 3. Receiver at typical and ss_hot
 
-`rx_cg` gave a conversion gain of 9.21 dB at tt and 5.27 dB at ss_hot, and
-`rx_p1db` an input P1dB of -21.09 dBm at tt (gains 9.31, 9.21, 9.05, 8.75,
-8.06, 6.55 and 4.67 dB at -40, -30, -26, -23, -20, -17 and -14 dBm).
-`down_cg` alone gave -3.83 dB at tt.
+`rx_cg` gave a conversion gain of 7.59 dB at tt and 3.91 dB at ss_hot, and
+`rx_p1db` an input P1dB of -19.12 dBm at tt (gains 7.65, 7.59, 7.49, 7.32,
+6.94, 5.97 and 4.33 dB at -40, -30, -26, -23, -20, -17 and -14 dBm). The
+ss_hot and P1dB runs used a copy of the configuration and cells in `build/`
+holding the same design. With stage 1's emitter coil at 60 pH the figures
+were 9.21 dB, 5.27 dB and -21.09 dBm. `down_cg` alone gave -3.83 dB at tt.
 
 ## 4. Stage that compresses first
 
@@ -71,17 +74,16 @@ The stage outputs were probed in a scratch copy of the `rx_cg` deck at tt,
 with the RF level swept by `alter` and each node's 60 GHz (or 5.8 GHz)
 amplitude taken over the 5 ns window. The table gives each node's
 compression against its -40 dBm gain. Qb of stage 1 compresses first
-(`s1_cb`), while Qa of stage 1 expands (`s1_bb`). Qa of stage 2 adds about
-0.35 dB at -20 dBm, and Qb of stage 2, the mixer and the buffer add about
-0.2 dB between them.
+(`s1_cb`). At -20 dBm Qa of stage 2 adds about 0.2 dB, Qb of stage 2 about
+0.05 dB, and the mixer and the buffer about 0.15 dB between them.
 
 | RF level (dBm) | s1_bb | s1_cb | s2_ba | s2_ca | s2_bb | s2_cb | lna_out | buf_in | if_out |
 |---|---|---|---|---|---|---|---|---|---|
-| -26 | +0.06 | -0.11 | -0.13 | -0.18 | -0.18 | -0.22 | -0.20 | -0.24 | -0.26 |
-| -22 | +0.21 | -0.35 | -0.42 | -0.58 | -0.57 | -0.62 | -0.59 | -0.68 | -0.72 |
-| -20 | +0.48 | -0.71 | -0.83 | -1.07 | -1.06 | -1.11 | -1.07 | -1.19 | -1.25 |
-| -18 | +1.03 | -1.50 | -1.65 | -1.96 | -1.94 | -1.99 | -1.94 | -2.09 | -2.18 |
-| -16 | +1.58 | -2.56 | -2.75 | -3.08 | -3.06 | -3.13 | -3.06 | -3.25 | -3.36 |
+| -26 | +0.00 | -0.06 | -0.07 | -0.10 | -0.10 | -0.13 | -0.12 | -0.15 | -0.16 |
+| -22 | +0.02 | -0.16 | -0.21 | -0.31 | -0.31 | -0.36 | -0.33 | -0.40 | -0.43 |
+| -20 | +0.06 | -0.30 | -0.38 | -0.56 | -0.56 | -0.61 | -0.58 | -0.67 | -0.72 |
+| -18 | +0.23 | -0.66 | -0.78 | -1.06 | -1.05 | -1.10 | -1.05 | -1.18 | -1.25 |
+| -16 | +0.69 | -1.47 | -1.63 | -1.96 | -1.94 | -2.00 | -1.95 | -2.11 | -2.20 |
 
 ## 5. Line model with a ground pin
 
