@@ -4,7 +4,7 @@
 * Coils and the interstage line are placed outside, in lna.sp, because the core
 * is drawn and extracted and Magic extracts no inductance.
 
-.subckt lna1_core vdd vss in bx ba ea ca eb es bi bb cb out vst vbl vbu
+.subckt lna1_core vdd vss in bx ba ea ca eb bi bb cb out vst vbl vbu
 
 * ------------------------------------------------------------------------------
 * Stage supply
@@ -26,18 +26,17 @@ xrca   ca  eb      vss     rppd     w=2u     l=3.58u    $ 500 ohm, de-Qs the int
 * ------------------------------------------------------------------------------
 * Upper device
 * ------------------------------------------------------------------------------
-* Qb's emitter leaves the cell on es for a coil to the bypass (xles1 in
-* lna.sp). The coil holds Qb's current swing below its bias at the input
-* P1dB, because stage 1's output compressed first without it.
-xcbyp  eb  vss             cap_cmim w=16.28u l=16.28u   $ 0.4 pF, cold end of Qb's emitter coil
-xcc    ca  bi              cap_cmim w=7.52u  l=7.52u    $ 85 fF interstage coupling
-xqb    cb  bb  es  vss     npn13G2  Nx=2                $ 1.5 mA per emitter, fT 334 GHz, fmax 442 GHz (npn13g2.csv)
+* Qb's emitter sits on the bypass. The 45 fF coupling is a high source
+* impedance for Qb, so its drive comes down at less noise than a shunt arm.
+xcbyp  eb  vss             cap_cmim w=16.28u l=16.28u   $ 0.4 pF, grounds Qb's emitter at RF
+xcc    ca  bi              cap_cmim w=5.48u  l=5.48u    $ 45 fF interstage coupling
+xqb    cb  bb  eb  vss     npn13G2  Nx=2                $ 1.5 mA per emitter, fT 334 GHz, fmax 442 GHz (npn13g2.csv)
 xrb1   vbu nlb     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm
 xclb   nlb vss             cap_cmim w=11.5u  l=11.5u    $ 0.2 pF
 xcvb   vbu vss             cap_cmim w=36.46u l=36.46u   $ 2 pF, holds vbu while the bias loop is slow
 xrb2   nlb bb      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke
 xrcb   cb  vst     vss     rppd     w=2u     l=1.65u    $ 250 ohm, near Qb's best load for swing and current
-xcout  cb  out             cap_cmim w=6.27u  l=6.27u    $ 60 fF, series C into stage 2
+xcout  cb  out             cap_cmim w=6.32u  l=6.32u    $ 60 fF, series C into stage 2
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

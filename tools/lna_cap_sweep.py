@@ -21,8 +21,8 @@ WORK = ROOT / "build" / "cap_sweep"
 # own nets vbl1, vbl2 and vbu.
 NODES = [
     "rf_in", "xlna.s1_bx", "xlna.s1_ba", "xlna.s1_ea", "xlna.s1_ca", "xlna.s1_eb",
-    "xlna.s1_es", "xlna.s1_bi", "xlna.s1_bb", "xlna.s1_cb", "xlna.s1_vst", "xlna.xs1.nla", "xlna.xs1.nlb",
-    "xlna.s2_ba", "xlna.s2_ea", "xlna.s2_ca", "xlna.s2_eb", "xlna.s2_es", "xlna.s2_bi",
+    "xlna.s1_bi", "xlna.s1_bb", "xlna.s1_cb", "xlna.s1_vst", "xlna.xs1.nla", "xlna.xs1.nlb",
+    "xlna.s2_ba", "xlna.s2_ea", "xlna.s2_ca", "xlna.s2_eb", "xlna.s2_bi",
     "xlna.s2_bb", "xlna.s2_cb", "xlna.s2_vst", "xlna.xs2.nla", "xlna.xs2.nlb", "rf_out",
     "vbl1", "vbl2", "vbu",
 ]
