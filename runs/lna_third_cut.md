@@ -105,3 +105,13 @@ An input P1dB of -20 dBm would need about 3.5 dB less swing at Qb1's
 collector and at Qb2, which at this rate costs about 0.4 dB of NF at ss_hot
 on top of the 5.63 dB above. That was not reached within the specification's
 NF row and its extraction margin.
+
+The 1 nH base coil is also what makes the cut sensitive to added
+capacitance (NF 5.999 dB at ss_hot with 3 fF on every core node, in the
+capacitance sweep record). Two shorter coils were tried after the runs above
+and were not kept. A 700 pH coil with 400 ohm across it gave 15.80 dB of S21
+at tt, an NF of 5.34 dB at ss_hot and 5.60 dB with 3 fF on every node. A
+500 pH coil with 300 ohm gave 17.57 dB, 5.17 dB and 5.36 dB. Both drive Qb2
+about 2 to 4 dB harder than the cut recorded here, which would take the
+input P1dB below the specification's -24 dBm row by the compression table
+above, and both put `rx_cg` at tt above +10 dB.
