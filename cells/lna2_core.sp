@@ -1,8 +1,7 @@
 * ==============================================================================
 * lna2_core.sp: second current-reuse LNA stage
 * ==============================================================================
-* Stage 1's output capacitor couples into ba. The collector carries no shunt
-* resistor, because the output match must take Qb's whole current swing.
+* Stage 1's output capacitor couples into ba.
 
 .subckt lna2_core vdd vss ba ea ca eb bi bb cb out vst vbl vbu
 
@@ -17,22 +16,27 @@ xcsup  vst vss         cap_cmim w=30u    l=30u      $ 1.35 pF, cold end of the l
 * ------------------------------------------------------------------------------
 xqa    ca  ba  ea  vss     npn13G2  Nx=4                $ same density as stage 1, same mirror
 xra1   vbl nla     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm, keeps the helper off the decoupling
-xcla   nla vss             cap_cmim w=20u    l=20u      $ 0.6 pF
+xcla   nla vss             cap_cmim w=11.5u  l=11.5u    $ 0.2 pF, settles in 0.5 ns
 xra2   nla ba      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke
-xrca   ca  eb      vss     rppd     w=2u     l=1.78u    $ 264 ohm, de-Qs the interstage tank
+xrca   ca  eb      vss     rppd     w=2u     l=3.58u    $ 500 ohm, de-Qs the interstage tank
 
 * ------------------------------------------------------------------------------
 * Upper device
 * ------------------------------------------------------------------------------
-* xcc is small on purpose. It is the stage's gain trim, so the LNA stays near
-* 17 dB and the output stage is not driven into compression first.
-xcbyp  eb  vss             cap_cmim w=25u    l=25u      $ 0.94 pF, grounds Qb's emitter at RF
-xcc    ca  bi              cap_cmim w=1.41u  l=1.41u    $ 3.0 fF interstage coupling
-xqb    cb  bb  eb  vss     npn13G2  Nx=2                $ 1.5 mA per emitter, fT 334 GHz (npn13g2.csv)
+* Qb's emitter sits on the bypass. Its base is fed through a 30 fF arm and a
+* 1 nH coil (xlbb2 in lna.sp), a high source impedance that holds Qb's drive
+* down for the input P1dB at little noise cost. xrbb damps that coil, because
+* without it the base coil and the emitter bypass give S22 above 1 near 38 GHz.
+xcbyp  eb  vss             cap_cmim w=16.33u l=16.33u   $ 0.4 pF, grounds Qb's emitter at RF
+xcc    ca  bi              cap_cmim w=4.47u  l=4.47u    $ 30 fF, series arm into Qb's base
+xrbb   bi  bb      vss     rppd     w=1u     l=1.27u    $ 400 ohm across the base coil
+xqb    cb  bb  eb  vss     npn13G2  Nx=2                $ 1.5 mA per emitter as in stage 1, so vbu centres the split
 xrb1   vbu nlb     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm
-xclb   nlb vss             cap_cmim w=20u    l=20u      $ 0.6 pF
+xclb   nlb vss             cap_cmim w=11.5u  l=11.5u    $ 0.2 pF
+xcvb   vbu vss             cap_cmim w=36.46u l=36.46u   $ 2 pF, holds vbu while the bias loop is slow
 xrb2   nlb bb      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke
-xcout  cb  out             cap_cmim w=4.97u  l=4.97u    $ 37 fF, series arm of the 150 ohm output match
+xcout  cb  out             cap_cmim w=7.07u  l=7.07u    $ 75 fF, series arm of the output match
+xrout  out vss     vss     rppd     w=4u     l=0.81u    $ 70 ohm, takes the LNA gain down to 14 dB after Qb
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
