@@ -38,12 +38,4 @@ xrb2   nlb bb      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke
 xrcb   cb  vst     vss     rppd     w=2u     l=1.65u    $ 250 ohm, near Qb's best load for swing and current
 xcout  cb  out             cap_cmim w=6.32u  l=6.32u    $ 60 fF, series C into stage 2
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cwba   ba  vss 3f
-cwca   ca  vss 4f
-cwbb   bb  vss 3f
-cwcb   cb  vss 4f
-
 .ends lna1_core

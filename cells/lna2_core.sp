@@ -38,12 +38,4 @@ xrb2   nlb bb      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke
 xcout  cb  out             cap_cmim w=7.07u  l=7.07u    $ 75 fF, series arm of the output match
 xrout  out vss     vss     rppd     w=4u     l=0.81u    $ 70 ohm, takes the LNA gain down to 14 dB after Qb
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cwba   ba  vss 3f
-cwca   ca  vss 4f
-cwbb   bb  vss 3f
-cwcb   cb  vss 4f
-
 .ends lna2_core

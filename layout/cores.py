@@ -28,7 +28,7 @@ VIAS   = [VIA1, VIA2, VIA3, VIA4]
 VIA    = 0.19           # Via1 to Via4
 PITCH  = 0.48           # via pitch that clears the array spacing of 0.29
 TRACK  = 0.6            # default track width
-GAP    = 0.6            # track to track
+GAP    = 1.0            # track to track
 
 
 def snap(value):
@@ -200,28 +200,32 @@ class Row:
     # rppd PCell standing upright, segments of length l side by side. With an
     # even number of bends one contact is below and one above; with an odd
     # number both are below, or both above when the PCell is turned over. With
-    # up = True an unbent resistor's lower contact is led up beside its body on
-    # Metal1, so both ends reach the channel above.
-    def res(self, key, w, l, low, high, b=0, up=False):
+    # lead = "T" (or "B") an unbent resistor's lower (or upper) contact is led
+    # round its body on Metal1, so both ends reach the same channel.
+    def res(self, key, w, l, low, high, b=0, lead=""):
         pitch = w + RPPD_SPACE
         wide = b * pitch + w
-        x0 = snap(self.x + (1.0 if up else 0.2))
+        x0 = snap(self.x + (1.0 if lead else 0.2))
         count = max(1, int((w - 0.06 - VIA - 0.2) / PITCH) + 1)
-        width = 0.4 if b or up else (None if w < 1 else min(w, 2.0))
+        width = 0.4 if b or lead else (None if w < 1 else min(w, 2.0))
         ends = [(x0 + w / 2, -0.28, low), (x0 + b * pitch + w / 2, l + 0.28 if b % 2 == 0 else -0.28, high)]
-        if b % 2 and up:
+        if b % 2 and lead == "T":
             self.place(key, x0 + wide, l, rotation=math.pi)
             ends = [(x0 + wide - x + x0, l - y, net) for x, y, net in ends]
         else:
             self.place(key, x0, 0)
-        if up and b == 0:
+        if lead == "T" and b == 0:
             self.box(METAL1, x0 - 0.8, -0.43, x0 + w - 0.02, -0.13)
             self.box(METAL1, x0 - 0.8, -0.43, x0 - 0.4, l + 1.2)
             ends[0] = (x0 - 0.6, l + 1.0, low)
+        if lead == "B" and b == 0:
+            self.box(METAL1, x0 - 0.8, l + 0.13, x0 + w - 0.02, l + 0.43)
+            self.box(METAL1, x0 - 0.8, -1.2, x0 - 0.4, l + 0.43)
+            ends[1] = (x0 - 0.6, -1.0, high)
         for x, y, net in ends:
             via(self.cell, x, y, 1, 2, count if abs(y + 0.28) < 0.01 or abs(y - l - 0.28) < 0.01 else 1, 1)
             self.tap(net, "T" if y > 0 else "B", x, y, width)
-        self.span(-0.65, l + 1.4)
+        self.span(-1.4 if lead == "B" else -0.65, l + 1.4)
         self.x = x0 + wide + 0.2 + SPACE
 
     # cap_cmim PCell: bottom plate on Metal5, top plate on TopMetal1. Each plate
@@ -416,30 +420,62 @@ def lna1_core(kit):
     want = kit.want
     low = [
         ("npn", want("npn13G2", Nx=4), 4, "ca", "ba", "ea", "B"),
-        ("cap", want("cmim", w="7.52u", l="7.52u"), 7.52, "ca", "T", "bi", "B"),
-        ("res", want("rppd", w="2u", l="1.20u", b=0), 2, 1.20, "ca", "eb", 0, True),
         ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "ba", "nla"),
+        ("cap", want("cmim", w="5.48u", l="5.48u"), 5.48, "ca", "T", "bi", "B"),
+        ("res", want("rppd", w="2u", l="3.58u", b=0), 2, 3.58, "ca", "eb", 0, "T"),
         ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "vbl", "nla"),
         ("res", want("rppd", w="20u", l="1.3u", b=0), 20, 1.3, "vdd", "vst"),
         ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "vbu", "nlb"),
+        ("res", want("rppd", w="2u", l="1.65u", b=0), 2, 1.65, "vst", "cb", 0, "T"),
+        ("cap", want("cmim", w="6.32u", l="6.32u"), 6.32, "cb", "T", "out", "T"),
         ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "bb", "nlb"),
-        ("res", want("rppd", w="2u", l="7.50u", b=0), 2, 7.50, "vst", "cb", 0, True),
-        ("cap", want("cmim", w="5.10u", l="5.10u"), 5.10, "cb", "T", "out", "T"),
         ("npn", want("npn13G2", Nx=2), 2, "cb", "bb", "eb", "T"),
-        ("bypass", want("cmim", w="25u", l="25u"), 25, "vss", "B"),
+        ("bypass", want("cmim", w="16.28u", l="16.28u"), 16.28, "vss", "B"),
     ]
     high = [
         ("cap", want("cmim", w="13.27u", l="13.27u"), 13.27, "in", "B", "bx", "B"),
-        ("cap", want("cmim", w="20u", l="20u"), 20, "nla", "B", "vss", "B"),
+        ("cap", want("cmim", w="11.5u", l="11.5u"), 11.5, "nla", "B", "vss", "B"),
         ("cap", want("cmim", w="30u", l="30u"), 30, "vst", "B", "vss", "B"),
-        ("cap", want("cmim", w="20u", l="20u"), 20, "nlb", "B", "vss", "B"),
+        ("cap", want("cmim", w="11.5u", l="11.5u"), 11.5, "nlb", "B", "vss", "B"),
+        ("cap", want("cmim", w="36.46u", l="36.46u"), 36.46, "vbu", "B", "vss", "B"),
     ]
-    channels = [["vss", "vdd", "vbu", "vbl", "bb", "bi", "ea", "ba"],
-                ["ca", "cb", "out", "eb", "in", "bx", "nla", "nlb", "vst", "vss"],
+    channels = [["vss", "vdd", "bi", "vbu", "bb", "vbl", "ea", "ba"],
+                ["ca", "nla", "cb", "eb", "out", "nlb", "in", "vbu", "bx", "vst", "vss"],
                 []]
     pins = {"in": "L", "bx": "L", "ba": "L", "ea": "L", "ca": "L", "bi": "L", "vbl": "L",
             "vdd": "R", "vst": "R", "vbu": "R", "bb": "R", "eb": "R", "cb": "R", "out": "R"}
     return draw("lna1_core", kit, LNA, [low, high], channels, pins)
+
+
+def lna2_core(kit):
+    want = kit.want
+    low = [
+        ("npn", want("npn13G2", Nx=4), 4, "ca", "ba", "ea", "B"),
+        ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "ba", "nla"),
+        ("cap", want("cmim", w="4.47u", l="4.47u"), 4.47, "ca", "T", "bi", "B"),
+        ("res", want("rppd", w="2u", l="3.58u", b=0), 2, 3.58, "ca", "eb", 0, "T"),
+        ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "vbl", "nla"),
+        ("res", want("rppd", w="20u", l="1.3u", b=0), 20, 1.3, "vdd", "vst"),
+        ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "vbu", "nlb"),
+        ("res", want("rppd", w="4u", l="0.81u", b=0), 4, 0.81, "vss", "out"),
+        ("cap", want("cmim", w="7.07u", l="7.07u"), 7.07, "cb", "T", "out", "T"),
+        ("res", want("rppd", w="1u", l="1.27u", b=0), 1, 1.27, "bb", "bi", 0, "B"),
+        ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "bb", "nlb"),
+        ("npn", want("npn13G2", Nx=2), 2, "cb", "bb", "eb", "T"),
+        ("bypass", want("cmim", w="16.33u", l="16.33u"), 16.33, "vss", "B"),
+    ]
+    high = [
+        ("cap", want("cmim", w="11.5u", l="11.5u"), 11.5, "nla", "B", "vss", "B"),
+        ("cap", want("cmim", w="30u", l="30u"), 30, "vst", "B", "vss", "B"),
+        ("cap", want("cmim", w="11.5u", l="11.5u"), 11.5, "nlb", "B", "vss", "B"),
+        ("cap", want("cmim", w="36.46u", l="36.46u"), 36.46, "vbu", "B", "vss", "B"),
+    ]
+    channels = [["vss", "vdd", "bi", "vbu", "bb", "vbl", "ea", "ba"],
+                ["ca", "nla", "cb", "eb", "out", "nlb", "vbu", "vst", "vss"],
+                []]
+    pins = {"ba": "L", "ea": "L", "ca": "L", "bi": "R", "vbl": "L",
+            "vdd": "R", "vst": "R", "vbu": "R", "bb": "R", "eb": "R", "cb": "R", "out": "R"}
+    return draw("lna2_core", kit, LNA, [low, high], channels, pins)
 
 
 # ------------------------------------------------------------------------------
@@ -458,8 +494,8 @@ def bias(kit):
     def q(c, b, e, side="B"):
         return ("npn", want("npn13G2", Nx=1), 1, c, b, e, side)
 
-    def r(w, l, low, high, b=0, up=False):
-        return ("res", want("rppd", w=f"{w}u", l=f"{l}u", b=b), w, l, low, high, b, up)
+    def r(w, l, low, high, b=0, lead=""):
+        return ("res", want("rppd", w=f"{w}u", l=f"{l}u", b=b), w, l, low, high, b, lead)
 
     def cap(size, top, bottom):
         return ("cap", want("cmim", w=f"{size}u", l=f"{size}u"), size, top, "B", bottom, "B")
@@ -523,11 +559,11 @@ def taps(kind, args):
         nx, c, b, e, e_side = args
         return [(c, "T"), (b, "B"), (e, e_side)]
     if kind == "res":
-        w, l, low, high, b, up = args
+        w, l, low, high, b, lead = args
         if b % 2:
-            side = "T" if up else "B"
+            side = lead or "B"
             return [(low, side), (high, side)]
-        return [(low, "T" if up else "B"), (high, "T")]
+        return [(low, lead or "B"), (high, lead or "T")]
     if kind == "cap":
         w, top, top_side, bottom, bottom_side = args
         return [(top, top_side), (bottom, bottom_side)]
@@ -543,7 +579,7 @@ def taps(kind, args):
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     kit = Kit()
-    for make in (lna1_core, bias):
+    for make in (lna1_core, lna2_core, bias):
         cell, area = make(kit)
         library = gdstk.Library("bagnar", unit=1e-6, precision=1e-9)
         library.add(cell, *cell.dependencies(True))
