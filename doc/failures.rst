@@ -258,3 +258,63 @@ the sign-off options carry it (``runs/crossed_corners.md``).
 ff, 2.4 V, 85 C with a NaN temperature in the IF buffer's sink, as in entry
 23. The short ramp now keeps its steps at 0.5 ns, and both ramps then ran to
 the end there with the drawn bias extracted (3.69 mA per stage).
+
+30. Degeneration coils at the upper emitters, tried again
+---------------------------------------------------------
+
+The second LNA cut set stage 2's gain with a 200 pH coil between Qb2's
+emitter and its bypass, and stage 1's input P1dB with a 100 pH coil at Qb1
+(75 and 38 ohm at 60 GHz against Qb's 1/gm of about 8.6 ohm). It met its
+figures on the schematic, but like entry 5 it no longer grounds the upper
+emitter at RF, which the current-reuse technique requires. Both coils and
+their pins were removed in the third cut, where each stage's gain comes from
+series coupling into Qb's base, a damped base coil and an output shunt
+(``runs/lna_third_cut.md``).
+
+31. Shunt arm at Qb's base is noisy
+-----------------------------------
+
+A capacitive divider of 30 and 420 fF at Qb2's base took the LNA's NF at
+ss_hot from 5.52 to 6.29 dB, and a 150 fF shunt arm at Qb1's base took it to
+12.45 dB, because Qb is then driven from a low source impedance and its base
+resistance noise dominates. Both stages are fed by series coupling alone
+(45 fF into Qb1, 30 fF into Qb2), which still keeps every node's effect on
+S21 below 0.34 dB per fF (``runs/lna_cap_sweep.md``).
+
+32. VCE split broken with a larger upper device
+-----------------------------------------------
+
+Qb2 at four emitters ran below the current density that vbu is centred for,
+so Qa2 read 1.3035 V at ff_hot and Qb2 1.101 V at ss_hot. Qb2 went back to two
+emitters.
+
+33. Kicked transient failed at first
+------------------------------------
+
+The first ``lna_kick`` run at tt left the bias feed nodes only 7 to 13 dB
+down 2 ns after a kick, and the upper emitters 17 to 21 dB, because 0.6 pF
+behind 2 kohm settles through vbu's slow loop. The feeds now carry 0.2 pF,
+vbu carries 2 pF in each core, and the upper emitter bypasses 0.4 pF.
+
+34. Larger lower device unstable at low frequency
+-------------------------------------------------
+
+Qa1 at six emitters gave S11 above 1 near 3 GHz at ff_cold (mu -1.34). Qa1
+stays at four emitters.
+
+35. Undamped base coil oscillates
+---------------------------------
+
+A 1 nH coil at Qb2's base with the emitter bypass gave S22 above 1 at 36 to
+38 GHz (mu 0.89 at tt). 400 ohm of rppd across the coil damps it, and the
+least mu is then 1.16, at 1 GHz.
+
+36. Extracted wiring moved the LNA
+----------------------------------
+
+The first drawing of both cores put 7 to 13 fF on each RF node, against the
+3 to 4 fF estimated for the schematic. The extracted LNA read 6.58 dB of NF
+at ss_hot (5.63 dB on the schematic) and lost 3.5 dB of S21. Two RF tracks
+ran side by side (bi and bb put 3.9 fF across stage 2's 1 nH base coil, and
+ca ran beside cb). The tracks are now 1 um apart with quiet nets between RF
+nets, and the feed resistors sit beside their devices, which gave 6.40 dB.
