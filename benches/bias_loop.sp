@@ -100,7 +100,7 @@ xma    load     load    vdd    vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p
 xmb    drive    load    vdd    vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmu    vbu      drive   vdd    vdd sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 xrbl   vbu      vss     vss    rppd w=0.5u  l=66.7u b=5
-xcm    drive    miller         cap_cmim w=21u l=21u
+xcm    drive    miller         cap_cmim w=42u l=42u
 xrm    miller   vbu     vss    rppd w=0.5u  l=20u
 
 * replica sink reference

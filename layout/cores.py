@@ -538,7 +538,7 @@ def bias(kit):
         cap(24, "buf_c", "vss"),
         r(0.5, 79.4, "vdd", "half", 5), r(0.5, 79.4, "half", "vss", 5), r(0.5, 81.0, "vbu", "rep_b", 19),
         cap(10, "vbu", "rep_b"), r(0.5, 66.7, "vbu", "vss", 5), r(0.5, 38.2, "tail", "vss"),
-        r(0.5, 42.4, "sinkr_e", "vss"), cap(21, "drive", "miller"),
+        r(0.5, 42.4, "sinkr_e", "vss"), cap(42, "drive", "miller"),
     ]
     rows = [core + start, references, mirrors, passives]
 
