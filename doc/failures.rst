@@ -318,3 +318,13 @@ at ss_hot (5.63 dB on the schematic) and lost 3.5 dB of S21. Two RF tracks
 ran side by side (bi and bb put 3.9 fF across stage 2's 1 nH base coil, and
 ca ran beside cb). The tracks are now 1 um apart with quiet nets between RF
 nets, and the feed resistors sit beside their devices, which gave 6.40 dB.
+
+37. vbu loop margin lost to the LNA's decoupling
+------------------------------------------------
+
+The third LNA cut holds 2 pF on vbu in each core, while the bias change had
+cut the vbu amplifier's Miller capacitor to 0.66 pF. Together they left the
+vbu loop 37 deg of phase margin at ff_hot and ff_cold and 42.8 deg at tt
+(``bias_loop``, against the 45 deg row), found when the two branches met.
+The Miller capacitor is 2.6 pF, which gives at least 68.4 deg at the five
+corners and at the crossed corners (``runs/crossed_corners.md``).
