@@ -328,3 +328,16 @@ vbu loop 37 deg of phase margin at ff_hot and ff_cold and 42.8 deg at tt
 (``bias_loop``, against the 45 deg row), found when the two branches met.
 The Miller capacitor is 2.6 pF, which gives at least 68.4 deg at the five
 corners and at the crossed corners (``runs/crossed_corners.md``).
+
+38. Kicked upper emitter held up by the reference loop
+------------------------------------------------------
+
+With the changed bias the kick into stage 1's upper emitter fell only 15 dB
+in 2 ns at tt (``lna_kick``, against the 20 dB row). The ringing was gone in
+0.3 ns, but a slow rise followed. The kick reaches Qa1's base through its
+collector-base capacitance and then vbl1, where the beta helper's loop drifts
+on its dominant capacitor, which the bias change had cut to 0.66 pF. A 100 pF
+test capacitor on vbl1 gave 40 dB, while a stiffer helper (60 uA bleed) or a
+larger feed capacitor in the core did not help. The reference collector
+capacitors are now 4.4 pF, which gives at least 21.9 dB at tt, ss_hot and
+ff_hot with the drawn cells extracted.
