@@ -35,7 +35,7 @@ xrb1   vbu nlb     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm
 xclb   nlb vss             cap_cmim w=11.5u  l=11.5u    $ 0.2 pF
 xcvb   vbu vss             cap_cmim w=36.46u l=36.46u   $ 2 pF, holds vbu while the bias loop is slow
 xrb2   nlb bb      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke
-xrcb   cb  vst     vss     rppd     w=2u     l=1.65u    $ 250 ohm, near Qb's best load for swing and current
+xrcb   cb  vst     vss     rppd     w=2u     l=3.58u    $ 500 ohm, Qb's collector current swing sets the P1dB
 xcout  cb  out             cap_cmim w=6.32u  l=6.32u    $ 60 fF, series C into stage 2
 
 .ends lna1_core

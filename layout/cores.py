@@ -426,7 +426,7 @@ def lna1_core(kit):
         ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "vbl", "nla"),
         ("res", want("rppd", w="20u", l="1.3u", b=0), 20, 1.3, "vdd", "vst"),
         ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "vbu", "nlb"),
-        ("res", want("rppd", w="2u", l="1.65u", b=0), 2, 1.65, "vst", "cb", 0, "T"),
+        ("res", want("rppd", w="2u", l="3.58u", b=0), 2, 3.58, "vst", "cb", 0, "T"),
         ("cap", want("cmim", w="6.32u", l="6.32u"), 6.32, "cb", "T", "out", "T"),
         ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "bb", "nlb"),
         ("npn", want("npn13G2", Nx=2), 2, "cb", "bb", "eb", "T"),
