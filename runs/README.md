@@ -17,3 +17,4 @@ The files are listed below with the command that made them.
 | `lna_cap_sweep.md` | `python3 tools/lna_cap_sweep.py` on the third cut, and scratch `lna_noise` decks for the wiring on the second | S21 with 1 fF on each LNA core node, NF with 3 fF on all, wiring resistance estimate |
 | `lna_second_cut.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0` | second LNA cut at five corners, kicked transient, receiver gain and P1dB, compression by stage |
 | `lna_third_cut.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0`, and a scratch copy of `rx_p1db` for the stage probe | third LNA cut (upper emitters on their bypass) at five corners, kicked transient, receiver gain and P1dB, compression by stage |
+| `lna_extracted_tune.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0` on the extracted cores | LNA retuned for its drawn cores at five corners, kicked transient, receiver gain and P1dB |
