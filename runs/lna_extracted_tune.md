@@ -96,11 +96,14 @@ slow drift rather than a ring. After the first kick (into `s1_ca` at 1 ns)
 `vbl1` falls by about 4.5 mV over the next 10 ns, and `s1_eb` and `s1_ca`
 rise with it by about 10 mV, so the residue 2 ns after the `s1_eb` kick is
 the drift. Without kicks (200 ns, 10 ps step) `vbl1` settles by only 0.7 mV
-within 15 ns. The same deck with the schematic bias in place of the drawn
-one gave 11.34 dB, so the drift comes with the drawn LNA cores, whose
-schematic gave 23.5 dB at ss_hot in the third cut. The coupling that carries
-the kick into the bias nodes was not found, and the cores' bias feeds were
-not changed here.
+within 15 ns. The same ss_hot deck with old coil values gave 11.34 dB with
+the schematic bias in place of the drawn one, 11.58 dB with the schematic
+cores, 11.69 dB with all three cells schematic, and 11.29 dB with the
+extracted couplings to `vbl`, `nla`, `vbu` and `nlb` removed from stage 1.
+The drift is therefore not caused by the drawn cells' wiring. The present
+schematic misses the row too, although the third cut recorded 23.5 dB for
+`s1_eb` at ss_hot. What changed between the two was not found, and the bias
+and the cores' bias feeds were not changed here.
 
 ## 4. Receiver
 
