@@ -341,3 +341,16 @@ test capacitor on vbl1 gave 40 dB, while a stiffer helper (60 uA bleed) or a
 larger feed capacitor in the core did not help. The reference collector
 capacitors are now 4.4 pF, which gives at least 21.9 dB at tt, ss_hot and
 ff_hot with the drawn cells extracted.
+
+39. Extracted stage 2 base coil detuned
+---------------------------------------
+
+With the tracks spaced, the extracted LNA still read 6.40 dB of NF at ss_hot
+and peaked near 53 GHz. Most of the loss came from about 8 fF of wiring on
+Qb2's base, which detunes its 1 nH base coil (stripping those capacitors
+alone gave 5.76 dB). The coils outside the cores were retuned for the drawn
+cores (``xlb1``, ``xle1``, ``xld1``, ``xlbb2``, ``xld2``) and Qb1's collector
+rppd went from 250 to 500 ohm, which gave 5.74 dB at ss_hot on the extracted
+cores. NF at ss_hot followed the gain ahead of Qb2 at about 0.25 dB per dB
+of S21, and the receiver's input P1dB at tt fell from -21.33 to -22.75 dBm
+for it (``runs/lna_extracted_tune.md``).
