@@ -161,6 +161,7 @@ class Row:
         self.top, self.bottom = 0.0, 0.0
         self.strap = 0.0        # end of the last npn13G2's emitter strap
         self.taps = []          # (net, side, x, y, width, landing metal)
+        self.leads = []         # (net, x, y0, y1): Metal2 from the left edge to x
 
     def place(self, key, x, y, rotation=0):
         self.cell.add(gdstk.Reference(self.kit[key], (snap(x), snap(y)), rotation=rotation))
@@ -178,9 +179,15 @@ class Row:
 
     # npn13G2 PCell: origin on the first emitter, collector strip above, base
     # strip below, emitters tied on Metal2 between them and led out to the right.
-    def npn(self, key, nx, c, b, e, e_side):
+    # With lead = True, base and emitter also run straight to the left edge on
+    # wide Metal2, with no via, where the input coils attach.
+    def npn(self, key, nx, c, b, e, e_side, lead=False):
         x0 = snap(self.x + 3.35)
         self.place(key, x0, 0)
+        if lead:
+            self.box(METAL2, x0 - 1.3, -1.35, x0 - 0.9, -1.05)
+            self.box(METAL2, x0 - 1.3, -0.785, x0 - 0.9, 0.77)
+            self.leads += [(b, x0 - 1.3, -3.0, -1.05), (e, x0 - 1.3, -0.785, 2.4)]
         right = 1.85 * nx - 0.925
         for y, net, side, (ylo, yhi) in ((1.24, c, "T", (1.045, 1.435)), (-1.2, b, "B", (-1.35, -1.05))):
             self.box(METAL1, x0 - 0.9, ylo, x0 + right - 0.05, yhi)
@@ -193,7 +200,8 @@ class Row:
         ex = snap(x0 + right + 1.2)
         self.strap = ex
         self.box(METAL2, x0 + right - 0.1, -0.785, ex + 0.5, 0.77)
-        self.tap(e, e_side, ex, 0, 0.8)
+        if e_side:
+            self.tap(e, e_side, ex, 0, 0.8)
         self.span(-3.33, 3.78)
         self.x = x0 + max(5.55, right + 1.75) + SPACE
 
@@ -368,6 +376,10 @@ class Floor:
             for index in used[net]:
                 via(self.cell, x, levels[net, index], 3, 4)
                 tracks[net, index].xs.append((x, 0.6))
+        for row, y0 in zip(drawn, base):
+            for net, x, low, high in row.leads:
+                rect(self.cell, METAL2, left + 0.5, y0 + low, x, y0 + high)
+                pin(self.cell, net, METAL2, left + 1.0, y0 + (low + high) / 2)
         for net, side in pins.items():
             index = min(used[net])
             tracks[net, index].edge(left + 1.0 if side == "L" else right - 1.0, side)
@@ -419,7 +431,7 @@ LNA = {"in": "rf", "bx": "rf", "ba": "rf", "ea": "rf", "ca": "rf", "eb": "rf", "
 def lna1_core(kit):
     want = kit.want
     low = [
-        ("npn", want("npn13G2", Nx=4), 4, "ca", "ba", "ea", "B"),
+        ("npn", want("npn13G2", Nx=4), 4, "ca", "ba", "ea", "", True),
         ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "ba", "nla"),
         ("cap", want("cmim", w="5.48u", l="5.48u"), 5.48, "ca", "T", "bi", "B"),
         ("res", want("rppd", w="2u", l="3.58u", b=0), 2, 3.58, "ca", "eb", 0, "T"),
@@ -439,10 +451,10 @@ def lna1_core(kit):
         ("cap", want("cmim", w="11.5u", l="11.5u"), 11.5, "nlb", "B", "vss", "B"),
         ("cap", want("cmim", w="36.46u", l="36.46u"), 36.46, "vbu", "B", "vss", "B"),
     ]
-    channels = [["vss", "vdd", "bi", "vbu", "bb", "vbl", "ea", "ba"],
+    channels = [["vss", "vdd", "bi", "vbu", "bb", "vbl", "ba"],
                 ["ca", "nla", "cb", "eb", "out", "nlb", "in", "vbu", "bx", "vst", "vss"],
                 []]
-    pins = {"in": "L", "bx": "L", "ba": "L", "ea": "L", "ca": "L", "bi": "L", "vbl": "L",
+    pins = {"in": "L", "bx": "L", "ca": "L", "bi": "L", "vbl": "L",
             "vdd": "R", "vst": "R", "vbu": "R", "bb": "R", "eb": "R", "cb": "R", "out": "R"}
     return draw("lna1_core", kit, LNA, [low, high], channels, pins)
 
@@ -450,7 +462,7 @@ def lna1_core(kit):
 def lna2_core(kit):
     want = kit.want
     low = [
-        ("npn", want("npn13G2", Nx=4), 4, "ca", "ba", "ea", "B"),
+        ("npn", want("npn13G2", Nx=4), 4, "ca", "ba", "ea", "", True),
         ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "ba", "nla"),
         ("cap", want("cmim", w="4.47u", l="4.47u"), 4.47, "ca", "T", "bi", "B"),
         ("res", want("rppd", w="2u", l="3.58u", b=0), 2, 3.58, "ca", "eb", 0, "T"),
@@ -470,10 +482,10 @@ def lna2_core(kit):
         ("cap", want("cmim", w="11.5u", l="11.5u"), 11.5, "nlb", "B", "vss", "B"),
         ("cap", want("cmim", w="36.46u", l="36.46u"), 36.46, "vbu", "B", "vss", "B"),
     ]
-    channels = [["vss", "vdd", "bi", "vbu", "bb", "vbl", "ea", "ba"],
+    channels = [["vss", "vdd", "bi", "vbu", "bb", "vbl", "ba"],
                 ["ca", "nla", "cb", "eb", "out", "nlb", "vbu", "vst", "vss"],
                 []]
-    pins = {"ba": "L", "ea": "L", "ca": "L", "bi": "R", "vbl": "L",
+    pins = {"ca": "L", "bi": "R", "vbl": "L",
             "vdd": "R", "vst": "R", "vbu": "R", "bb": "R", "eb": "R", "cb": "R", "out": "R"}
     return draw("lna2_core", kit, LNA, [low, high], channels, pins)
 
