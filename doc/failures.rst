@@ -354,3 +354,13 @@ rppd went from 250 to 500 ohm, which gave 5.74 dB at ss_hot on the extracted
 cores. NF at ss_hot followed the gain ahead of Qb2 at about 0.25 dB per dB
 of S21, and the receiver's input P1dB at tt fell from -21.33 to -22.75 dBm
 for it (``runs/lna_extracted_tune.md``).
+
+40. Noise figure missed at a crossed corner
+-------------------------------------------
+
+At the crossing of slow transistors with fast passives at 85 C the extracted
+LNA read 6.34 dB of NF, against the 6 dB limit that holds at the locked
+corners (5.69 dB at ss_hot), and 5.97 dB with fast MOS against slow HBT at
+85 C. Slow HBTs at 85 C lower stage 1's gain, and the fast MIM corner moves
+the interstage tanks up and away from 60 GHz. It is not mended and is listed
+in ``signoff/pending`` (``runs/crossed_corners.md``).
