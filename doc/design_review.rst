@@ -122,8 +122,9 @@ before it was kept. The table gives each finding and what was done.
      - serious
      - Removed with the coil. The line and bypass still resonate near
        14 GHz, so a kicked transient is proposed as a stability bench.
-     - Not run yet: no kicked-transient bench exists (listed in
-       ``signoff/pending``).
+     - ``lna_kick`` and its project row, at five corners with the drawn
+       cells extracted: least 21.6 dB down 2 ns after a kick (section 4,
+       finding 3).
    * - 5
      - The section 7 budget no longer matches the measured blocks.
      - minor
@@ -140,7 +141,9 @@ before it was kept. The table gives each finding and what was done.
      - Stage 2's gain rests on a 3 to 4 fF capacitor, about 1.9 dB per fF.
      - minor
      - None yet. A capacitive divider would make the trim robust.
-     - Not run yet: a sweep of that capacitor by 1 fF is proposed.
+     - Stage gains no longer rest on a few fF (section 4, finding 1):
+       1 fF on any core node moves S21 by at most 0.34 dB
+       (``runs/lna_cap_sweep.md``).
    * - 8
      - The coil needed extra ports and its route inductance would not be
        extracted.
@@ -175,17 +178,18 @@ and what was found or done. The runs named in the last column are recorded in
      - serious
      - Set the mix from the mirror equation after fixing finding 2, or feed the
        reference emitter resistor from the core alone.
-     - Simulated stage currents are 3.10, 2.85, 3.12, 3.51 and 3.35 mA at tt,
-       ss_cold, ss_hot, ff_cold and ff_hot (``bias_start``), so the flatness is
-       real in the model, but its mechanism is not shown. Open in
-       ``signoff/pending`` (``bias_beta_residual``).
+     - Fixed in the bias change of the second stage: the references take about
+       65 % PTAT and 35 % CTAT current, and the cell states the mirror
+       equation. Stage current 2.72 to 3.81 mA over the five corners
+       (``bias_start``, schematic, ``runs/bias_range.md``).
    * - 2
      - The 300 kohm reference base resistor drops 42 mV against Qa's 18 mV,
        so a residual that scales as 1/beta sets part of the stage current.
      - serious
      - 128 kohm (4 kohm times 32), made together with finding 1.
-     - Not run yet: a run with the HBT corner moved alone is proposed. Open in
-       ``signoff/pending`` (``bias_beta_residual``).
+     - Base resistor set from the mirror equation (345 kohm). With the HBT
+       corner moved alone the stage current moves -3.9 % (wcs) and +8.0 %
+       (bcs) from 3.19 mA (``bias_vce``, schematic, ``runs/bias_range.md``).
    * - 3
      - A self-biased CTAT branch without start-up would have a second stable
        state near 0.43 mA per stage.
@@ -201,7 +205,10 @@ and what was found or done. The runs named in the last column are recorded in
      - serious
      - Fewer, busier units (1 against 8) in the core and one or two emitters
        at 23 uA in the CTAT branch.
-     - Not fixed. Open in ``signoff/pending`` (``core_vbe_range``).
+     - Fixed: one core unit against eight at 88 uA a side, and the CTAT
+       follower at about 15 uA. Least VBE of a conducting device 0.651 V
+       (xqp2) over the five corners and the twelve crossed corners
+       (``bias_vce``, extracted bias, ``runs/crossed_corners.md``).
    * - 5
      - The least of 30 stage-current samples is 26 % below typical, against
        the 9 % sigma of the plan.
@@ -227,8 +234,12 @@ and what was found or done. The runs named in the last column are recorded in
        the beta helpers reach 1.62 V at tt and 1.78 V at ff_hot, the
        references 1.65 V (ss_cold), the vbuf helper and reference 1.62 and
        1.61 V, the core's large side 1.51 V (ff_cold). The start-up follower
-       sits at 1.90 V but is off with its base-emitter reverse biased. Not
-       fixed. Open in ``signoff/pending`` (``bias_device_vce``).
+       sits at 1.90 V but is off with its base-emitter reverse biased. Fixed
+       with collector rppd on helpers and references: largest VCE of a
+       conducting device 1.511 V (core, ff_cold) over the five corners and
+       1.459 V over the crossings (``runs/bias_range.md``,
+       ``runs/crossed_corners.md``). The start-up pair is exempt, being off
+       and saturated by design.
    * - 8
      - The bias draws 0.568 mA at typical against the 0.5 mA of the plan.
      - minor
@@ -239,4 +250,157 @@ and what was found or done. The runs named in the last column are recorded in
        that reference moves the split by about 13 mV.
      - minor
      - A separate copy of the reference for the replica sink.
-     - Not run yet.
+     - Fixed (xqsr). ``lna_dc`` at five corners: stacked VCE 1.157 to
+       1.272 V (``runs/bias_range.md``).
+
+4. Review of the first transistor cut
+-------------------------------------
+
+The first cut was read as a design review reads a schematic, with single
+bench runs where a claim needed a number, and the plan was changed. The
+table gives each finding, what was done, and the run that covers it. Figures
+marked extracted come from the drawn cores and bias, the others from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 1
+     - Stage 2's gain rests on a 3 fF coupling capacitor, and S21 moves about
+       2 dB for each fF added.
+     - serious
+     - Each Qb fed by series coupling of at least 30 fF (45 fF into Qb1,
+       30 fF into Qb2), a damped base coil at Qb2 and a 70 ohm output shunt.
+       The 1:15 divider was tried and dropped for its noise (failure 31).
+     - ``tools/lna_cap_sweep.py``: +1 fF on each of the core nodes moves S21 at
+       60 GHz by at most 0.34 dB at tt (``runs/lna_cap_sweep.md``).
+       Extracted, S21 at 60 GHz is 13.64 dB at tt and 8.73 dB at ss_hot,
+       and its ripple at most 2.48 dB (ss_cold) (``runs/extracted.md``).
+   * - 2
+     - The mixer switch runs on the kit's default model, without gate
+       resistance.
+     - serious
+     - Six instances of 8 um with four fingers on ``rfmode=1``, LO match set
+       for their gate, ``trtol=50`` in the sign-off options.
+     - ``down_cg`` -2.28 dB at tt and -2.74 dB at ss_hot
+       (``runs/mixer_rfmode.md``); receiver conversion gain 10.98 dB at tt and 5.72 dB at ss_hot, input
+       P1dB -22.74 dBm at tt, with the LNA and bias extracted
+       (``runs/signoff_extracted_table.md``).
+   * - 3
+     - ``lna_mu`` sees no mode inside a stage.
+     - serious
+     - ``lna_kick`` and the project row ``lna_kick_decay`` of at least 20 dB.
+     - ``lna_kick`` at five corners with the drawn cells extracted: least
+       21.6 dB (ss_cold). A slow drift through Qa1's base feed first held the
+       upper emitter at 15 dB (failure 38).
+   * - 4
+     - NF at ss_hot keeps only 0.48 dB for extraction, which also leaves out
+       base and emitter wiring resistance.
+     - serious
+     - Wiring resistance estimated by hand; the coils outside the cores
+       retuned for the extracted capacitance.
+     - 3 fF on every core node gave 5.999 dB at ss_hot (schematic,
+       ``runs/lna_cap_sweep.md``), so the aim of 5.5 dB was missed.
+       Extracted, 5.69 dB at ss_hot (``runs/signoff_lna_table.md``). The hand
+       estimate of Qa1's base and emitter wiring adds 0.21 dB, and 0.31 dB with
+       the largest sheet and via figures (``runs/extracted.md``).
+   * - 5
+     - Conversion gain far above need while input P1dB has 1.1 dB of margin.
+     - serious
+     - Receiver gain cut to the aim of +5 to +10 dB; the stage that
+       compresses first found from transients (stage 1's output, Qb1).
+     - Extracted: conversion gain 10.98 dB at tt (1 dB over the aim) and
+       5.72 dB at ss_hot; input P1dB -22.74 dBm at tt, which misses the
+       -20 dBm aim (``runs/signoff_extracted_table.md``). Stage 1's output
+       compresses first (``runs/lna_third_cut.md``).
+   * - 6
+     - The line model ties its shunt capacitors to node 0.
+     - minor
+     - A ground pin on the line, tied to vss at each instance.
+     - ``lna_sp`` at tt wrote an identical file before and after
+       (``runs/lna_second_cut.md``).
+   * - 7
+     - The bias holds about 3.8 Mohm of rppd.
+     - minor
+     - Largest resistors cut, long ones drawn as kit serpentines.
+     - 2.99 Mohm after the change (``runs/bias_range.md``); drawn bias area
+       108,429 um2 (``signoff run signoff/lna.toml``).
+   * - 8
+     - The kit's fixed npn13G2 cell has one emitter, Qa four and Qb two.
+     - minor
+     - The kit's npn13G2 PCell at Nx = 4 and 2, which passes the DRC deck.
+     - ``drc`` and ``lvs`` of ``signoff/lna.toml``: zero errors and a match for
+       all three drawn cells.
+
+5. Review of the changed plan
+-----------------------------
+
+The plan as changed after the first cut went to one more reviewer, who had
+only the specification, the plan, the locked rows, the tool notes and the
+kit. The table gives each finding with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 1
+     - The kicked transient gates nothing.
+     - serious
+     - Project row ``lna_kick_decay``, at least 20 dB at every corner, and
+       tests of its measurement (a ring with Q = 5 at 60 GHz passes, a
+       growing tone and a garbled input fail, unequal nodes in both orders).
+     - ``tests/test_kick.py``; the row at five corners in ``signoff run``.
+   * - 2
+     - The model's compression would be the LNA's alone.
+     - serious
+     - Compression terms in all three modules, fitted from large-signal
+       benches.
+     - Not run yet: the model is not built (``signoff/pending``).
+   * - 3
+     - CI time with the additions.
+     - minor
+     - Recorded from ``report.json``.
+     - ``bash .ci/run`` from a clean clone took 9 min 58 s on 8 cores
+       (``runs/ci_times.md``).
+   * - 4
+     - Two 30 fF divider arms drive Qb 14 dB harder, and the series arm detunes
+       Qa2's collector tank.
+     - minor
+     - No shunt arm (failure 31); the interstage line retuned with the 30 fF
+       series arm.
+     - ``runs/lna_cap_sweep.md`` and ``lna_sp`` at five corners.
+   * - 5
+     - VBE of at least 0.65 V cannot hold for every bias device.
+     - minor
+     - The rule covers conducting devices; the start-up pair is named and
+       exempt; the core runs 88 uA a side.
+     - ``bias_vce`` at five corners and twelve crossings: least 0.651 V
+       (``runs/crossed_corners.md``).
+   * - 6
+     - The model-moving fault's example moves no printed model figure.
+     - minor
+     - The model bench also prints the model's own conversion gain.
+     - Not run yet: the model is not built.
+   * - 7
+     - The RF model's fixed gate resistance per instance makes the split set
+       the figure.
+     - minor
+     - Six instances as the kit's rfnmos cells would draw them.
+     - ``down_cg`` with that split (``runs/mixer_rfmode.md``).
+   * - 8
+     - ``bias_loop_pm`` stays judged on the copy of the bias inside its deck.
+     - minor
+     - The copy stays tested against the cell.
+     - ``tests/test_bias_loop_copy.py`` (the copy's kit devices equal the
+       cell's, and the cell holds no ideal element).

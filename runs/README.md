@@ -1,20 +1,32 @@
 # Recorded runs
 
-Each file here was made by a command run on this project's machine (8 cores),
-and every figure in it comes from the schematic, with the kit's junction areas
-and the cells' estimated wire loads. No layout is drawn yet.
+Each file here was made by a command run on this project's machine (8 cores).
+The first cut's files come from the schematic with the cells' estimated wire
+loads. From the second stage on, the LNA cores and the bias are drawn, and
+the rows are judged on their extracted netlists (capacitance only) while the
+mixer and IF buffer stay schematic; each file says which it is. signoff's
+tables print "on the schematic" for every row of `signoff/bagnar.toml`,
+because the mixer and IF buffer are schematic there, even where the LNA and
+bias are extracted.
 
 The files are listed below with the command that made them.
 
 | File | Made by | Contents |
 |---|---|---|
-| `signoff_schematic_table.md` | `signoff run signoff/bagnar.toml` (signoff 1.6c), whole run | every row at its worst corner or sample |
-| `signoff_schematic_values.csv` | the same run | every figure at every corner and mismatch sample |
-| `bench_times.md` | the same run, from its run folders | CPU time of each bench run |
-| `review_runs.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0` | the runs that the design review asks for |
-| `meas_checks.md` | `python3 -m pytest tests/test_nf.py tests/test_passives.py` decks | NF measurement and coil Q checks |
+| `signoff_extracted_table.md` | `signoff run signoff/bagnar.toml` in the CI run of `ci_times.md` (signoff 1.6c), whole | every row at its worst corner or sample, drawn cells extracted |
+| `signoff_extracted_values.csv` | the same run | every figure at every corner and mismatch sample |
+| `signoff_lna_table.md` | `signoff run signoff/lna.toml` in the same CI run | the LNA noise row on the extracted cores |
+| `ci_times.md` | `bash .ci/run` from a clean clone, then `python3 tools/ci_times.py` on its `report.json` files | CI time, check by check and bench by bench |
+| `extracted.md` | the CI run and `signoff sim ... --schematic` | schematic against extracted, cell areas and wiring, wiring resistance by hand |
+| `crossed_corners.md` | `signoff sim` on a scratch configuration with twelve crossed corners | every block's shortest benches at the crossings |
+| `lna_extracted_tune.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0` on the extracted cores | LNA retuned for its drawn cores at five corners, receiver gain and P1dB |
+| `lna_third_cut.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0`, and a scratch copy of `rx_p1db` for the stage probe | third LNA cut (upper emitters on their bypass) at five corners, schematic, compression by stage |
+| `lna_second_cut.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0` | second LNA cut, schematic (its emitter coils were later removed) |
+| `lna_cap_sweep.md` | `python3 tools/lna_cap_sweep.py` on the third cut, and scratch `lna_noise` decks | S21 with 1 fF on each LNA core node, NF with 3 fF on all, wiring resistance figures |
+| `mixer_rfmode.md` | `signoff sim signoff/bagnar.toml down_cg` and scratch decks | the switch on the kit's RF model: convergence attempts, split, gain and IF response |
 | `bias_range.md` | `signoff sim` of bias_vce, bias_loop, bias_start and lna_dc, single corners and crossings | bias devices inside the model's range, loop margins, start-up, start-up fault |
-| `lna_cap_sweep.md` | `python3 tools/lna_cap_sweep.py` on the third cut, and scratch `lna_noise` decks for the wiring on the second | S21 with 1 fF on each LNA core node, NF with 3 fF on all, wiring resistance estimate |
-| `lna_second_cut.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0` | second LNA cut at five corners, kicked transient, receiver gain and P1dB, compression by stage |
-| `lna_third_cut.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0`, and a scratch copy of `rx_p1db` for the stage probe | third LNA cut (upper emitters on their bypass) at five corners, kicked transient, receiver gain and P1dB, compression by stage |
-| `lna_extracted_tune.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0` on the extracted cores | LNA retuned for its drawn cores at five corners, kicked transient, receiver gain and P1dB |
+| `signoff_schematic_table.md` | `signoff run signoff/bagnar.toml` on the first cut, whole | every row of the first cut, schematic |
+| `signoff_schematic_values.csv` | the same run | every figure of the first cut |
+| `bench_times.md` | the same run, from its run folders | CPU time of each bench run of the first cut |
+| `review_runs.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0` | the runs that the first design review asks for |
+| `meas_checks.md` | `python3 -m pytest tests/test_nf.py tests/test_passives.py` decks | NF measurement and coil Q checks |
