@@ -12,7 +12,6 @@ import gdstk
 
 ROOT  = Path(__file__).resolve().parents[1]
 OUT   = ROOT / "build/gds"
-KIT   = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 
 # ------------------------------------------------------------------------------
 # Layers
@@ -72,9 +71,6 @@ class Kit:
         return self.cells[key]
 
 
-KITCELLS = gdstk.read_gds(str(KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
-
-
 # ------------------------------------------------------------------------------
 # Wiring
 # ------------------------------------------------------------------------------
@@ -125,7 +121,7 @@ class Net:
             via(self.cell, x, y, min(landing, layer), max(landing, layer), nx, 1)
         self.xs.append((x, width))
 
-    def edge(self, x, side):
+    def edge(self, x):
         """The track runs to the cell edge at x, where its port is labelled."""
         self.xs.append((x, 0))
         pin(self.cell, self.name, METAL3, x, self.y)
@@ -134,7 +130,6 @@ class Net:
         left  = min(x - w / 2 for x, w in self.xs) - 0.15
         right = max(x + w / 2 for x, w in self.xs) + 0.15
         rect(self.cell, METAL3, left, self.y - self.width / 2, right, self.y + self.width / 2)
-
 
 
 # ------------------------------------------------------------------------------
@@ -382,7 +377,7 @@ class Floor:
                 pin(self.cell, net, METAL2, left + 1.0, y0 + (low + high) / 2)
         for net, side in pins.items():
             index = min(used[net])
-            tracks[net, index].edge(left + 1.0 if side == "L" else right - 1.0, side)
+            tracks[net, index].edge(left + 1.0 if side == "L" else right - 1.0)
         for (net, index), track in tracks.items():
             if not track.xs:
                 continue
