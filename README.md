@@ -78,8 +78,8 @@ second gain stage. Each Qb is fed through a series cap_cmim of at least 30 fF
 (45 fF in stage 1, 30 fF in stage 2) from a high source impedance, stage 2's
 base coil is damped by 400 ohm of rppd, and a 70 ohm rppd at the output sets
 the gain after Qb2. No stage's gain rests on a capacitor of a few fF: 1 fF
-added on any core node moves S21 at 60 GHz by at most 0.34 dB
-(`runs/lna_cap_sweep.md`). Coils and lines are lumped models with Q = 15 at
+added on any core node moved S21 at 60 GHz by at most 0.34 dB on the
+schematic of the third cut (`runs/lna_cap_sweep.md`). Coils and lines are lumped models with Q = 15 at
 60 GHz, kept outside the drawn cores in `cells/lna.sp`, and were retuned for
 the extracted cores (`runs/lna_extracted_tune.md`).
 
@@ -95,8 +95,8 @@ sg13_hv_pmos mirror and a start-up branch. Each LNA reference takes about
 comes from a divider, a low-current replica and resistor drops, driven by an
 amplifier with a PMOS output. Every conducting bias npn13G2 stays inside the
 model's valid range (VCE at most 1.6 V, VBE at least 0.65 V) at the five
-corners and the twelve crossed corners (`runs/bias_range.md`,
-`runs/crossed_corners.md`). `doc/design_review.rst` records every review and
+corners and the twelve crossed corners, with the drawn bias extracted
+(`runs/bias_range.md`, section 7, and `runs/crossed_corners.md`). `doc/design_review.rst` records every review and
 `doc/failures.rst` every design failure met.
 
 ## 3. Layout
