@@ -6,8 +6,8 @@ PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF    ?= signoff
 DRAWN      := lna1_core lna2_core bias
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNER  ?= tt
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER     ?= tt
 
 export PYTHON_EXE
 
