@@ -1,6 +1,6 @@
 # CI time
 
-`bash .ci/run` ran once from a clean clone of main (commit 6b7b769) with `../shared` beside it, an empty HOME and CI=true, on this project's 8-core machine. It took 9 min 58 s of wall time (65 min of CPU), and ended with `SIGNOFF OPEN` for `signoff/bagnar.toml` (only the model's row is open) and `SIGNOFF PASS` for `signoff/lna.toml`, exit 0. The table below was made by `python3 tools/ci_times.py build/signoff/bagnar/report.json build/signoff/lna/report.json` in that clone; each time is the check's own wall time as `report.json` gives it.
+`bash .ci/run` ran once from a clean clone of main (commit 6b7b769) with `../shared` beside it, an empty HOME and CI=true, on this project's 8-core machine. It took 9 min 58 s of wall time (65 min of CPU), and ended with `SIGNOFF OPEN` for `signoff/bagnar.toml` (only the model's row is open) and `SIGNOFF PASS` for `signoff/lna.toml`, exit 0. A second clean-clone run at commit 9e9b3a8, after the records were written, took 10 min 38 s and gave the same verdicts and figures. The table below was made by `python3 tools/ci_times.py build/signoff/bagnar/report.json build/signoff/lna/report.json` in that clone; each time is the check's own wall time as `report.json` gives it.
 
 | Configuration | Check | Status | Time (s) |
 |---|---|---|---|
