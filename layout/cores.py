@@ -322,6 +322,16 @@ class Floor:
                 getattr(row, kind)(key, *args)
             drawn.append(row)
 
+        # With no channel order given, each channel takes its nets in the order
+        # the rows tap them.
+        if channels is None:
+            channels = [[] for _ in range(len(rows) + 1)]
+            for index, row in enumerate(drawn):
+                for net, side, *rest in row.taps:
+                    channel = channels[index + 1 if side == "T" else index]
+                    if net not in channel:
+                        channel.append(net)
+
         # Channels and rows stacked from the bottom
         levels, base = {}, []
         y = 0.0
@@ -549,35 +559,8 @@ def bias(kit):
     ]
     rows = [core + start, references, mirrors, passives]
 
-    channels = [[], [], [], [], []]
-    for index, devices in enumerate(rows):
-        for kind, key, *args in devices:
-            for net, side in taps(kind, args):
-                channel = channels[index + 1 if side == "T" else index]
-                if net not in channel:
-                    channel.append(net)
     pins = {"vbl1": "L", "vbl2": "L", "vbu": "L", "vbuf": "R", "iref_mix": "R", "vdd": "R"}
-    return draw("bias", kit, BIAS, rows, channels, pins)
-
-
-def taps(kind, args):
-    """The nets a device reaches and the side each leaves by."""
-    if kind == "npn":
-        nx, c, b, e, e_side = args
-        return [(c, "T"), (b, "B"), (e, e_side)]
-    if kind == "res":
-        w, l, low, high, b, lead = args
-        if b % 2:
-            side = lead or "B"
-            return [(low, side), (high, side)]
-        return [(low, lead or "B"), (high, lead or "T")]
-    if kind == "cap":
-        w, top, top_side, bottom, bottom_side = args
-        return [(top, top_side), (bottom, bottom_side)]
-    if kind == "pmos":
-        ng, fw, drain, gate = args
-        return [(drain, "B"), (gate, "B"), ("vdd", "T")]
-    raise SystemExit(f"cores: no taps for {kind}")
+    return draw("bias", kit, BIAS, rows, None, pins)
 
 
 # ------------------------------------------------------------------------------
