@@ -109,16 +109,17 @@ def read_wrdata(path):
     path = Path(path)
     if not path.is_file():
         raise CharError(f"{path}: missing")
-    lines = path.read_text().splitlines()
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 2:
         raise CharError(f"{path}: no data")
     names = lines[0].split()
     try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:]], ndmin=2)
+        data = np.loadtxt(lines[1:], ndmin=2, comments=None)
     except ValueError as error:
         raise CharError(f"{path}: unreadable data ({error})") from None
     if data.shape[1] != len(names):
         raise CharError(f"{path}: {len(names)} names for {data.shape[1]} columns")
+
     columns = {}
     index = 0
     while index < len(names):

@@ -1,12 +1,7 @@
 * ==============================================================================
 * npn13g2.sp: biased npn13G2 for Y and noise parameters
 * ==============================================================================
-* Needs .param emitters and vce from the calling deck. The servo copy has its
-* collector current forced through the emitter (v(set) in amperes plus the base
-* current) and its collector held vce above the emitter. The other copies have
-* grounded emitters and take their VBE from the servo, which carries no AC
-* signal, so all four sit at the same IC and VCE.
-* Chokes are 1 H and blocking capacitors 10 pF. Farad-sized blocking
+* Chokes are 1 H and blocking capacitors 10 pF, because farad-sized blocking
 * capacitors spoil the .noise solution by a few tenths of a percent.
 
 vset  set 0   dc 1m
@@ -14,6 +9,9 @@ vset  set 0   dc 1m
 * ------------------------------------------------------------------------------
 * Servo
 * ------------------------------------------------------------------------------
+* IC is forced through the emitter and the collector held vce above it. The
+* other copies take their VBE from here, which carries no AC, so all four share
+* one bias.
 vbs   bs  0   dc 0
 xqs   cs  bs  es  0   npn13G2 Nx={emitters}
 bes   es  0   i = v(set) - i(vbs)

@@ -1,9 +1,6 @@
 * ==============================================================================
 * sg13_lv_nmos.sp: biased sg13_lv_nmos for gm, fT and Ron
 * ==============================================================================
-* Needs .param width, length, fingers, vds and the junction geometry
-* (source_area, drain_area, source_perimeter, drain_perimeter) from the
-* calling deck. Both gates are altered together for every VGS point.
 
 * ------------------------------------------------------------------------------
 * Gate driven at vds (Y11, Y21)

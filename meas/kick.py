@@ -15,13 +15,11 @@ RESOLUTION = 1e-6
 
 
 def decay_db(time, voltage, kick, after, window):
-    """How far a node's response to a kick at `kick` has fallen `after` later.
+    """Fall in dB of a node's response to a kick at `kick`, `after` later.
 
-    The response is the voltage less its mean over BASELINE before the kick.
-    Its peak is taken from the kick up to `after`, its residue over `window`
-    from there, and the figure is the ratio of the two in dB. A growing
-    response reads negative. Benches write seven digits, so the residue is
-    floored at RESOLUTION of the node's level or peak, whichever is larger.
+    The response is taken about the node's mean level just before the kick,
+    so a growing response reads negative. Benches write seven digits, so the
+    residue is floored at RESOLUTION of the level or the peak.
     """
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)

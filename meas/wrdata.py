@@ -1,46 +1,12 @@
 # ==============================================================================
 # wrdata.py: reader for ngspice wrdata tables
 # ==============================================================================
-"""Read the text tables that ngspice 45 writes with ``wrdata``.
-
-Benches set ``wr_singlescale`` and ``wr_vecnames`` (and ``option numdgt=10``)
-before ``wrdata FILE VEC ...``. ngspice 45 then writes plain text:
-
-* One header line holding the names. The scale comes first (``time``,
-  ``frequency``) and then each vector under the name it was given in the
-  wrdata command (``v(if_out)``, ``S_2_1``). Node names keep their case, so
-  ``V(OUT)`` is written as ``v(OUT)``. An expression keeps its spaces
-  (``v(in) - v(out)``).
-* One row for each point of the scale, every value in ``% .Ne`` form with
-  N = numdgt. Every field, header or data, is W characters wide (W = 18 at
-  numdgt 10) and starts with a space or a minus sign. A name longer than W-1
-  characters pushes the rest of the header right, with one space after it.
-* A real vector takes one column. A complex vector takes two adjacent columns
-  under the same name, the real part first and then the imaginary part.
-* The scale takes one column even in an .ac, .sp or .noise plot, where ngspice
-  holds it as complex. .noise spectra (``inoise_spectrum``) are real, in
-  V/sqrt(Hz) unless ``sqrnoise`` is set.
-* Without ``wr_singlescale`` the scale is repeated in front of every vector.
-  The reader drops such repeats when they equal the first scale column.
-
-The header is cut at the field width found in the first data row, which keeps
-names with spaces whole, and a name that overruns its field ends at the next
-space. Where that does not give one name for each data column (a file written
-by hand, say), names are split at whitespace instead. A vector is looked up by
-its exact name, then case-insensitively, then with or without a ``v( )``
-around it.
-
-Note that two real vectors written under one name in adjacent columns read as
-one complex vector, because the file cannot tell them apart.
-"""
 import re
 from pathlib import Path
 
 import numpy as np
 
 from meas import MeasureError
-
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?|[-+]?(nan|inf|infinity)", re.IGNORECASE)
 
 
 class Table:
@@ -118,6 +84,11 @@ def _fields(header, width):
 
 
 def _split_header(header, row, count, path):
+    """Names of the data columns, cut at the field width of the first data row.
+
+    Cutting at the width keeps expression names with spaces whole
+    (``v(in) - v(out)``). A hand-written file falls back to whitespace.
+    """
     starts = _field_starts(row)
     width = starts[1] - starts[0] if count > 1 else len(header)
     if width > 1 and all(start == index * width for index, start in enumerate(starts)):
@@ -133,7 +104,12 @@ def _split_header(header, row, count, path):
 
 
 def _group(names, columns, path):
-    """Pair adjacent columns of one name into complex vectors."""
+    """Pair adjacent columns of one name into complex vectors.
+
+    Two real vectors written under one name in adjacent columns therefore
+    read as one complex vector. A repeat of the scale, as written without
+    wr_singlescale, is dropped.
+    """
     vectors = {}
     index = 1
     while index < len(names):
@@ -178,29 +154,40 @@ def read(path):
     if not rows:
         raise MeasureError(f"{path}: no data rows")
 
-    count = len(rows[0][1].split())
-    fields = []
-    for number, row in rows:
-        row_fields = row.split()
-        if len(row_fields) != count:
-            raise MeasureError(f"{path}:{number}: {len(row_fields)} values where the first row has {count}")
-        if not all(map(NUMBER.fullmatch, row_fields)):
-            field = next(field for field in row_fields if not NUMBER.fullmatch(field))
-            raise MeasureError(f"{path}:{number}: '{field}' is not a number")
-        fields += row_fields
-    values = np.array(fields, dtype=float).reshape(len(rows), count)
+    try:
+        values = np.loadtxt([row for _, row in rows], ndmin=2, comments=None)
+    except ValueError:
+        raise MeasureError(f"{path}:{_bad_row(rows)}") from None
     finite = np.all(np.isfinite(values), axis=1)
     if not np.all(finite):
         number = rows[int(np.flatnonzero(~finite)[0])][0]
         raise MeasureError(f"{path}:{number}: value is not finite")
 
+    count = values.shape[1]
     names = _split_header(header, rows[0][1], count, path)
     columns = [values[:, column] for column in range(count)]
     return Table(path, names[0], columns[0], _group(names, columns, path))
 
 
 def _is_number(field):
-    return NUMBER.fullmatch(field) is not None
+    try:
+        float(field)
+    except ValueError:
+        return False
+    return True
+
+
+def _bad_row(rows):
+    """Line number and fault of the first row that loadtxt refused."""
+    count = len(rows[0][1].split())
+    for number, row in rows:
+        fields = row.split()
+        if len(fields) != count:
+            return f"{number}: {len(fields)} values where the first row has {count}"
+        for field in fields:
+            if not _is_number(field):
+                return f"{number}: '{field}' is not a number"
+    return f"{rows[0][0]}: rows do not read as numbers"
 
 
 # ------------------------------------------------------------------------------
@@ -208,7 +195,7 @@ def _is_number(field):
 # ------------------------------------------------------------------------------
 
 def write(path, scale_name, scale, vectors, digits=10):
-    """Write a table in the layout above, for test signals."""
+    """Write a table as ngspice 45 does, for test signals."""
     width = digits + 8
     columns = [("", np.asarray(scale, dtype=float), scale_name)]
     for name, values in vectors.items():

@@ -8,7 +8,7 @@ The folder holds the following files.
 
 | File | Contents |
 |---|---|
-| `characterise.py` | generator: writes the decks, runs ngspice in `build/char/`, extracts the figures |
+| `characterise.py` | generator that writes the decks, runs ngspice in `build/char/` and extracts the figures |
 | `npn13g2.sp` | npn13G2 bench, included by the generated decks |
 | `sg13_lv_nmos.sp` | sg13_lv_nmos bench, included by the generated decks |
 | `npn13g2.csv` | npn13G2 table, 144 rows |
