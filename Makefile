@@ -8,10 +8,12 @@ SIGNOFF    ?= signoff
 DRAWN      := lna1_core lna2_core bias
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
+NF_BENCHES := lna_sp lna_noise down_cg down_zif ifbuf_noise
+NF_RUNS    ?= build/nf/estimate
 
 export PYTHON_EXE
 
-.PHONY: all test unit pending layout pictures signoff cg budget tables sim bias-vce clean
+.PHONY: all test unit pending layout pictures signoff cg budget nf-estimate tables sim bias-vce clean
 
 all: test
 
@@ -58,6 +60,11 @@ sim:
 
 budget:
 	$(PYTHON) budget/cascade.py budget/blocks.toml
+
+# The LNA benches need the extracted cores, so the layout comes first.
+nf-estimate: layout
+	$(SIGNOFF) sim signoff/bagnar.toml $(NF_BENCHES) --corner tt,ss_hot --samples 0 -j 2 --out $(NF_RUNS)
+	$(PYTHON) budget/cascade.py budget/blocks.toml --measured $(NF_RUNS)
 
 tables:
 	$(PYTHON) char/characterise.py

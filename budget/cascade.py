@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# cascade.py: gain, noise and compression budget of the chain
+# cascade.py: chain budget and measured receiver NF estimate
 # ==============================================================================
+import argparse
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -14,9 +16,25 @@ BLOCK_KEYS    = {"name", "about"}
 TARGET_KEYS   = {"gain_db", "nf_db", "ip1db_dbm"}
 REQUIRED_KEYS = {"gain_db", "nf_db"}
 
+# measured estimate
+T0          = 290.0
+IF_LOAD_OHM = 50.0
+IF_GHZ      = 5.8
+FIGURES     = {
+    "lna_sp":      ("s21_60_db",),
+    "lna_noise":   ("nf_db",),
+    "down_cg":     ("cg_db",),
+    "down_zif":    ("zpar_re_ohm", "zpar_im_ohm"),
+    "ifbuf_noise": ("zin_re_ohm", "zin_im_ohm", "gain_db", "nfmin_db", "rn_ohm", "zopt_re_ohm", "zopt_im_ohm"),
+}
+PLAN_GROUPS = {"lna": ("lna1", "lna2"), "mixer": ("mixer",), "ifbuf": ("ifbuf",)}
+NETLISTS    = {"lna": "extracted", "mixer": "schematic", "ifbuf": "schematic"}
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+TEMP_LINE   = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
 
 class BudgetError(Exception):
-    """A block table that cannot be read as a budget."""
+    """A block table or measured figure that cannot be used in the budget."""
 
 
 @dataclass
@@ -39,6 +57,29 @@ class Cascade:
     nf_db: float
     ip1db_dbm: float | None
     left_out: list
+
+
+@dataclass
+class Measured:
+    lna_gain_db: float
+    lna_nf_db: float
+    down_gain_db: float
+    z_parallel: complex
+    z_buffer: complex
+    buffer_voltage_gain_db: float
+    buffer_nfmin_db: float
+    buffer_rn_ohm: float
+    buffer_zopt: complex
+    kelvin: float
+
+
+@dataclass
+class Estimate:
+    stages: dict
+    z_source: complex
+    loss_db: float
+    gain_db: float
+    nf_db: float
 
 
 # ------------------------------------------------------------------------------
@@ -87,6 +128,74 @@ def cascade(blocks, corner):
     p1db, left_out = input_p1db_dbm([(block.name, target.gain_db, target.ip1db_dbm)
                                      for block, target in zip(blocks, targets)])
     return Cascade(gain_db, 10 * math.log10(factor), p1db, left_out)
+
+
+# ------------------------------------------------------------------------------
+# Estimate from measured blocks
+# ------------------------------------------------------------------------------
+
+def db(ratio):
+    return 10 * math.log10(ratio)
+
+
+def source_impedance(z_parallel, z_load):
+    """Source impedance of a node whose impedance with z_load attached is z_parallel."""
+    if z_parallel == 0 or z_load == 0:
+        raise BudgetError("an impedance of 0 ohm leaves the source undefined")
+    admittance = 1 / z_parallel - 1 / z_load
+    if admittance == 0:
+        raise BudgetError(f"{z_parallel:.4g} ohm leaves no source beside the load {z_load:.4g} ohm")
+    z_source = 1 / admittance
+    if z_source.real <= 0:
+        raise BudgetError(f"source impedance {z_source:.4g} ohm is not passive")
+    return z_source
+
+
+def transducer_gain(z_source, z_in, voltage_gain_db, load_ohm):
+    """Power into load_ohm over the power available from z_source.
+
+    The voltage gain runs from the amplifier's input node to the load, so it
+    does not depend on the source.
+    """
+    divider = abs(z_in / (z_source + z_in)) ** 2
+    return 4 * z_source.real * divider * 10 ** (voltage_gain_db / 10) / load_ohm
+
+
+def passive_noise_factor(loss, kelvin):
+    """Noise factor of a passive loss at a physical temperature, referred to T0."""
+    return 1 + (loss - 1) * kelvin / T0
+
+
+def noise_factor_at(fmin, rn_ohm, y_opt, y_source):
+    return fmin + rn_ohm / y_source.real * abs(y_source - y_opt) ** 2
+
+
+def estimate(measured):
+    """LNA, mixer and buffer stages and the receiver they cascade to.
+
+    The mixer's available gain is the downconverter's gain less the buffer's
+    transducer gain from the mixer's IF source impedance. Friis needs the
+    available gain, because the buffer's noise factor is referred to the
+    power that source makes available.
+    """
+    if measured.buffer_zopt == 0:
+        raise BudgetError("buffer's optimum source impedance is 0 ohm")
+    z_source = source_impedance(measured.z_parallel, measured.z_buffer)
+    buffer_gain = transducer_gain(z_source, measured.z_buffer, measured.buffer_voltage_gain_db, IF_LOAD_OHM)
+    loss = buffer_gain / 10 ** (measured.down_gain_db / 10)
+    if loss <= 1:
+        raise BudgetError(f"mixer reads {db(1 / loss):.2f} dB of available gain, which a resistive mixer "
+                          "cannot have (check the buffer's gain and the downconverter's)")
+
+    mixer_factor = passive_noise_factor(loss, measured.kelvin)
+    buffer_factor = noise_factor_at(10 ** (measured.buffer_nfmin_db / 10), measured.buffer_rn_ohm,
+                                    1 / measured.buffer_zopt, 1 / z_source)
+    stages = {"lna":   (measured.lna_gain_db, measured.lna_nf_db),
+              "mixer": (-db(loss), db(mixer_factor)),
+              "ifbuf": (db(buffer_gain), db(buffer_factor))}
+    factor = noise_factor(list(stages.values()))
+    gain_db = sum(gain for gain, _ in stages.values())
+    return Estimate(stages, z_source, db(loss), gain_db, db(factor))
 
 
 # ------------------------------------------------------------------------------
@@ -166,6 +275,76 @@ def load_table(path):
 
 
 # ------------------------------------------------------------------------------
+# Measured figures
+# ------------------------------------------------------------------------------
+
+def read_text(path):
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise BudgetError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def printed_figures(path, names):
+    """Figures printed as `name = number` in one run's post.log."""
+    printed = {}
+    for line in read_text(path).splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            printed.setdefault(match.group(1), []).append(match.group(2))
+
+    values = {}
+    for name in names:
+        texts = printed.get(name)
+        if not texts:
+            raise BudgetError(f"{path}: no {name} printed")
+        if len(set(texts)) > 1:
+            raise BudgetError(f"{path}: {name} printed twice with different values")
+        try:
+            value = float(texts[0])
+        except ValueError:
+            raise BudgetError(f"{path}: {name} = {texts[0]} is not a number") from None
+        values[name] = as_number(value, f"{path}: {name}")
+    return values
+
+
+def run_kelvin(path):
+    match = TEMP_LINE.search(read_text(path))
+    if not match:
+        raise BudgetError(f"{path}: no .temp line")
+    return as_number(float(match.group(1)), f"{path}: .temp") + 273.15
+
+
+def load_measured(folder, corner):
+    """Block figures of one corner from a `signoff sim --out` folder."""
+    runs = Path(folder) / "spec"
+    figures = {bench: printed_figures(runs / bench / corner / "post.log", names) for bench, names in FIGURES.items()}
+    zif, buffer = figures["down_zif"], figures["ifbuf_noise"]
+    return Measured(lna_gain_db=figures["lna_sp"]["s21_60_db"],
+                    lna_nf_db=figures["lna_noise"]["nf_db"],
+                    down_gain_db=figures["down_cg"]["cg_db"],
+                    z_parallel=complex(zif["zpar_re_ohm"], zif["zpar_im_ohm"]),
+                    z_buffer=complex(buffer["zin_re_ohm"], buffer["zin_im_ohm"]),
+                    buffer_voltage_gain_db=buffer["gain_db"],
+                    buffer_nfmin_db=buffer["nfmin_db"],
+                    buffer_rn_ohm=buffer["rn_ohm"],
+                    buffer_zopt=complex(buffer["zopt_re_ohm"], buffer["zopt_im_ohm"]),
+                    kelvin=run_kelvin(runs / "down_cg" / corner / "run.sp"))
+
+
+def plan_groups(blocks, corner):
+    """Plan cascade of the blocks that each measured stage stands for."""
+    names = [block.name for block in blocks]
+    plan = {}
+    for stage, group in PLAN_GROUPS.items():
+        missing = [name for name in group if name not in names]
+        if missing:
+            raise BudgetError(f"the measured estimate needs block {missing[0]}, which the table lacks")
+        plan[stage] = cascade([block for block in blocks if block.name in group], corner)
+    return plan
+
+
+# ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 
@@ -173,7 +352,25 @@ def dbm(value):
     return "-" if value is None else f"{value:.1f}"
 
 
-def report(blocks, corners, source):
+def estimate_lines(blocks, corner, result):
+    plan = plan_groups(blocks, corner)
+    whole = cascade(blocks, corner)
+    lines = ["", "  Estimate from measured blocks",
+             f"  {'stage':<8} {'netlist':<10} {'gain_db':>8} {'nf_db':>6}    {'plan gain_db':>13} {'plan nf_db':>11}"]
+    for stage, (gain_db, nf_db) in result.stages.items():
+        lines.append(f"  {stage:<8} {NETLISTS[stage]:<10} {gain_db:>8.2f} {nf_db:>6.2f}    "
+                     f"{plan[stage].gain_db:>13.1f} {plan[stage].nf_db:>11.1f}")
+    lines.append(f"  {'receiver':<8} {'':<10} {result.gain_db:>8.2f} {result.nf_db:>6.2f}    "
+                 f"{whole.gain_db:>13.1f} {whole.nf_db:>11.1f}")
+    z_source = result.z_source
+    lines += ["",
+              f"  Receiver NF estimate {result.nf_db:.2f} dB at {corner}, against the plan's {whole.nf_db:.1f} dB.",
+              f"  Mixer IF source impedance {z_source.real:.1f} {'+' if z_source.imag >= 0 else '-'} "
+              f"j{abs(z_source.imag):.1f} ohm at {IF_GHZ:g} GHz, available loss {result.loss_db:.2f} dB."]
+    return lines
+
+
+def report(blocks, corners, source, measured=None, runs=None):
     lines = [f"Cascade budget from {source}", ""]
     for section, corner in enumerate(corners, start=1):
         lines += [f"{section}. Corner {corner}", ""]
@@ -197,25 +394,60 @@ def report(blocks, corners, source):
             if whole.left_out:
                 lines.append(f"  Input P1dB leaves out {', '.join(whole.left_out)}, "
                              f"which give no ip1db_dbm at {corner}.")
+        if measured is not None:
+            lines += estimate_lines(blocks, corner, measured[corner])
         lines.append("")
 
     lines.append("The receiver NF is an estimate. It follows from block noise figures by Friis,")
     lines.append("because ngspice has no periodic noise analysis of the mixer.")
+    if measured is not None:
+        lines += ["",
+                  f"The measured figures come from the runs in {runs}.",
+                  "The measured estimate takes the LNA's gain as |S21| at 60 GHz into 50 ohm and the",
+                  "mixer's noise factor as 1 + (L - 1) T / 290 K, with L its available conversion loss",
+                  "and T the corner's temperature. The mixer and buffer are schematics, the LNA cores",
+                  "extracted. LNA noise in the image band near 48.4 GHz, which the mixer also converts,",
+                  "is left out."]
     return "\n".join(line.rstrip() for line in lines)
 
 
+class Parser(argparse.ArgumentParser):
+    """Argument parser whose errors take one line on stderr."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1 or (argv and argv[0].startswith("-")):
-        sys.stderr.write("usage: cascade.py [TABLE]\n")
-        return 2
-    path = Path(argv[0]) if argv else DEFAULT_TABLE
+    parser = Parser(prog="cascade.py", description="Cascade budget of the block targets, and the receiver NF "
+                                                   "estimate from measured blocks.")
+    parser.add_argument("table", nargs="?", type=Path, default=DEFAULT_TABLE, metavar="TABLE")
+    parser.add_argument("--measured", type=Path, metavar="DIR",
+                        help="signoff sim --out folder of " + ", ".join(FIGURES) + " at every corner of the table")
+    args = parser.parse_args(argv)
+
     try:
-        blocks, corners = load_table(path)
+        blocks, corners = load_table(args.table)
     except BudgetError as error:
-        sys.stderr.write(f"cascade.py: {path}: {error}\n")
+        sys.stderr.write(f"cascade.py: {args.table}: {error}\n")
         return 1
-    print(report(blocks, corners, path))
+
+    measured = None
+    if args.measured is not None:
+        try:
+            for corner in corners:
+                plan_groups(blocks, corner)
+        except BudgetError as error:
+            sys.stderr.write(f"cascade.py: {args.table}: {error}\n")
+            return 1
+        measured = {}
+        for corner in corners:
+            try:
+                measured[corner] = estimate(load_measured(args.measured, corner))
+            except BudgetError as error:
+                sys.stderr.write(f"cascade.py: {corner}: {error}\n")
+                return 1
+    print(report(blocks, corners, args.table, measured, args.measured))
     return 0
 
 
