@@ -406,8 +406,8 @@ def report(blocks, corners, source, measured=None, runs=None):
                   "The measured estimate takes the LNA's gain as |S21| at 60 GHz into 50 ohm and the",
                   "mixer's noise factor as 1 + (L - 1) T / 290 K, with L its available conversion loss",
                   "and T the corner's temperature. The mixer and buffer are schematics, the LNA cores",
-                  "extracted. LNA noise in the image band near 48.4 GHz, which the mixer also converts,",
-                  "is left out."]
+                  "extracted. The LNA's noise in the image band near 48.4 GHz is left out, and with no",
+                  "image filter ahead of the mixer it can add up to about 3 dB."]
     return "\n".join(line.rstrip() for line in lines)
 
 
