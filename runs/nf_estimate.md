@@ -1,0 +1,197 @@
+# Receiver noise figure estimate
+
+The receiver noise figure is estimated by Friis from the LNA, mixer and IF
+buffer, each measured on its own at 60 GHz RF, 54.2 GHz LO (0 dBm) and 5.8 GHz
+IF. ngspice has no periodic noise analysis, so the figure is an estimate and
+not a simulation of the receiver's noise. Unless a section says otherwise,
+every figure here comes from `make nf-estimate` (signoff 1.6c) at commit
+6fe07d5, which runs `signoff sim signoff/bagnar.toml lna_sp lna_noise down_cg
+down_zif ifbuf_noise --corner tt,ss_hot --samples 0 -j 2` and then
+`budget/cascade.py --measured` on its run folders, in 2 min 6 s of wall time.
+The LNA cores and the bias are extracted (capacitance only), and the mixer and
+IF buffer are schematic.
+
+## 1. Stages
+
+The three stages take their figures as listed below.
+
+| Stage | Gain | Noise | Benches |
+|---|---|---|---|
+| LNA | \|S21\| at 60 GHz into 50 ohm | NF at 60 GHz, 50 ohm source at 290 K | `lna_sp`, `lna_noise` |
+| Mixer | available conversion gain 1/L, RF port to the buffer input | F = 1 + (L - 1) T / 290 K | `down_cg`, `down_zif`, `ifbuf_noise` |
+| IF buffer | transducer gain from the mixer's IF source impedance into 50 ohm | noise parameters at that source impedance | `ifbuf_noise` |
+
+The mixer ends at the buffer input (`buf_in` in `downconv`, after the 7 nH IF
+coil), and the buffer includes its output L match. Friis needs the mixer's
+available gain, because the buffer's noise factor is referred to the power
+that the mixer's IF source impedance Z_if makes available. The downconverter's
+gain from `down_cg` is the product of that available gain and the buffer's
+transducer gain from Z_if, so only Z_if needs a new transient.
+
+`down_zif` runs the downconverter with the LO at 0 dBm, the RF port terminated
+in 50 ohm and a 20 uA test current at 5.8 GHz into `buf_in`. The voltage there
+gives the impedance Z_par of the mixer and buffer in parallel. `ifbuf_noise`
+gives the buffer's input impedance Z_in and its voltage gain H from `buf_in`
+to the 50 ohm load in an `.ac` run, with the LNA and mixer on the bias lines.
+The estimate then uses the following relations.
+
+| Quantity | Relation |
+|---|---|
+| mixer IF source impedance | Z_if = 1 / (1/Z_par - 1/Z_in) |
+| buffer transducer gain | G_buf = 4 Re(Z_if) \|Z_in / (Z_if + Z_in)\|² \|H\|² / 50 ohm |
+| mixer available loss | L = G_buf / G_down, with G_down from `down_cg` |
+| mixer noise factor | F_mix = 1 + (L - 1) T / 290 K, T the corner's temperature from the run (300.15 K, 358.15 K) |
+| buffer noise factor | F_buf = Fmin + Rn / Re(Y_if) \|Y_if - Yopt\|² |
+
+The mixer is taken as a passive two-port at its own temperature. Its Z_if is
+found without RF drive and its loss at -20 dBm RF. The buffer's noise
+parameters come from `.noise` at eight source impedances (30 to 120 ohm with
+146 to 364 ohm of reactance at 5.8 GHz), the source held at 290 K and the load
+noiseless. They are fitted as the sizing tables fit theirs, and must
+reproduce every source within 0.1 %. The LNA's output is taken as 50 ohm,
+because the mixer is measured from a 50 ohm source.
+
+## 2. Results
+
+The bench figures at both corners are given below.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| `lna_sp` s21_60_db | 13.64 dB | 8.73 dB |
+| `lna_noise` nf_db | 3.91 dB | 5.69 dB |
+| `down_cg` cg_db | -2.28 dB | -2.75 dB |
+| `down_zif` Z_par | 627.7 + j132.2 ohm | 647.5 + j15.1 ohm |
+| `ifbuf_noise` Z_in | 14.6 - j283.1 ohm | 12.3 - j259.6 ohm |
+| `ifbuf_noise` voltage gain H | -8.53 dB | -8.86 dB |
+| `ifbuf_noise` NFmin | 2.21 dB | 2.94 dB |
+| `ifbuf_noise` Rn | 342.9 ohm | 471.5 ohm |
+| `ifbuf_noise` Zopt | 70.5 + j291.6 ohm | 61.0 + j267.6 ohm |
+
+The stages and the receiver follow from them as below, beside the plan's
+targets.
+
+| Stage | Gain tt | NF tt | Gain ss_hot | NF ss_hot | Plan gain tt | Plan NF tt | Plan gain ss_hot | Plan NF ss_hot |
+|---|---|---|---|---|---|---|---|---|
+| LNA (extracted) | 13.64 dB | 3.91 dB | 8.73 dB | 5.69 dB | 15.0 dB | 4.1 dB | 7.0 dB | 5.7 dB |
+| mixer (schematic) | -10.21 dB | 10.35 dB | -10.49 dB | 11.33 dB | -7.0 dB | 9.0 dB | -8.0 dB | 9.5 dB |
+| IF buffer (schematic) | 7.93 dB | 2.64 dB | 7.74 dB | 3.24 dB | 1.0 dB | 8.0 dB | 0.5 dB | 8.5 dB |
+| receiver, estimate | 11.36 dB | 5.14 dB | 5.99 dB | 8.48 dB | 9.0 dB | 5.6 dB | -0.5 dB | 11.1 dB |
+
+Z_if is 81.0 + j231.8 ohm at tt and 80.5 + j229.5 ohm at ss_hot, mostly the
+reactance of the IF coil. The buffer's input is mostly capacitive, so the
+buffer delivers more power to its load than Z_if makes available, and its
+gain is well above the plan's while the mixer's loss is above the plan's too.
+Their product is the downconverter's gain that `down_cg` measures. The
+receiver's noise factor splits as below.
+
+| Term | tt | ss_hot |
+|---|---|---|
+| F_lna | 2.459 | 3.709 |
+| (F_mix - 1) / G_lna | 0.425 | 1.685 |
+| (F_buf - 1) L / G_lna | 0.380 | 1.660 |
+| receiver F | 3.264 (5.14 dB) | 7.054 (8.48 dB) |
+
+At ss_hot the downconverter adds as much as the LNA, because the LNA's gain
+there is 8.7 dB.
+
+## 3. Checks
+
+Two checks were run once at tt on scratch copies of the benches, through
+`signoff sim` on a scratch configuration under `build/` that includes
+`signoff/bagnar.toml`.
+
+| Check | Direct | Estimate |
+|---|---|---|
+| mixer loss from the IF voltage at `buf_in` in a copy of `down_cg` that saves it, with Z_par and Z_if | 10.20 dB | 10.21 dB |
+| buffer voltage gain from `buf_in` to the load in that transient, against the `.ac` run | -8.54 dB | -8.53 dB |
+| buffer NF from `.noise` with the source set to Z_if (81.03 + j231.84 ohm) | 2.639 dB | 2.639 dB |
+
+## 4. Image-band noise
+
+The estimate leaves out the LNA's noise in the image band near 48.4 GHz, which
+the mixer converts to the same IF. Friis counts only the thermal noise of a
+290 K source there. Because the LNA's band and the downconverter's RF match
+pass 48.4 GHz almost as well as 60 GHz, that noise is large. It was measured
+once on scratch copies of `down_cg` (RF at 48.4 GHz, which repeats in the same
+5 ns window) and `lna_noise` (swept from 43 to 53 GHz), at both corners. The
+LNA's S21 at 48.4 GHz is read from the `lna_sp` sweep of the run above.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| downconverter gain, RF 48.4 GHz at -20 dBm | -2.04 dB | -2.47 dB |
+| LNA S21 at 48.4 GHz | 12.54 dB | 8.87 dB |
+| LNA NF at 48.4 GHz | 4.52 dB | 6.20 dB |
+| added noise factor, (G_img F_img - 1) (G_down,img / G_down) / G_lna | 2.28 | 4.44 |
+| receiver NF with the image noise | 7.44 dB | 10.61 dB |
+
+The estimate of section 2 therefore holds for a receiver whose image band is
+filtered ahead of the mixer. As drawn, the image band adds about 2.3 dB at tt
+and 2.1 dB at ss_hot. Neither figure is printed by `make nf-estimate`.
+
+## 5. Limits
+
+The estimate is taken at 60 GHz RF and 5.8 GHz IF only. The LO's own noise is
+left out, because the LO source is ideal behind 50 ohm. The run prints
+`lna_nf_typ` as missed at ss_hot, because `--corner` runs each row at the
+corners given, and that row holds at tt alone.
+
+## 6. Output
+
+`budget/cascade.py` printed the following.
+
+```
+Cascade budget from budget/blocks.toml
+
+1. Corner tt
+
+                                           block target             cascade to this block
+  block    about                     gain_db  nf_db  ip1db_dbm     gain_db  nf_db  ip1db_dbm
+  lna1     lna1 with input match         9.0    3.5      -12.0         9.0    3.5      -12.0
+  lna2     lna2 with output match        6.0    5.5       -7.0        15.0    4.1      -17.5
+  mixer    mixer at 0 dBm LO            -7.0    9.0        0.0         8.0    4.4      -19.4
+  ifbuf    ifbuf into 50 ohm             1.0    8.0      -10.0         9.0    5.6      -21.8
+
+  Receiver gain 9.0 dB, NF 5.6 dB (estimate), input P1dB -21.8 dBm.
+
+  Estimate from measured blocks
+  stage    netlist     gain_db  nf_db     plan gain_db  plan nf_db
+  lna      extracted     13.64   3.91             15.0         4.1
+  mixer    schematic    -10.21  10.35             -7.0         9.0
+  ifbuf    schematic      7.93   2.64              1.0         8.0
+  receiver               11.36   5.14              9.0         5.6
+
+  Receiver NF estimate 5.14 dB at tt, against the plan's 5.6 dB.
+  Mixer IF source impedance 81.0 + j231.8 ohm at 5.8 GHz, available loss 10.21 dB.
+
+2. Corner ss_hot
+
+                                           block target             cascade to this block
+  block    about                     gain_db  nf_db  ip1db_dbm     gain_db  nf_db  ip1db_dbm
+  lna1     lna1 with input match         5.0    4.3          -         5.0    4.3          -
+  lna2     lna2 with output match        2.0    6.3          -         7.0    5.7          -
+  mixer    mixer at 0 dBm LO            -8.0    9.5          -        -1.0    7.2          -
+  ifbuf    ifbuf into 50 ohm             0.5    8.5          -        -0.5   11.1          -
+
+  Receiver gain -0.5 dB, NF 11.1 dB (estimate).
+  No block gives ip1db_dbm at ss_hot, so no input P1dB is computed there.
+
+  Estimate from measured blocks
+  stage    netlist     gain_db  nf_db     plan gain_db  plan nf_db
+  lna      extracted      8.73   5.69              7.0         5.7
+  mixer    schematic    -10.49  11.33             -8.0         9.5
+  ifbuf    schematic      7.74   3.24              0.5         8.5
+  receiver                5.99   8.48             -0.5        11.1
+
+  Receiver NF estimate 8.48 dB at ss_hot, against the plan's 11.1 dB.
+  Mixer IF source impedance 80.5 + j229.5 ohm at 5.8 GHz, available loss 10.49 dB.
+
+The receiver NF is an estimate. It follows from block noise figures by Friis,
+because ngspice has no periodic noise analysis of the mixer.
+
+The measured figures come from the runs in build/nf/estimate.
+The measured estimate takes the LNA's gain as |S21| at 60 GHz into 50 ohm and the
+mixer's noise factor as 1 + (L - 1) T / 290 K, with L its available conversion loss
+and T the corner's temperature. The mixer and buffer are schematics, the LNA cores
+extracted. The LNA's noise in the image band near 48.4 GHz is left out, and with no
+image filter ahead of the mixer it can add up to about 3 dB.
+```
