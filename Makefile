@@ -5,6 +5,7 @@
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF    ?= signoff
+OPENVAF    ?= openvaf
 DRAWN      := lna1_core lna2_core bias
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
@@ -13,7 +14,7 @@ NF_RUNS    ?= build/nf/estimate
 
 export PYTHON_EXE
 
-.PHONY: all test unit pending layout pictures signoff cg budget nf-estimate tables sim bias-vce clean
+.PHONY: all test unit pending model model-records model-fault layout pictures signoff cg budget nf-estimate tables sim bias-vce clean
 
 all: test
 
@@ -21,7 +22,7 @@ all: test
 # Tests
 # ------------------------------------------------------------------------------
 
-test: unit pending layout signoff
+test: model unit pending layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -36,6 +37,34 @@ signoff:
 		echo "==== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	$(OPENVAF) $< -o $@
+
+# Records through the model at the five corners, outside CI (about 40 CPU
+# minutes). The CSV tables land in build/records for make plots.
+RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+model-records: model layout
+	$(SIGNOFF) sim model/records.toml records --corner $(RECORD_CORNERS) --samples 0 -j 2 --out build/records/sim
+
+# The model's conversion gain at typical with the IF shunt slip applied to a
+# copy of the committed tree.
+model-fault:
+	rm -rf build/fault && mkdir -p build/fault
+	git archive HEAD | tar -x -C build/fault
+	patch -p1 -d build/fault < tests/faults/if_shunt_slip.patch
+	$(MAKE) -C build/fault model layout
+	cd build/fault && $(SIGNOFF) sim signoff/bagnar.toml model --corner tt --samples 0 --out build/sim
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -1,0 +1,308 @@
+# ==============================================================================
+# bench.py: fit the behavioural model and compare it with the transistors
+# ==============================================================================
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from meas import MeasureError, wrdata
+from meas.command import Parser, emit, run
+from meas.nf import noise_figure_db
+from meas.p1db import compression_point
+from meas.tone import phasor, power_gain_db
+from model import fit
+
+ROOT   = Path(__file__).resolve().parents[1]
+LEVELS = ("passives.sp", "lna.sp", "downconv.sp", "rx.sp")
+OSDI   = ("lna", "mixer", "ifbuf")
+JOBS   = 2
+
+# ------------------------------------------------------------------------------
+# Stimuli of the block benches
+# ------------------------------------------------------------------------------
+# These must equal the decks' own sources (tests/test_model_decks.py).
+
+F_RF        = 60e9
+F_LO        = 54.2e9
+F_IF        = F_RF - F_LO
+WINDOW      = (3e-9, 8e-9)
+IF_WINDOW   = (3e-9, 13e-9)
+IF_TONES    = tuple(round(4.7e9 + 0.2e9 * index, -6) for index in range(12))
+IF_TONE_EMF = 0.02
+RX_TONE_EMF = 0.002
+LNA_EMF     = (0.011247, 0.050237, 0.10024)
+DOWN_EMF    = (0.063246, 0.2, 0.39905)
+RX_EMF      = 0.02
+P1DB_DBM    = (-40, -30, -26, -23, -20, -17, -14)
+LOAD        = 50.0
+LNA_BAND    = (48e9, 72e9)
+LO_EMF      = 0.63246
+IF_REST     = {"mix_rlo": 50.0, "mix_rif": 50.0, "buf_rin": 1e3, "buf_rout": 50.0}
+
+
+def available_dbm(emf):
+    return 10 * math.log10(emf**2 / (8 * fit.Z0) / 1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Decks and runs
+# ------------------------------------------------------------------------------
+
+class Runner:
+    """Writes decks into one folder and runs ngspice there."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self._spiceinit()
+        self._levels()
+
+    def _spiceinit(self):
+        kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+        text = kit.read_text()
+        for name in OSDI:
+            compiled = ROOT / "build" / "model" / f"{name}.osdi"
+            if not compiled.is_file():
+                raise MeasureError(f"{compiled} is missing (make model)")
+            text += f"osdi '{compiled}'\n"
+        (self.folder / ".spiceinit").write_text(text)
+
+    def _levels(self):
+        # The leaf cells come from the netlist, so the levels' own includes go.
+        parts = [f".include {self.header}", f".include {self.netlist}"]
+        for name in LEVELS:
+            lines = (ROOT / "cells" / name).read_text().splitlines()
+            parts += [line for line in lines if not line.lower().startswith(".include")]
+        (self.folder / "levels.sp").write_text("\n".join(parts) + "\n")
+        model = [f".include {self.header}", ".include params.sp", f".include {ROOT / 'model' / 'rx.sp'}"]
+        (self.folder / "model_levels.sp").write_text("\n".join(model) + "\n")
+
+    def deck(self, bench, name, levels, change=None):
+        """A project bench deck with its include pointed at levels."""
+        text = (ROOT / "benches" / f"{bench}.sp").read_text()
+        if change:
+            text = change(text)
+        text, count = re.subn(r"^\.include \.\./cells/rx\.sp$", f".include {levels}", text, flags=re.M)
+        if count != 1:
+            raise MeasureError(f"benches/{bench}.sp: {count} includes of the receiver, expected one")
+        path = self.folder / name
+        path.mkdir(exist_ok=True)
+        (path / "deck.sp").write_text(text)
+        shutil.copy(self.folder / ".spiceinit", path / ".spiceinit")
+        return path
+
+    def simulate(self, bench, model=False, change=None, name=None):
+        name = name or (f"model_{bench}" if model else bench)
+        levels = self.folder / ("model_levels.sp" if model else "levels.sp")
+        path = self.deck(bench, name, levels, change)
+        env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(path))
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=path, env=env, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (path / "run.log").write_text(log)
+        failed = [line for line in log.splitlines()
+                  if re.search(r"^error|\berror:|timestep too small|simulation\(s\) aborted", line, re.I)]
+        if done.returncode != 0 or failed:
+            reason = failed[0] if failed else f"exit code {done.returncode}"
+            raise MeasureError(f"{name}: ngspice failed ({reason}), see {path / 'run.log'}")
+        return path
+
+    def simulate_all(self, benches, model=False):
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            paths = list(pool.map(lambda bench: self.simulate(bench, model), benches))
+        return dict(zip(benches, paths))
+
+
+# ------------------------------------------------------------------------------
+# Block measurements
+# ------------------------------------------------------------------------------
+
+def tone(path, column, freq, window=WINDOW):
+    table = wrdata.read(path)
+    table.check_scale("time")
+    try:
+        return phasor(table.scale, table.real(column), freq, *window)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def lna_small_signal(path):
+    table = wrdata.read(path / "lna_sp.txt")
+    table.check_scale("frequency")
+    freq = table.scale
+    s11, s21, s22 = (table.complex(name) for name in ("S_1_1", "S_2_1", "S_2_2"))
+    at = int(np.argmin(np.abs(freq - F_RF)))
+    if abs(freq[at] - F_RF) > 1e6:
+        raise MeasureError(f"{path}: no point at {F_RF:g} Hz")
+    band = (freq >= LNA_BAND[0]) & (freq <= LNA_BAND[1])
+    return {"freq": freq[band], "s21_db": 20 * np.log10(np.abs(s21[band])),
+            "z11": fit.impedance(s11[at]), "z22": fit.impedance(s22[at]), "s21": abs(s21[at])}
+
+
+def lna_noise(path):
+    table = wrdata.read(path / "lna_noise.txt")
+    table.check_scale("frequency")
+    return noise_figure_db(table.scale, table.real("inoise_spectrum"), F_RF, fit.Z0)
+
+
+def lna_tones(path):
+    """LNA voltage gain 2 V2 / EMF into the downconverter at each level."""
+    return np.array([abs(tone(path / f"lna_tone_{index}.txt", "v(xrx.lna_out)", F_RF)) * 2 / emf
+                     for index, emf in enumerate(LNA_EMF, start=1)])
+
+
+def down_levels(path):
+    rows = []
+    for index, emf in enumerate(DOWN_EMF, start=1):
+        file = path / f"down_level_{index}.txt"
+        port = tone(file, "v(rf)", F_RF)
+        rows.append({"emf": emf,
+                     "out": abs(tone(file, "v(if_out)", F_IF)),
+                     "base": abs(tone(file, "v(xdown.buf_in)", F_IF)),
+                     "rf": abs(port),
+                     "zin": fit.source_impedance(-1j * emf, port)})
+    return rows
+
+
+def if_response_db(file, emf):
+    return np.array([power_gain_db(abs(tone(file, "v(if_out)", freq, IF_WINDOW)), LOAD, available_dbm(emf))
+                     for freq in IF_TONES])
+
+
+def rx_cg_db(path):
+    return power_gain_db(abs(tone(path / "if_60.txt", "v(if_out)", F_IF)), LOAD, available_dbm(RX_EMF))
+
+
+def rx_p1db(path):
+    powers = list(P1DB_DBM)
+    gains = [power_gain_db(abs(tone(path / f"if_p{index}.txt", "v(if_out)", F_IF)), LOAD, power)
+             for index, power in enumerate(powers, start=1)]
+    return compression_point(powers, gains), gains
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+
+def parameters(small, nf_db, lna_gains, levels, if_db):
+    """Module parameters from the block measurements, in the modules' units."""
+    params = dict(IF_REST)
+
+    # mixer RF port, the real part of its pumped input impedance
+    rrf = levels[0]["zin"].real
+    if rrf <= 0:
+        raise MeasureError(f"mixer RF input resistance not positive ({rrf:.1f} ohm)")
+
+    # LNA ports, band and noise
+    rin, rout = small["z11"].real, small["z22"].real
+    if rin <= 0 or rout <= 0:
+        raise MeasureError(f"LNA port resistance not positive ({rin:.1f}, {rout:.1f} ohm)")
+    band, _ = fit.fit_lna_band(small["freq"], small["s21_db"])
+    shape = abs(fit.lna_response(F_RF, **band))
+
+    # LNA gain and limit into the downconverter, from the one-tone levels
+    # The least level's gain sets the model's, so the mismatch between the LNA
+    # and the mixer is in the measured gain rather than in the ports' model.
+    port_per_emf = rin / (fit.Z0 + rin)
+    open_per_load = (rout + rrf) / rrf
+    swing = np.array(LNA_EMF) * lna_gains[0] / 2 * open_per_load
+    limit, _ = fit.fit_compression(swing, 20 * np.log10(lna_gains / lna_gains[0]))
+    small_gain = fit.describing_gain(swing[0], limit["vsat"], limit["sharpness"])[0]
+    gain = lna_gains[0] / 2 * open_per_load / port_per_emf / shape / small_gain
+    params.update(lna_rin=rin, lna_rout=rout, lna_gain=gain, lna_f1=band["f1"], lna_q1=band["q1"],
+                  lna_f2=band["f2"], lna_q2=band["q2"], lna_vsat=limit["vsat"],
+                  lna_sharp=limit["sharpness"], lna_nf=10 ** (nf_db / 10))
+
+    # mixer limit on the RF swing the transistors saw
+    rf = np.array([row["rf"] for row in levels])
+    base = np.array([row["base"] for row in levels])
+    mixer_limit, _ = fit.fit_compression(rf, 20 * np.log10(base / rf / (base[0] / rf[0])))
+
+    # IF response, a resonant low-pass on the shape of the IF sweep
+    response, _ = fit.fit_if_response(np.array(IF_TONES), if_db)
+    at_if = abs(fit.low_pass(F_IF, **response))
+
+    # Buffer limit on its base swing, then the gains that give the least
+    # level. kc is taken per volt at the mixer's port, as the LNA's gain is
+    # taken into that port, because the real rrf alone would put the port
+    # 0.2 dB off the transistors' at typical. The model's filtered buffer
+    # input equals the transistors' base node, so the mixer and buffer gains
+    # are each fixed.
+    outs = np.array([row["out"] for row in levels])
+    buffer_limit, _ = fit.fit_compression(base, 20 * np.log10(outs / base / (outs[0] / base[0])))
+    model_lo = LO_EMF * params["mix_rlo"] / (fit.Z0 + params["mix_rlo"])
+    divider = params["buf_rin"] / (params["mix_rif"] + params["buf_rin"])
+    mixer_gain = fit.describing_gain(rf[0], mixer_limit["vsat"], mixer_limit["sharpness"])[0]
+    kc = base[0] / (at_if * divider * rf[0] * mixer_gain * model_lo / 2)
+    buffer_gain = fit.describing_gain(base[0], buffer_limit["vsat"], buffer_limit["sharpness"])[0]
+    load = LOAD / (params["buf_rout"] + LOAD)
+    params.update(mix_rrf=rrf, mix_kc=kc, mix_vsat=mixer_limit["vsat"], mix_sharp=mixer_limit["sharpness"],
+                  buf_gain=outs[0] / (base[0] * buffer_gain * load), buf_f0=response["f0"], buf_q=response["q"],
+                  buf_vsat=buffer_limit["vsat"], buf_sharp=buffer_limit["sharpness"])
+    return params
+
+
+def write_params(folder, params):
+    lines = [f".param {name:<10s} = {value:.8g}" for name, value in sorted(params.items())]
+    (Path(folder) / "params.sp").write_text("\n".join(lines) + "\n")
+
+
+def fitted(runner):
+    paths = runner.simulate_all(["lna_sp", "lna_noise", "lna_tone", "down_levels", "down_if"])
+    params = parameters(lna_small_signal(paths["lna_sp"]), lna_noise(paths["lna_noise"]),
+                        lna_tones(paths["lna_tone"]), down_levels(paths["down_levels"]),
+                        if_response_db(paths["down_if"] / "down_if.txt", IF_TONE_EMF))
+    write_params(runner.folder, params)
+    return params
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def conversion_gain(runner):
+    fitted(runner)
+    transistors = rx_cg_db(runner.simulate("rx_cg"))
+    model = runner.simulate_all(["rx_cg", "rx_if"], model=True)
+    model_cg = rx_cg_db(model["rx_cg"])
+    return [("cg_err_db", fit.error_db(model_cg, transistors)),
+            ("cg_db", model_cg),
+            ("transistor_cg_db", transistors),
+            ("if_ripple_db", fit.ripple_db(if_response_db(model["rx_if"] / "rx_if.txt", RX_TONE_EMF)))]
+
+
+def input_p1db(runner):
+    fitted(runner)
+    transistors, _ = rx_p1db(runner.simulate("rx_p1db"))
+    model, _ = rx_p1db(runner.simulate("rx_p1db", model=True))
+    return [("p1db_err_db", fit.error_db(model, transistors)),
+            ("ip1db_dbm", model),
+            ("transistor_ip1db_dbm", transistors)]
+
+
+FIGURES = {"cg": conversion_gain, "p1db": input_p1db}
+
+
+def main(argv=None):
+    parser = Parser(prog="model.bench", description="Fit the model at one corner and compare it with the transistors.")
+    parser.add_argument("figure", choices=sorted(FIGURES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    args = parser.parse_args(argv)
+    for name in ("dir", "header", "netlist"):
+        if not getattr(args, name):
+            raise MeasureError(f"no --{name} given and no SIGNOFF_{name.upper()} set")
+    emit(FIGURES[args.figure](Runner(args.dir, args.header, args.netlist)))
+
+
+if __name__ == "__main__":
+    sys.exit(run("model.bench", main))

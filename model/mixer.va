@@ -1,0 +1,30 @@
+// ==============================================================================
+// mixer.va: RF voltage times LO fundamental, with compression
+// ==============================================================================
+`include "constants.vams"
+`include "disciplines.vams"
+
+module bagnar_mixer(rf, lo, ifout, gnd);
+    inout rf, lo, ifout, gnd;
+    electrical rf, lo, ifout, gnd;
+
+    parameter real rrf   = 50    from (0:inf);
+    parameter real rlo   = 50    from (0:inf);
+    parameter real rif   = 50    from (0:inf);
+    parameter real kc    = 1     from (0:inf);
+    parameter real vsat  = 1     from (0:inf);
+    parameter real sharp = 1     from (0:inf);
+
+    real x, y;
+
+    analog begin
+        I(rf, gnd) <+ V(rf, gnd) / rrf;
+        I(lo, gnd) <+ V(lo, gnd) / rlo;
+
+        // RF swing limit, then the product
+        // The LO arrives as a pure tone, so V(lo) is its fundamental.
+        x = V(rf, gnd);
+        y = x / pow(1 + pow(x * x / (vsat * vsat), sharp), 0.5 / sharp);
+        I(ifout, gnd) <+ (V(ifout, gnd) - kc * y * V(lo, gnd)) / rif;
+    end
+endmodule
