@@ -8,7 +8,8 @@ SIGNOFF    ?= signoff
 DRAWN      := lna1_core lna2_core bias
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
-NF_BENCHES := lna_sp lna_noise down_cg down_zif ifbuf_noise
+NF_CONFIG  := budget/estimate.toml
+NF_BENCHES := lna_sp lna_noise down_cg down_zif ifbuf_noise lna_image down_cg_image
 NF_RUNS    ?= build/nf/estimate
 
 export PYTHON_EXE
@@ -63,7 +64,7 @@ budget:
 
 # The LNA benches need the extracted cores, so the layout comes first.
 nf-estimate: layout
-	$(SIGNOFF) sim signoff/bagnar.toml $(NF_BENCHES) --corner tt,ss_hot --samples 0 -j 2 --out $(NF_RUNS)
+	$(SIGNOFF) sim $(NF_CONFIG) $(NF_BENCHES) --corner tt,ss_hot --samples 0 -j 2 --out $(NF_RUNS)
 	$(PYTHON) budget/cascade.py budget/blocks.toml --measured $(NF_RUNS)
 
 tables:

@@ -20,12 +20,15 @@ REQUIRED_KEYS = {"gain_db", "nf_db"}
 T0          = 290.0
 IF_LOAD_OHM = 50.0
 IF_GHZ      = 5.8
+IMAGE_GHZ   = 48.4
 FIGURES     = {
-    "lna_sp":      ("s21_60_db",),
-    "lna_noise":   ("nf_db",),
-    "down_cg":     ("cg_db",),
-    "down_zif":    ("zpar_re_ohm", "zpar_im_ohm"),
-    "ifbuf_noise": ("zin_re_ohm", "zin_im_ohm", "gain_db", "nfmin_db", "rn_ohm", "zopt_re_ohm", "zopt_im_ohm"),
+    "lna_sp":        ("s21_60_db",),
+    "lna_noise":     ("nf_db",),
+    "down_cg":       ("cg_db",),
+    "down_zif":      ("zpar_re_ohm", "zpar_im_ohm"),
+    "ifbuf_noise":   ("zin_re_ohm", "zin_im_ohm", "gain_db", "nfmin_db", "rn_ohm", "zopt_re_ohm", "zopt_im_ohm"),
+    "lna_image":     ("gain_image_db", "nf_image_db"),
+    "down_cg_image": ("cg_db",),
 }
 PLAN_GROUPS = {"lna": ("lna1", "lna2"), "mixer": ("mixer",), "ifbuf": ("ifbuf",)}
 NETLISTS    = {"lna": "extracted", "mixer": "schematic", "ifbuf": "schematic"}
@@ -71,6 +74,9 @@ class Measured:
     buffer_rn_ohm: float
     buffer_zopt: complex
     kelvin: float
+    lna_image_gain_db: float
+    lna_image_nf_db: float
+    down_image_gain_db: float
 
 
 @dataclass
@@ -79,6 +85,8 @@ class Estimate:
     z_source: complex
     loss_db: float
     gain_db: float
+    signal_nf_db: float
+    image_factor: float
     nf_db: float
 
 
@@ -170,6 +178,18 @@ def noise_factor_at(fmin, rn_ohm, y_opt, y_source):
     return fmin + rn_ohm / y_source.real * abs(y_source - y_opt) ** 2
 
 
+# Image band
+# Single sideband: F = F_friis + (G_img F_img - T / T0) (G_down,img / G_down) / G_lna.
+# The mixer's passive noise factor already holds its image port at its own
+# temperature T, so only the LNA's image noise above that is added.
+
+def image_noise_factor(measured):
+    """Noise factor that the image band adds, referred to the signal input."""
+    lna_output = 10 ** ((measured.lna_image_gain_db + measured.lna_image_nf_db) / 10)
+    image_over_signal = 10 ** ((measured.down_image_gain_db - measured.down_gain_db) / 10)
+    return (lna_output - measured.kelvin / T0) * image_over_signal / 10 ** (measured.lna_gain_db / 10)
+
+
 def estimate(measured):
     """LNA, mixer and buffer stages and the receiver they cascade to.
 
@@ -194,8 +214,9 @@ def estimate(measured):
               "mixer": (-db(loss), db(mixer_factor)),
               "ifbuf": (db(buffer_gain), db(buffer_factor))}
     factor = noise_factor(list(stages.values()))
+    image = image_noise_factor(measured)
     gain_db = sum(gain for gain, _ in stages.values())
-    return Estimate(stages, z_source, db(loss), gain_db, db(factor))
+    return Estimate(stages, z_source, db(loss), gain_db, db(factor), image, db(factor + image))
 
 
 # ------------------------------------------------------------------------------
@@ -319,7 +340,7 @@ def load_measured(folder, corner):
     """Block figures of one corner from a `signoff sim --out` folder."""
     runs = Path(folder) / "spec"
     figures = {bench: printed_figures(runs / bench / corner / "post.log", names) for bench, names in FIGURES.items()}
-    zif, buffer = figures["down_zif"], figures["ifbuf_noise"]
+    zif, buffer, image = figures["down_zif"], figures["ifbuf_noise"], figures["lna_image"]
     return Measured(lna_gain_db=figures["lna_sp"]["s21_60_db"],
                     lna_nf_db=figures["lna_noise"]["nf_db"],
                     down_gain_db=figures["down_cg"]["cg_db"],
@@ -329,7 +350,10 @@ def load_measured(folder, corner):
                     buffer_nfmin_db=buffer["nfmin_db"],
                     buffer_rn_ohm=buffer["rn_ohm"],
                     buffer_zopt=complex(buffer["zopt_re_ohm"], buffer["zopt_im_ohm"]),
-                    kelvin=run_kelvin(runs / "down_cg" / corner / "run.sp"))
+                    kelvin=run_kelvin(runs / "down_cg" / corner / "run.sp"),
+                    lna_image_gain_db=image["gain_image_db"],
+                    lna_image_nf_db=image["nf_image_db"],
+                    down_image_gain_db=figures["down_cg_image"]["cg_db"])
 
 
 def plan_groups(blocks, corner):
@@ -364,7 +388,10 @@ def estimate_lines(blocks, corner, result):
                  f"{whole.gain_db:>13.1f} {whole.nf_db:>11.1f}")
     z_source = result.z_source
     lines += ["",
-              f"  Receiver NF estimate {result.nf_db:.2f} dB at {corner}, against the plan's {whole.nf_db:.1f} dB.",
+              f"  Receiver NF estimate {result.nf_db:.2f} dB at {corner} (single sideband, image noise counted), "
+              f"against the plan's {whole.nf_db:.1f} dB.",
+              f"  Image band at {IMAGE_GHZ:g} GHz adds {result.image_factor:.3f} to the noise factor, "
+              f"{result.nf_db - result.signal_nf_db:.2f} dB over {result.signal_nf_db:.2f} dB.",
               f"  Mixer IF source impedance {z_source.real:.1f} {'+' if z_source.imag >= 0 else '-'} "
               f"j{abs(z_source.imag):.1f} ohm at {IF_GHZ:g} GHz, available loss {result.loss_db:.2f} dB."]
     return lines
@@ -403,11 +430,11 @@ def report(blocks, corners, source, measured=None, runs=None):
     if measured is not None:
         lines += ["",
                   f"The measured figures come from the runs in {runs}.",
-                  "The measured estimate takes the LNA's gain as |S21| at 60 GHz into 50 ohm and the",
-                  "mixer's noise factor as 1 + (L - 1) T / 290 K, with L its available conversion loss",
-                  "and T the corner's temperature. The mixer and buffer are schematics, the LNA cores",
-                  "extracted. The LNA's noise in the image band near 48.4 GHz is left out, and with no",
-                  "image filter ahead of the mixer it can add up to about 3 dB."]
+                  "The measured estimate is single sideband and counts the noise that the mixer",
+                  f"converts from the image band at {IMAGE_GHZ:g} GHz, because no filter rejects it ahead of",
+                  "the mixer. It takes the LNA's gain as |S21| into 50 ohm and the mixer's noise factor",
+                  "as 1 + (L - 1) T / 290 K, with L its available conversion loss and T the corner's",
+                  "temperature. The mixer and buffer are schematics, the LNA cores extracted."]
     return "\n".join(line.rstrip() for line in lines)
 
 

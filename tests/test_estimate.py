@@ -193,11 +193,15 @@ def test_passive_noise_factor_at_two_temperatures():
 def known_blocks(**changes):
     """Matched 50 ohm stages: LNA 20 dB and F 2, mixer loss 10, buffer 0 dB and F 2.
 
-    F = 2 + 9/100 + 1/10 = 2.19 at 290 K.
+    F = 2 + 9/100 + 1/10 = 2.19 at 290 K for the signal band alone. The image
+    band is 10 dB down in the LNA with F 4, and 3 dB down in the mixer, so it
+    adds (10 x 4 - 1) x 0.5 / 100 = 0.195.
     """
     values = dict(lna_gain_db=20.0, lna_nf_db=10 * math.log10(2), down_gain_db=-10.0,
                   z_parallel=complex(25, 0), z_buffer=complex(50, 0), buffer_voltage_gain_db=0.0,
-                  buffer_nfmin_db=10 * math.log10(2), buffer_rn_ohm=20.0, buffer_zopt=complex(50, 0), kelvin=290.0)
+                  buffer_nfmin_db=10 * math.log10(2), buffer_rn_ohm=20.0, buffer_zopt=complex(50, 0), kelvin=290.0,
+                  lna_image_gain_db=10.0, lna_image_nf_db=10 * math.log10(4),
+                  down_image_gain_db=-10.0 + 10 * math.log10(0.5))
     values.update(changes)
     return cascade.Measured(**values)
 
@@ -209,14 +213,48 @@ def test_estimate_of_known_blocks():
     assert result.stages["mixer"] == pytest.approx((-10.0, 10.0))
     assert result.stages["ifbuf"] == pytest.approx((0.0, 10 * math.log10(2)))
     assert result.gain_db == pytest.approx(10.0)
-    assert result.nf_db == pytest.approx(10 * math.log10(2.19))
+    assert result.signal_nf_db == pytest.approx(10 * math.log10(2.19))
+    assert result.image_factor == pytest.approx(0.195)
+    assert result.nf_db == pytest.approx(10 * math.log10(2.385))
 
 
 def test_hot_mixer_adds_noise():
     result = cascade.estimate(known_blocks(kelvin=358.15))
     mixer = 1 + 9 * 358.15 / 290
+    image = (40 - 358.15 / 290) * 0.5 / 100
     assert result.stages["mixer"][1] == pytest.approx(10 * math.log10(mixer))
-    assert result.nf_db == pytest.approx(10 * math.log10(2 + (mixer - 1) / 100 + 0.1))
+    assert result.nf_db == pytest.approx(10 * math.log10(2 + (mixer - 1) / 100 + 0.1 + image))
+
+
+# Equal paths through an ideal mixer (L = 2 at 290 K) and a noiseless buffer
+# give F = F_lna + 1/G + (G F_lna - 1)/G = 2 F_lna, so the image doubles the
+# LNA's noise factor.
+EQUAL_PATHS = dict(down_gain_db=-10 * math.log10(2), buffer_nfmin_db=0.0, buffer_rn_ohm=0.0,
+                   lna_image_gain_db=20.0, lna_image_nf_db=10 * math.log10(2),
+                   down_image_gain_db=-10 * math.log10(2))
+
+
+def test_equal_image_and_signal_paths_add_3_db():
+    result = cascade.estimate(known_blocks(**EQUAL_PATHS))
+    assert result.signal_nf_db == pytest.approx(10 * math.log10(2.01))
+    assert result.nf_db == pytest.approx(10 * math.log10(4.0))
+    assert result.nf_db - 10 * math.log10(2) == pytest.approx(3.0, abs=0.011)
+
+
+@pytest.mark.parametrize("signal_db, image_db, ratio", [(-10.0, -13.0103, 0.5), (-13.0103, -10.0, 2.0)])
+def test_image_term_follows_the_downconverter_gain_ratio(signal_db, image_db, ratio):
+    result = cascade.estimate(known_blocks(down_gain_db=signal_db, down_image_gain_db=image_db))
+    assert result.image_factor == pytest.approx(39 * ratio / 100, rel=1e-4)
+
+
+def test_image_term_takes_the_lna_output_noise():
+    gain = cascade.estimate(known_blocks(lna_image_gain_db=20.0, lna_image_nf_db=10 * math.log10(2)))
+    noise = cascade.estimate(known_blocks(lna_image_gain_db=10 * math.log10(2), lna_image_nf_db=20.0))
+    assert gain.image_factor == pytest.approx((200 - 1) * 0.5 / 100)
+    assert noise.image_factor == pytest.approx(gain.image_factor)
+    quiet = cascade.estimate(known_blocks(lna_image_gain_db=0.0, lna_image_nf_db=0.0))
+    assert quiet.image_factor == pytest.approx(0.0, abs=1e-12)
+    assert quiet.nf_db == pytest.approx(quiet.signal_nf_db)
 
 
 def test_stage_order_matters():
@@ -235,12 +273,14 @@ def test_mixer_with_gain_fails():
 # ------------------------------------------------------------------------------
 
 KNOWN_LOGS = {
-    "lna_sp":      "s21_ripple_db = 1\ns21_60_db = 20\nmu_min = 1.2\n",
-    "lna_noise":   "nf_db = 3.0103\n",
-    "down_cg":     "gate_peak_v = 1.1\ncg_db = -10\n",
-    "down_zif":    "zpar_re_ohm = 25\nzpar_im_ohm = 0\n",
-    "ifbuf_noise": "zin_re_ohm = 50\nzin_im_ohm = 0\ngain_db = 0\nnfmin_db = 3.0103\nrn_ohm = 20\n"
-                   "zopt_re_ohm = 50\nzopt_im_ohm = 0\n",
+    "lna_sp":        "s21_ripple_db = 1\ns21_60_db = 20\nmu_min = 1.2\n",
+    "lna_noise":     "nf_db = 3.0103\n",
+    "down_cg":       "gate_peak_v = 1.1\ncg_db = -10\n",
+    "down_zif":      "zpar_re_ohm = 25\nzpar_im_ohm = 0\n",
+    "ifbuf_noise":   "zin_re_ohm = 50\nzin_im_ohm = 0\ngain_db = 0\nnfmin_db = 3.0103\nrn_ohm = 20\n"
+                     "zopt_re_ohm = 50\nzopt_im_ohm = 0\n",
+    "lna_image":     "nf_image_db = 6.0206\ngain_image_db = 10\nnf_60_db = 3.0103\ngain_60_db = 20\n",
+    "down_cg_image": "gate_peak_v = 1.1\ncg_db = -13.0103\n",
 }
 
 
@@ -269,7 +309,8 @@ def test_measured_folder_reads_known_figures(tmp_path):
     assert measured.lna_gain_db == 20.0 and measured.down_gain_db == -10.0
     assert measured.z_parallel == complex(25, 0) and measured.buffer_zopt == complex(50, 0)
     assert measured.kelvin == pytest.approx(290.0)
-    assert cascade.estimate(measured).nf_db == pytest.approx(10 * math.log10(2.19), abs=1e-4)
+    assert measured.lna_image_gain_db == 10.0 and measured.down_image_gain_db == -13.0103
+    assert cascade.estimate(measured).nf_db == pytest.approx(10 * math.log10(2.385), abs=1e-4)
 
 
 def test_command_prints_the_estimate_beside_the_plan(tmp_path):
@@ -277,7 +318,8 @@ def test_command_prints_the_estimate_beside_the_plan(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT), str(one_corner_table(tmp_path)), "--measured", str(folder)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert "Receiver NF estimate 3.40 dB at tt, against the plan's" in done.stdout
+    assert "Receiver NF estimate 3.77 dB at tt (single sideband, image noise counted), against the plan's" in done.stdout
+    assert "Image band at 48.4 GHz adds 0.195 to the noise factor, 0.37 dB over 3.40 dB." in done.stdout
     mixer = next(line for line in done.stdout.splitlines() if line.split()[:2] == ["mixer", "schematic"])
     assert mixer.split()[2:] == ["-10.00", "10.00", "-7.0", "9.0"]
 
@@ -290,6 +332,10 @@ def test_command_prints_the_estimate_beside_the_plan(tmp_path):
     ({"down_cg": "cg_db = -10\ncg_db = -9\n"},                "printed twice"),
     ({"down_zif": "zpar_re_ohm = 50\nzpar_im_ohm = 0\n"},     "leaves no source"),
     ({"down_zif": "zpar_re_ohm = 0\nzpar_im_ohm = 0\n"},      "0 ohm leaves the source undefined"),
+    ({"lna_image": None},                                     "lna_image/tt/post.log: cannot read"),
+    ({"down_cg_image": None},                                 "down_cg_image/tt/post.log: cannot read"),
+    ({"lna_image": "nf_60_db = 3\ngain_60_db = 20\n"},        "no gain_image_db printed"),
+    ({"lna_image": "gain_image_db = 10\nnf_image_db = x\n"},  "nf_image_db = x is not a number"),
 ])
 def test_bad_measured_figures_fail(tmp_path, replace, message):
     folder = measured_folder(tmp_path / "runs", **replace)
@@ -323,3 +369,21 @@ def test_buffer_bench_keeps_the_output_match_of_the_downconverter():
     cell = (ROOT / "cells" / "downconv.sp").read_text()
     bench = (ROOT / "benches" / "ifbuf_noise.sp").read_text()
     assert element(bench, "xlout") == element(cell, "xlout")
+
+
+def netlist(bench, stop=None):
+    lines = (ROOT / "benches" / bench).read_text().splitlines()[1:]
+    if stop is not None:
+        lines = lines[:lines.index(stop)]
+    return [line for line in lines if line.strip() and not line.startswith("*")]
+
+
+def test_image_conversion_bench_moves_only_the_rf_tone():
+    signal, image = netlist("down_cg.sp"), netlist("down_cg_image.sp")
+    assert len(signal) == len(image)
+    assert [(a, b) for a, b in zip(signal, image) if a != b] == [
+        ("vrf   rf_src 0 dc 0 sin(0 0.063246 60e9)", "vrf   rf_src 0 dc 0 sin(0 0.063246 48.4e9)")]
+
+
+def test_image_noise_bench_keeps_the_lna_noise_circuit():
+    assert netlist("lna_image.sp", ".control") == netlist("lna_noise.sp", ".control")

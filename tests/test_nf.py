@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from meas import MeasureError, wrdata
-from meas.nf import BOLTZMANN, noise_figure_db
+from meas.nf import BOLTZMANN, noise_figure_db, transducer_gain_db
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -61,6 +61,16 @@ def test_source_left_at_85_celsius_reads_high(attenuator):
     assert figure - nf_of(attenuator / "nf_attenuator_85c.txt") > 0.4
 
 
+def test_attenuator_gain_from_the_noise_ratio(attenuator):
+    done = command("--freq", "60e9", "--name", "nf_60_db", "--gain-name", "gain_60_db", "--load", "50",
+                   str(attenuator / "nf_attenuator_290k.txt"))
+    assert done.returncode == 0, done.stderr
+    values = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert list(values) == ["nf_60_db", "gain_60_db"]
+    assert float(values["gain_60_db"]) == pytest.approx(-10 * math.log10(LOSS), abs=0.002)
+    assert float(values["nf_60_db"]) == pytest.approx(10 * math.log10(LOSS), abs=0.02)
+
+
 def test_instance_temp_does_not_hold_the_source_at_290_kelvin(attenuator):
     # ngspice 45 makes noise 27 K above an instance temp, so only dtemp holds 290 K
     figure = nf_of(attenuator / "nf_source_temp.txt")
@@ -101,3 +111,43 @@ def test_missing_column_fails(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "no column inoise_spectrum" in done.stderr
+
+
+# ------------------------------------------------------------------------------
+# Gain from the noise ratio
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("source_ohm, load_ohm, expected", [(50.0, 100.0, 0.5), (100.0, 50.0, 2.0)])
+def test_gain_counts_source_and_load(source_ohm, load_ohm, expected):
+    freq = np.array([50e9, 70e9])
+    gain = transducer_gain_db(freq, np.full(2, 2e-9), np.full(2, 1e-9), 60e9, source_ohm, load_ohm)
+    assert gain == pytest.approx(10 * math.log10(expected))
+
+
+@pytest.mark.parametrize("ratios", [(1.0, 3.0), (3.0, 1.0)])
+def test_gain_is_interpolated_in_power(ratios):
+    freq = np.array([50e9, 70e9])
+    gain = transducer_gain_db(freq, np.full(2, 1e-9), np.array(ratios) * 1e-9, 55e9, 50, 50)
+    power = ratios[0] ** 2 + (ratios[1] ** 2 - ratios[0] ** 2) * 0.25
+    assert gain == pytest.approx(10 * math.log10(4 * power))
+
+
+@pytest.mark.parametrize("inputs, outputs, load, message", [
+    ([1e-9, 1e-9], [1e-9, 1e-9], 0.0,  "must both be positive"),
+    ([0.0, 1e-9],  [1e-9, 1e-9], 50.0, "input-referred noise is zero"),
+    ([1e-9, 1e-9], [0.0, 0.0],   50.0, "output noise is zero"),
+])
+def test_bad_gain_inputs_fail(inputs, outputs, load, message):
+    with pytest.raises(MeasureError, match=message):
+        transducer_gain_db(np.array([50e9, 70e9]), np.array(inputs), np.array(outputs), 60e9, 50, load)
+
+
+def test_gain_without_its_column_or_load_fails(tmp_path):
+    path = tmp_path / "noise.txt"
+    wrdata.write(path, "frequency", [50e9, 70e9], {"inoise_spectrum": [density(2.0)] * 2})
+    done = command("--freq", "60e9", "--gain-name", "gain_db", "--load", "50", str(path))
+    assert done.returncode != 0 and done.stdout == ""
+    assert "no column onoise_spectrum" in done.stderr
+    done = command("--freq", "60e9", "--gain-name", "gain_db", str(path))
+    assert done.returncode != 0 and done.stdout == ""
+    assert "--gain-name needs --load" in done.stderr

@@ -28,7 +28,7 @@ op
 alter @rs[dtemp] = 16.85 - @rs[temp]
 noise v(out) vs lin 5 50e9 70e9
 setplot previous
-wrdata nf_attenuator_290k.txt inoise_spectrum
+wrdata nf_attenuator_290k.txt inoise_spectrum onoise_spectrum
 
 * attenuator at 85 C
 option temp=85
