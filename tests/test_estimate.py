@@ -6,6 +6,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -387,3 +388,19 @@ def test_image_conversion_bench_moves_only_the_rf_tone():
 
 def test_image_noise_bench_keeps_the_lna_noise_circuit():
     assert netlist("lna_image.sp", ".control") == netlist("lna_noise.sp", ".control")
+
+
+
+def bench_names(path):
+    with open(path, "rb") as config:
+        return {bench["name"] for bench in tomllib.load(config).get("bench", [])}
+
+
+def test_estimate_benches_are_kept_out_of_ci():
+    ci = set().union(*(bench_names(path) for path in (ROOT / "signoff").glob("*.toml")
+                       if not path.name.endswith(".limits.toml")))
+    estimate = bench_names(ROOT / "budget" / "estimate.toml")
+    assert estimate == {"down_zif", "ifbuf_noise", "lna_image", "down_cg_image"}
+    assert not estimate & ci
+    make = next(line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith("NF_BENCHES"))
+    assert set(make.split(":=")[1].split()) == set(cascade.FIGURES) <= ci | estimate

@@ -29,5 +29,5 @@ The files are listed below with the command that made them.
 | `signoff_schematic_values.csv` | the same run | every figure of the first cut |
 | `bench_times.md` | the same run, from its run folders | CPU time of each bench run of the first cut |
 | `review_runs.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0` | the runs that the first design review asks for |
-| `nf_estimate.md` | `make nf-estimate`, and scratch copies of `down_cg`, `lna_noise` and `ifbuf_noise` | receiver NF estimate from measured blocks at tt and ss_hot, its checks and the image-band noise |
+| `nf_estimate.md` | `make nf-estimate`, and scratch copies of `down_cg` and `ifbuf_noise` for its checks | single-sideband receiver NF estimate from measured blocks at tt and ss_hot, image band counted, and its checks |
 | `meas_checks.md` | `python3 -m pytest tests/test_nf.py tests/test_passives.py` decks | NF measurement and coil Q checks |

@@ -2,37 +2,56 @@
 
 The receiver noise figure is estimated by Friis from the LNA, mixer and IF
 buffer, each measured on its own at 60 GHz RF, 54.2 GHz LO (0 dBm) and 5.8 GHz
-IF. ngspice has no periodic noise analysis, so the figure is an estimate and
-not a simulation of the receiver's noise. Unless a section says otherwise,
-every figure here comes from `make nf-estimate` (signoff 1.6c) at commit
-6fe07d5, which runs `signoff sim signoff/bagnar.toml lna_sp lna_noise down_cg
-down_zif ifbuf_noise --corner tt,ss_hot --samples 0 -j 2` and then
-`budget/cascade.py --measured` on its run folders, in 2 min 6 s of wall time.
-The LNA cores and the bias are extracted (capacitance only), and the mixer and
-IF buffer are schematic.
+IF. The mixer is single-ended and no filter rejects the image band (LO less
+IF, 48.4 GHz) ahead of it, so the noise that the LNA delivers there is
+converted to the same IF. The estimate is single sideband and counts that
+noise. ngspice has no periodic noise analysis, so the figure is an estimate
+and not a simulation of the receiver's noise.
+
+Unless a section says otherwise, every figure here comes from
+`make nf-estimate NF_RUNS=build/nf2/estimate` (signoff 1.6c) at commit
+d560a9a, in 2 min 45 s of wall time. It runs
+`signoff sim budget/estimate.toml lna_sp lna_noise down_cg down_zif ifbuf_noise lna_image down_cg_image --corner tt,ss_hot --samples 0 -j 2`
+and then `budget/cascade.py --measured` on its run folders. The LNA cores and
+the bias are extracted (capacitance only), and the mixer and IF buffer are
+schematic. `budget/estimate.toml` includes `signoff/bagnar.toml` and adds the
+four benches that only the estimate reads (`down_zif`, `ifbuf_noise`,
+`lna_image`, `down_cg_image`). It lies outside `signoff/`, so CI does not run
+them.
 
 ## 1. Stages
 
-The three stages take their figures as listed below.
+The stages take their figures as listed below.
 
 | Stage | Gain | Noise | Benches |
 |---|---|---|---|
 | LNA | \|S21\| at 60 GHz into 50 ohm | NF at 60 GHz, 50 ohm source at 290 K | `lna_sp`, `lna_noise` |
 | Mixer | available conversion gain 1/L, RF port to the buffer input | F = 1 + (L - 1) T / 290 K | `down_cg`, `down_zif`, `ifbuf_noise` |
 | IF buffer | transducer gain from the mixer's IF source impedance into 50 ohm | noise parameters at that source impedance | `ifbuf_noise` |
+| LNA, image band | transducer gain at 48.4 GHz, 50 ohm to 50 ohm | NF at 48.4 GHz, 50 ohm source at 290 K | `lna_image` |
+| downconverter, image band | conversion gain from RF at 48.4 GHz, -20 dBm | none of its own | `down_cg_image` |
 
 The mixer ends at the buffer input (`buf_in` in `downconv`, after the 7 nH IF
 coil), and the buffer includes its output L match. Friis needs the mixer's
 available gain, because the buffer's noise factor is referred to the power
-that the mixer's IF source impedance Z_if makes available. The downconverter's
-gain from `down_cg` is the product of that available gain and the buffer's
-transducer gain from Z_if, so only Z_if needs a new transient.
+that the mixer's IF source impedance Z_if makes available. The
+downconverter's gain from `down_cg` is the product of that available gain and
+the buffer's transducer gain from Z_if, so only Z_if needs a new transient.
 
-`down_zif` runs the downconverter with the LO at 0 dBm, the RF port terminated
-in 50 ohm and a 20 uA test current at 5.8 GHz into `buf_in`. The voltage there
-gives the impedance Z_par of the mixer and buffer in parallel. `ifbuf_noise`
-gives the buffer's input impedance Z_in and its voltage gain H from `buf_in`
-to the 50 ohm load in an `.ac` run, with the LNA and mixer on the bias lines.
+`down_zif` runs the downconverter with the LO at 0 dBm, the RF port
+terminated in 50 ohm and a 20 uA test current at 5.8 GHz into `buf_in`. The
+voltage there gives the impedance Z_par of the mixer and buffer in parallel.
+`ifbuf_noise` gives the buffer's input impedance Z_in and its voltage gain H
+from `buf_in` to the 50 ohm load in an `.ac` run, with the LNA and mixer on
+the bias lines.
+
+`lna_image` is the circuit of `lna_noise` with `.noise` at exactly two
+points, 48.4 and 60 GHz. The ratio of output to input noise is
+\|v(rf_out) / v(src)\|, so the LNA's transducer gain 4 \|v(rf_out) / v(src)\|²
+follows from the same run without an `.ac` or `.sp` analysis.
+`down_cg_image` is `down_cg` with the RF tone moved to 48.4 GHz, which also
+repeats in the 5 ns window.
+
 The estimate then uses the following relations.
 
 | Quantity | Relation |
@@ -42,14 +61,20 @@ The estimate then uses the following relations.
 | mixer available loss | L = G_buf / G_down, with G_down from `down_cg` |
 | mixer noise factor | F_mix = 1 + (L - 1) T / 290 K, T the corner's temperature from the run (300.15 K, 358.15 K) |
 | buffer noise factor | F_buf = Fmin + Rn / Re(Y_if) \|Y_if - Yopt\|² |
+| signal band | F_sig = F_lna + (F_mix - 1) / G_lna + (F_buf - 1) L / G_lna |
+| image band | F_img,add = (G_img F_img - T / 290 K) (G_down,img / G_down) / G_lna |
+| receiver, single sideband | F = F_sig + F_img,add |
 
-The mixer is taken as a passive two-port at its own temperature. Its Z_if is
-found without RF drive and its loss at -20 dBm RF. The buffer's noise
-parameters come from `.noise` at eight source impedances (30 to 120 ohm with
-146 to 364 ohm of reactance at 5.8 GHz), the source held at 290 K and the load
-noiseless. They are fitted as the sizing tables fit theirs, and must
-reproduce every source within 0.1 %. The LNA's output is taken as 50 ohm,
-because the mixer is measured from a 50 ohm source.
+The mixer is taken as a passive two-port at its own temperature. Its noise
+factor therefore already holds the mixer's image port at T, so the image term
+adds only the LNA's image noise above that. With the image band filtered the
+receiver would reach F_sig. Z_if is found without RF drive and the loss at
+-20 dBm RF. The buffer's noise parameters come from `.noise` at eight source
+impedances (30 to 120 ohm with 146 to 364 ohm of reactance at 5.8 GHz), the
+source held at 290 K and the load noiseless. They are fitted as the sizing
+tables fit theirs, and must reproduce every source within 0.1 %. The LNA's
+output is taken as 50 ohm in both bands, because the downconverter is
+measured from a 50 ohm source.
 
 ## 2. Results
 
@@ -66,39 +91,63 @@ The bench figures at both corners are given below.
 | `ifbuf_noise` NFmin | 2.21 dB | 2.94 dB |
 | `ifbuf_noise` Rn | 342.9 ohm | 471.5 ohm |
 | `ifbuf_noise` Zopt | 70.5 + j291.6 ohm | 61.0 + j267.6 ohm |
+| `lna_image` gain_image_db | 12.54 dB | 8.87 dB |
+| `lna_image` nf_image_db | 4.51 dB | 6.19 dB |
+| `down_cg_image` cg_db | -2.04 dB | -2.47 dB |
 
 The stages and the receiver follow from them as below, beside the plan's
-targets.
+targets. The receiver's NF counts the image band, and the plan's budget does
+not.
 
 | Stage | Gain tt | NF tt | Gain ss_hot | NF ss_hot | Plan gain tt | Plan NF tt | Plan gain ss_hot | Plan NF ss_hot |
 |---|---|---|---|---|---|---|---|---|
 | LNA (extracted) | 13.64 dB | 3.91 dB | 8.73 dB | 5.69 dB | 15.0 dB | 4.1 dB | 7.0 dB | 5.7 dB |
 | mixer (schematic) | -10.21 dB | 10.35 dB | -10.49 dB | 11.33 dB | -7.0 dB | 9.0 dB | -8.0 dB | 9.5 dB |
 | IF buffer (schematic) | 7.93 dB | 2.64 dB | 7.74 dB | 3.24 dB | 1.0 dB | 8.0 dB | 0.5 dB | 8.5 dB |
-| receiver, estimate | 11.36 dB | 5.14 dB | 5.99 dB | 8.48 dB | 9.0 dB | 5.6 dB | -0.5 dB | 11.1 dB |
+| receiver, signal band alone | 11.36 dB | 5.14 dB | 5.99 dB | 8.48 dB | - | - | - | - |
+| receiver, single sideband estimate | 11.36 dB | 7.43 dB | 5.99 dB | 10.59 dB | 9.0 dB | 5.6 dB | -0.5 dB | 11.1 dB |
 
 Z_if is 81.0 + j231.8 ohm at tt and 80.5 + j229.5 ohm at ss_hot, mostly the
 reactance of the IF coil. The buffer's input is mostly capacitive, so the
 buffer delivers more power to its load than Z_if makes available, and its
 gain is well above the plan's while the mixer's loss is above the plan's too.
-Their product is the downconverter's gain that `down_cg` measures. The
-receiver's noise factor splits as below.
+Their product is the downconverter's gain that `down_cg` measures.
+
+The receiver's noise factor splits as below.
 
 | Term | tt | ss_hot |
 |---|---|---|
 | F_lna | 2.459 | 3.709 |
 | (F_mix - 1) / G_lna | 0.425 | 1.685 |
 | (F_buf - 1) L / G_lna | 0.380 | 1.660 |
-| receiver F | 3.264 (5.14 dB) | 7.054 (8.48 dB) |
+| F_sig | 3.264 (5.14 dB) | 7.054 (8.48 dB) |
+| G_img F_img | 50.78 | 32.07 |
+| G_down,img / G_down | 0.24 dB | 0.28 dB |
+| F_img,add | 2.275 | 4.404 |
+| receiver F | 5.540 (7.43 dB) | 11.458 (10.59 dB) |
 
-At ss_hot the downconverter adds as much as the LNA, because the LNA's gain
-there is 8.7 dB.
+The image band adds 2.30 dB at tt and 2.11 dB at ss_hot. The LNA passes
+48.4 GHz only 1.1 dB below 60 GHz at tt, and 0.14 dB above it at ss_hot,
+where the band has moved down. The downconverter converts the image slightly
+better than the signal at both corners. At tt the estimate is 1.8 dB above
+the plan's 5.6 dB, which left out the image band. At ss_hot it is 0.5 dB
+below the plan's 11.1 dB. No binding row of the specification bounds the
+receiver's NF, whose figure is an estimate.
 
 ## 3. Checks
 
-Two checks were run once at tt on scratch copies of the benches, through
-`signoff sim` on a scratch configuration under `build/` that includes
-`signoff/bagnar.toml`.
+The 60 GHz points of `lna_image` repeat the LNA's figures from its own
+benches in the same run, as below.
+
+| Figure | `lna_image` tt | own bench tt | `lna_image` ss_hot | own bench ss_hot |
+|---|---|---|---|---|
+| gain at 60 GHz, against `lna_sp` s21_60_db | 13.6387 dB | 13.6387 dB | 8.7307 dB | 8.7307 dB |
+| NF at 60 GHz, against `lna_noise` nf_db | 3.9078 dB | 3.9078 dB | 5.6928 dB | 5.6928 dB |
+
+Three checks of the mixer and buffer were run once at tt at commit 6fe07d5 on
+scratch copies of the benches, through `signoff sim` on a scratch
+configuration under `build/` that includes `signoff/bagnar.toml`. Those
+benches are unchanged since.
 
 | Check | Direct | Estimate |
 |---|---|---|
@@ -106,36 +155,20 @@ Two checks were run once at tt on scratch copies of the benches, through
 | buffer voltage gain from `buf_in` to the load in that transient, against the `.ac` run | -8.54 dB | -8.53 dB |
 | buffer NF from `.noise` with the source set to Z_if (81.03 + j231.84 ohm) | 2.639 dB | 2.639 dB |
 
-## 4. Image-band noise
+An earlier scratch estimate, with the LNA's image NF interpolated from a 43 to
+53 GHz sweep at 1 GHz steps and 1 in place of T / 290 K, gave 7.44 dB at tt
+and 10.61 dB at ss_hot. Taking 1 in place of T / 290 K in this run would
+raise the image term by 0.002 at tt and 0.033 at ss_hot.
 
-The estimate leaves out the LNA's noise in the image band near 48.4 GHz, which
-the mixer converts to the same IF. Friis counts only the thermal noise of a
-290 K source there. Because the LNA's band and the downconverter's RF match
-pass 48.4 GHz almost as well as 60 GHz, that noise is large. It was measured
-once on scratch copies of `down_cg` (RF at 48.4 GHz, which repeats in the same
-5 ns window) and `lna_noise` (swept from 43 to 53 GHz), at both corners. The
-LNA's S21 at 48.4 GHz is read from the `lna_sp` sweep of the run above.
-
-| Figure | tt | ss_hot |
-|---|---|---|
-| downconverter gain, RF 48.4 GHz at -20 dBm | -2.04 dB | -2.47 dB |
-| LNA S21 at 48.4 GHz | 12.54 dB | 8.87 dB |
-| LNA NF at 48.4 GHz | 4.52 dB | 6.20 dB |
-| added noise factor, (G_img F_img - 1) (G_down,img / G_down) / G_lna | 2.28 | 4.44 |
-| receiver NF with the image noise | 7.44 dB | 10.61 dB |
-
-The estimate of section 2 therefore holds for a receiver whose image band is
-filtered ahead of the mixer. As drawn, the image band adds about 2.3 dB at tt
-and 2.1 dB at ss_hot. Neither figure is printed by `make nf-estimate`.
-
-## 5. Limits
+## 4. Limits
 
 The estimate is taken at 60 GHz RF and 5.8 GHz IF only. The LO's own noise is
-left out, because the LO source is ideal behind 50 ohm. The run prints
-`lna_nf_typ` as missed at ss_hot, because `--corner` runs each row at the
-corners given, and that row holds at tt alone.
+left out, because the LO source is ideal behind 50 ohm. Bands that the LO's
+harmonics convert to the IF, and the LNA's noise at the IF itself, are left
+out too. The run prints `lna_nf_typ` as missed at ss_hot, because `--corner`
+runs each row at the corners given, and that row holds at tt alone.
 
-## 6. Output
+## 5. Output
 
 `budget/cascade.py` printed the following.
 
@@ -158,9 +191,10 @@ Cascade budget from budget/blocks.toml
   lna      extracted     13.64   3.91             15.0         4.1
   mixer    schematic    -10.21  10.35             -7.0         9.0
   ifbuf    schematic      7.93   2.64              1.0         8.0
-  receiver               11.36   5.14              9.0         5.6
+  receiver               11.36   7.43              9.0         5.6
 
-  Receiver NF estimate 5.14 dB at tt, against the plan's 5.6 dB.
+  Receiver NF estimate 7.43 dB at tt (single sideband, image noise counted), against the plan's 5.6 dB.
+  Image band at 48.4 GHz adds 2.275 to the noise factor, 2.30 dB over 5.14 dB.
   Mixer IF source impedance 81.0 + j231.8 ohm at 5.8 GHz, available loss 10.21 dB.
 
 2. Corner ss_hot
@@ -180,18 +214,19 @@ Cascade budget from budget/blocks.toml
   lna      extracted      8.73   5.69              7.0         5.7
   mixer    schematic    -10.49  11.33             -8.0         9.5
   ifbuf    schematic      7.74   3.24              0.5         8.5
-  receiver                5.99   8.48             -0.5        11.1
+  receiver                5.99  10.59             -0.5        11.1
 
-  Receiver NF estimate 8.48 dB at ss_hot, against the plan's 11.1 dB.
+  Receiver NF estimate 10.59 dB at ss_hot (single sideband, image noise counted), against the plan's 11.1 dB.
+  Image band at 48.4 GHz adds 4.404 to the noise factor, 2.11 dB over 8.48 dB.
   Mixer IF source impedance 80.5 + j229.5 ohm at 5.8 GHz, available loss 10.49 dB.
 
 The receiver NF is an estimate. It follows from block noise figures by Friis,
 because ngspice has no periodic noise analysis of the mixer.
 
-The measured figures come from the runs in build/nf/estimate.
-The measured estimate takes the LNA's gain as |S21| at 60 GHz into 50 ohm and the
-mixer's noise factor as 1 + (L - 1) T / 290 K, with L its available conversion loss
-and T the corner's temperature. The mixer and buffer are schematics, the LNA cores
-extracted. The LNA's noise in the image band near 48.4 GHz is left out, and with no
-image filter ahead of the mixer it can add up to about 3 dB.
+The measured figures come from the runs in build/nf2/estimate.
+The measured estimate is single sideband and counts the noise that the mixer
+converts from the image band at 48.4 GHz, because no filter rejects it ahead of
+the mixer. It takes the LNA's gain as |S21| into 50 ohm and the mixer's noise factor
+as 1 + (L - 1) T / 290 K, with L its available conversion loss and T the corner's
+temperature. The mixer and buffer are schematics, the LNA cores extracted.
 ```
