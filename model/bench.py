@@ -255,13 +255,14 @@ def write_params(folder, params):
     (Path(folder) / "params.sp").write_text("\n".join(lines) + "\n")
 
 
-def fitted(runner):
-    paths = runner.simulate_all(["lna_sp", "lna_noise", "lna_tone", "down_levels", "down_if"])
+def fitted(runner, also=()):
+    """Fit and write params.sp; the benches in also run in the same pool."""
+    paths = runner.simulate_all([*also, "lna_tone", "down_levels", "down_if", "lna_sp", "lna_noise"])
     params = parameters(lna_small_signal(paths["lna_sp"]), lna_noise(paths["lna_noise"]),
                         lna_tones(paths["lna_tone"]), down_levels(paths["down_levels"]),
                         if_response_db(paths["down_if"] / "down_if.txt", IF_TONE_EMF))
     write_params(runner.folder, params)
-    return params
+    return paths
 
 
 # ------------------------------------------------------------------------------
@@ -269,8 +270,7 @@ def fitted(runner):
 # ------------------------------------------------------------------------------
 
 def conversion_gain(runner):
-    fitted(runner)
-    transistors = rx_cg_db(runner.simulate("rx_cg"))
+    transistors = rx_cg_db(fitted(runner, ["rx_cg"])["rx_cg"])
     model = runner.simulate_all(["rx_cg", "rx_if"], model=True)
     model_cg = rx_cg_db(model["rx_cg"])
     return [("cg_err_db", fit.error_db(model_cg, transistors)),
@@ -280,8 +280,7 @@ def conversion_gain(runner):
 
 
 def input_p1db(runner):
-    fitted(runner)
-    transistors, _ = rx_p1db(runner.simulate("rx_p1db"))
+    transistors, _ = rx_p1db(fitted(runner, ["rx_p1db"])["rx_p1db"])
     model, _ = rx_p1db(runner.simulate("rx_p1db", model=True))
     return [("p1db_err_db", fit.error_db(model, transistors)),
             ("ip1db_dbm", model),

@@ -77,7 +77,7 @@ def write_csv(path, header, rows):
 
 def records(runner, corner, out):
     figures = []
-    bench.fitted(runner)
+    paths = bench.fitted(runner, ["rx_if", "rx_im3"] if corner == "tt" else [])
 
     # input P1dB through the model
     model_p1db, gains = bench.rx_p1db(runner.simulate("rx_p1db", model=True))
@@ -95,7 +95,7 @@ def records(runner, corner, out):
     figures.append(("cg_rf_min_db", min(gain for _, gain in rows)))
 
     # IF response over the LO band, and one transistor run at 54.2 GHz
-    transistor = bench.if_response_db(runner.simulate("rx_if") / "rx_if.txt", bench.RX_TONE_EMF)
+    transistor = bench.if_response_db(paths["rx_if"] / "rx_if.txt", bench.RX_TONE_EMF)
     columns = {"transistor_54.2": transistor}
     for lo in LO_BAND:
         path = runner.simulate("rx_if", model=True, change=retuned(lo), name=f"model_if_{lo / 1e9:.1f}")
@@ -111,7 +111,7 @@ def records(runner, corner, out):
     for emf in IM3_EMF:
         path = runner.simulate("rx_im3", model=True, change=im3_level(emf), name=f"model_im3_{emf:g}")
         figures.append((f"model_iip3_at_{-bench.available_dbm(emf):.0f}_dbm", iip3_dbm(path, emf)))
-    figures.append(("transistor_iip3_dbm", iip3_dbm(runner.simulate("rx_im3"), IM3_EMF[-1])))
+    figures.append(("transistor_iip3_dbm", iip3_dbm(paths["rx_im3"], IM3_EMF[-1])))
     return figures
 
 
