@@ -240,3 +240,53 @@ def test_model_receiver_follows_its_equations(tmp_path):
     bench.write_params(runner.folder, doubled)
     measured = bench.rx_cg_db(runner.simulate("rx_cg", model=True))
     assert measured == pytest.approx(expected_cg_db(KNOWN) + 6.02, abs=0.1)
+
+
+# ------------------------------------------------------------------------------
+# Fit against measurements made from known parameters
+# ------------------------------------------------------------------------------
+
+def synthetic_blocks(p, zin=42.0 - 10.0j, lo_emf=bench.LO_EMF):
+    """Block measurements that the model with parameters p would give."""
+    freq = np.linspace(48e9, 72e9, 25)
+    shape = fit.lna_response(freq, p["lna_f1"], p["lna_q1"], p["lna_f2"], p["lna_q2"])
+    small = {"freq": freq, "s21_db": 20 * np.log10(np.abs(shape)) + 7.0,
+             "z11": complex(p["lna_rin"], 5.0), "z22": complex(p["lna_rout"], -3.0), "s21": 1.0}
+
+    at_rf = abs(fit.lna_response(bench.F_RF, p["lna_f1"], p["lna_q1"], p["lna_f2"], p["lna_q2"]))
+    port = np.array(bench.LNA_EMF) * p["lna_rin"] / (fit.Z0 + p["lna_rin"])
+    swing = p["lna_gain"] * at_rf * port
+    out = swing * fit.describing_gain(swing, p["lna_vsat"], p["lna_sharp"]) * p["mix_rrf"] / (p["lna_rout"] + p["mix_rrf"])
+    lna_gains = 2 * out / np.array(bench.LNA_EMF)
+
+    lo = lo_emf * p["mix_rlo"] / (fit.Z0 + p["mix_rlo"])
+    divider = p["buf_rin"] / (p["mix_rif"] + p["buf_rin"])
+    at_if = abs(fit.low_pass(bench.F_IF, p["buf_f0"], p["buf_q"]))
+    levels = []
+    for emf in bench.DOWN_EMF:
+        rf = abs(-1j * emf * zin / (zin + fit.Z0))
+        base = p["mix_kc"] * rf * fit.describing_gain(rf, p["mix_vsat"], p["mix_sharp"])[0] * lo / 2 * divider * at_if
+        if_out = p["buf_gain"] * base * fit.describing_gain(base, p["buf_vsat"], p["buf_sharp"])[0] * 50 / (p["buf_rout"] + 50)
+        levels.append({"emf": emf, "out": if_out, "base": base, "rf": rf,
+                       "zin": fit.source_impedance(-1j * emf, -1j * emf * zin / (zin + fit.Z0))})
+    if_db = 20 * np.log10(np.abs(fit.low_pass(np.array(bench.IF_TONES), p["buf_f0"], p["buf_q"]))) - 3.0
+    return small, 3.0, lna_gains, levels, if_db
+
+
+def test_fit_recovers_known_parameters():
+    known = dict(KNOWN, lna_vsat=0.3, lna_sharp=1.5, mix_rrf=42.0, mix_vsat=0.25, mix_sharp=1.2,
+                 buf_vsat=0.2, buf_sharp=2.0)
+    found = bench.parameters(*synthetic_blocks(known))
+    for name in ("lna_gain", "lna_vsat", "mix_kc", "mix_vsat", "buf_gain", "buf_vsat", "buf_f0", "buf_q",
+                 "lna_f1", "lna_f2"):
+        assert found[name] == pytest.approx(known[name], rel=0.03), name
+    assert found["lna_rin"] == pytest.approx(known["lna_rin"])
+    assert found["mix_rrf"] == pytest.approx(42.0)
+    assert found["lna_nf"] == pytest.approx(10 ** 0.3)
+
+
+def test_fit_refuses_a_negative_port():
+    blocks = list(synthetic_blocks(dict(KNOWN, lna_vsat=0.3, mix_vsat=0.25, buf_vsat=0.2)))
+    blocks[3][0]["zin"] = complex(-5.0, 10.0)
+    with pytest.raises(MeasureError):
+        bench.parameters(*blocks)
