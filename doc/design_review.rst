@@ -65,18 +65,20 @@ the schematic.
        reads 2.5 dB low would pass.
      - serious
      - The model bench prints the magnitude of the error.
-     - Not run yet: the model is not built (listed in ``signoff/pending``).
+     - ``tests/test_model.py`` holds the error at 2.5 dB with the model
+       2.5 dB high and 2.5 dB low; ``model_cg`` at five corners in
+       ``signoff run``; the model-moving fault (``runs/model_fault.md``).
    * - 8
      - One mismatch draw per npn13G2 instance gives about 20 % LNA current
        spread with a single pair and an emitter-resistor mirror.
      - minor
      - Unit-instance core, 2 against 16, area-ratioed mirror.
-     - ``lna_bias_mismatch`` over 30 seeds. sigma/mean of 0.074 over 30 samples at typical.
+     - ``lna_bias_mismatch`` over 30 seeds. sigma/mean of 0.109 over 30 samples at typical with the drawn bias extracted, above the stretch row's 0.1 (``runs/signoff_extracted_table.md``). The row is a stretch row and gates nothing.
    * - 9
      - Core device below the model's 0.65 V VBE range at 85 C.
      - minor
      - At least 70 uA per core side.
-     - ``bias_start`` prints the core's VBE. Not met. The large side is 16 unit instances, so each carries about 5 uA of the 79 uA per side, and its VBE reads 0.645 V at ss_hot and 0.634 V at ff_hot (0.708 V at typical), below the model's 0.65 V. Listed in ``signoff/pending``.
+     - ``bias_vce`` at five corners and twelve crossings. The first cut's large side (16 unit instances at about 5 uA each) read 0.634 V at ff_hot. The 1:8 core at 88 uA a side reads 0.651 V at least (``runs/bias_range.md``, ``runs/crossed_corners.md``).
 
 2. Review of the LNA change
 ---------------------------
@@ -366,7 +368,9 @@ kit. The table gives each finding with its cover.
      - serious
      - Compression terms in all three modules, fitted from large-signal
        benches.
-     - Not run yet: the model is not built (``signoff/pending``).
+     - Project row ``model_p1db`` at typical in ``signoff run``: the
+       model's input P1dB against ``rx_p1db``, at most 1 dB on the
+       magnitude. 0.25 dB in ``signoff sim`` (``runs/model_records.md``).
    * - 3
      - CI time with the additions.
      - minor
@@ -391,7 +395,7 @@ kit. The table gives each finding with its cover.
      - The model-moving fault's example moves no printed model figure.
      - minor
      - The model bench also prints the model's own conversion gain.
-     - Not run yet: the model is not built.
+     - ``make model-fault`` at typical (``runs/model_fault.md``).
    * - 7
      - The RF model's fixed gate resistance per instance makes the split set
        the figure.
@@ -404,3 +408,87 @@ kit. The table gives each finding with its cover.
      - The copy stays tested against the cell.
      - ``tests/test_bias_loop_copy.py`` (the copy's kit devices equal the
        cell's, and the cell holds no ideal element).
+
+6. Review of the model's plan
+-----------------------------
+
+The model's plan as it was to be built (modules, fits, command benches,
+fault and records) went to one reviewer who had only the specification, that
+plan, the plan's model section and the tool notes, and who worked by
+arithmetic and small scratch runs on behavioural proxies. Each finding below
+was checked against the design and the plan was fixed where it applied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 1
+     - Resistive ports cannot hold the complex mismatch between the LNA and
+       the mixer. With 0.3 and 0.5 reflections the model would read 1.3 dB
+       off.
+     - serious
+     - The LNA's gain and compression are taken with the transistor
+       downconverter as its load, LO on, and the mixer's conversion per volt
+       at its port, so the mismatch is inside the measured figures. At
+       typical the design's reflections are 0.07 (LNA output) and 0.13
+       (pumped mixer input), 0.08 dB of mismatch.
+     - ``model_cg`` at five corners in ``signoff run``;
+       ``tests/test_model.py`` (model receiver against its own equations).
+   * - 2
+     - The LNA's compression fitted between 50 ohm ports does not follow the
+       load it drives, which moves the model's P1dB by more than 1 dB.
+     - serious
+     - ``lna_tone`` drives the downconverter with its LO on and reads the
+       LNA output's fundamental.
+     - ``model_p1db`` at typical.
+   * - 3
+     - No tests of the bench's own arithmetic.
+     - serious
+     - Known tone power, port impedance with the sign of its reactance,
+       band and IF shapes, limiter recovered against an FFT, error and
+       ripple in both orders, known parameters recovered by the whole fit,
+       missing, garbled and short inputs.
+     - ``tests/test_model.py``.
+   * - 4
+     - A tanh fitted on its instantaneous 1 dB point is 1.9 dB off the
+       fundamental's.
+     - minor
+     - The fit uses the limiter's describing function. The tanh was too
+       soft for the LNA (its -0.93 and -3.89 dB points need a sharper knee),
+       so the limiter has a fitted sharpness.
+     - ``tests/test_model.py`` (describing gain against an FFT, the 1 dB
+       point recovered).
+   * - 5
+     - One conversion figure fixes only the product of the mixer's and the
+       buffer's gains.
+     - minor
+     - The mixer's gain is set from the IF at the buffer's input and the
+       buffer's from output over input.
+     - ``tests/test_model.py`` (known kc and buffer gain recovered).
+   * - 6
+     - ``if_flat`` on the model downconverter repeats the multi-tone run it
+       was fitted from, and leaves the LNA out.
+     - minor
+     - ``if_ripple_db`` comes from the model receiver, twelve tones at
+       -50 dBm each.
+     - ``if_flat`` in ``signoff run``; one transistor run of the same
+       stimulus at typical (``runs/model_records.md``).
+   * - 7
+     - A limiter cannot fit a block that shows no compression, and the fit
+       would fail under the model-moving fault.
+     - minor
+     - The limiter is set 100 times above the largest level when nothing
+       compresses.
+     - ``tests/test_model.py``; ``make model-fault``.
+   * - 8
+     - The receiver NF estimate leaves out the noise the mixer converts
+       from the image band.
+     - minor
+     - The image term is counted (LNA and downconverter at 48.4 GHz).
+     - ``make nf-estimate`` (``runs/nf_estimate.md``); ``tests/test_estimate.py``.
+
