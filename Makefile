@@ -11,7 +11,7 @@ CORNER     ?= tt
 
 export PYTHON_EXE
 
-.PHONY: all test unit pending layout pictures signoff cg budget tables sim bias-vce clean
+.PHONY: all test unit pending layout pictures plots signoff cg budget tables sim bias-vce clean
 
 all: test
 
@@ -45,6 +45,15 @@ layout:
 
 pictures: layout
 	$(PYTHON_EXE) layout/snapshot.py $(foreach cell,$(DRAWN),build/gds/$(cell).gds doc/$(cell).png)
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Runs lna_sp, lna_noise, rx_band and rx_p1db (about 8 minutes) into
+# build/plots and draws the PNG files in doc/.
+
+plots: layout
+	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 # ------------------------------------------------------------------------------
 # Design work

@@ -1,0 +1,354 @@
+# ==============================================================================
+# plots.py: datasheet plots from signoff bench runs
+# ==============================================================================
+import argparse
+import os
+import shlex
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from matplotlib.figure import Figure
+
+from meas import MeasureError, wrdata
+from meas.nf import noise_figure_db
+from meas.p1db import compression_point
+from meas.sp import db
+from meas.tone import file_gain_db
+
+ROOT     = Path(__file__).resolve().parents[1]
+CONFIG   = "signoff/bagnar.toml"
+LIMITS   = "signoff/bagnar.limits.toml"
+RUNS     = "build/plots"
+PARALLEL = 2
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+COLOURS = {"tt": "black", "ss_hot": "tab:red", "ff_cold": "tab:blue"}
+
+SIZE_IN = (6.4, 4.2)
+DPI     = 100
+
+# RF of each rx_band transient, as its deck sets it
+BAND_GHZ = {"if_57.txt": 57.0, "if_60.txt": 60.0, "if_62.txt": 62.0}
+
+SP_SHOWN_GHZ = (40.0, 80.0)
+SP_FLOOR_DB  = -22.0
+
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+# Tone windows, loads, powers and file names are read from each bench's post
+# command, so the plots measure exactly what sign-off measures.
+
+def post_options(post):
+    """Options and file names of a `python3 -m meas.X ...` post command."""
+    try:
+        words = shlex.split(post)
+    except ValueError as error:
+        raise MeasureError(f"post command cannot be split ({error}): {post}") from None
+    if len(words) < 3 or words[:2] != ["python3", "-m"] or not words[2].startswith("meas."):
+        raise MeasureError(f"post command is not a meas module: {post}")
+
+    options, files, values = {}, [], None
+    for word in words[3:]:
+        if word == "&&":
+            break
+        if word.startswith("--"):
+            values = options.setdefault(word, [])
+        elif word.startswith("$SIGNOFF_DIR/"):
+            files.append(word.removeprefix("$SIGNOFF_DIR/"))
+            values = None
+        elif values is None:
+            raise MeasureError(f"'{word}' follows no option in: {post}")
+        else:
+            values.append(word)
+    if not files:
+        raise MeasureError(f"post command names no file: {post}")
+    return options, files
+
+
+def numbers(options, name, count=1):
+    values = options.get(name)
+    if values is None:
+        raise MeasureError(f"post command has no {name}")
+    if len(values) != count:
+        raise MeasureError(f"{name} has {len(values)} values where {count} were expected")
+    try:
+        return [float(value) for value in values]
+    except ValueError:
+        raise MeasureError(f"{name} {' '.join(values)} is not a list of numbers") from None
+
+
+def text(options, name):
+    values = options.get(name)
+    if not values or len(values) != 1:
+        raise MeasureError(f"post command needs exactly one {name}")
+    return values[0]
+
+
+def tone(options):
+    """Column, frequency, window and load of a transient's IF tone."""
+    freq, start, stop, load = (numbers(options, name)[0] for name in ("--freq", "--start", "--stop", "--load"))
+    return text(options, "--column"), freq, start, stop, load
+
+
+class Runs:
+    """Bench posts, limits and run folders under one plots folder."""
+
+    def __init__(self, folder, root=ROOT):
+        self.root = Path(root)
+        self.folder_path = self.root / folder
+        with open(self.root / CONFIG, "rb") as file:
+            self.posts = {bench["name"]: bench.get("post", "") for bench in tomllib.load(file)["bench"]}
+        with open(self.root / LIMITS, "rb") as file:
+            self.rows = {row["name"]: row for row in tomllib.load(file)["spec"]}
+
+    def post(self, bench):
+        if not self.posts.get(bench):
+            raise MeasureError(f"{CONFIG} has no post command for bench {bench}")
+        return post_options(self.posts[bench])
+
+    def limit(self, row):
+        entry = self.rows.get(row, {})
+        level = entry.get("max", entry.get("min"))
+        if level is None:
+            raise MeasureError(f"{LIMITS} has no limit for row {row}")
+        return level
+
+    def corner_folder(self, corner):
+        return self.folder_path / corner
+
+    def run(self, bench, corner):
+        return self.corner_folder(corner) / "spec" / bench / corner
+
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+def needs(plots):
+    """Benches to run at each corner, corners in their first-named order."""
+    benches = {}
+    for _, _, plot_benches, plot_corners in plots:
+        for corner in plot_corners:
+            for bench in plot_benches:
+                benches.setdefault(corner, [])
+                if bench not in benches[corner]:
+                    benches[corner].append(bench)
+    return benches
+
+
+def simulate_corner(runs, corner, benches):
+    folder = runs.corner_folder(corner)
+    log = folder.parent / f"{corner}.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", os.path.relpath(folder, runs.root)]
+    print(" ".join(command), flush=True)
+    with open(log, "w") as output:
+        result = subprocess.run(command, cwd=runs.root, stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        return f"{' '.join(command)} exited with {result.returncode}, see {log}"
+    return None
+
+
+def simulate(runs, benches):
+    """One signoff sim for each corner, at most PARALLEL at once."""
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        jobs = [pool.submit(simulate_corner, runs, corner, names) for corner, names in benches.items()]
+        failures = [message for message in (job.result() for job in jobs) if message]
+    if failures:
+        raise MeasureError("; ".join(failures))
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def new_figure():
+    figure = Figure(figsize=SIZE_IN, dpi=DPI)
+    axes = figure.subplots()
+    axes.grid(True, color="0.85", linewidth=0.6)
+    return figure, axes
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+
+
+def limit_line(axes, level, label):
+    axes.axhline(level, color="0.5", linestyle=":", linewidth=1)
+    axes.annotate(label, (0.01, level), xycoords=("axes fraction", "data"), textcoords="offset points",
+                  xytext=(0, 3), fontsize=8, color="0.4")
+
+
+def read_table(path, scale):
+    table = wrdata.read(path)
+    table.check_scale(scale)
+    return table
+
+
+def compression(powers, gains):
+    """Sweep sorted by input power, with the ideal line and the P1dB point.
+
+    Returns input powers, output powers, the ideal output (the gain at the
+    lowest power held throughout), and the P1dB input and output powers.
+    """
+    if len(powers) != len(gains):
+        raise MeasureError(f"{len(powers)} powers for {len(gains)} gains")
+    order = np.argsort(powers)
+    inputs = np.asarray(powers, dtype=float)[order]
+    outputs = inputs + np.asarray(gains, dtype=float)[order]
+    ideal = inputs + (outputs[0] - inputs[0])
+    point = compression_point(list(powers), list(gains))
+    return inputs, outputs, ideal, (point, point + (outputs[0] - inputs[0]) - 1.0)
+
+
+def noise_figure_curve(freq, density, source_ohm):
+    return np.array([noise_figure_db(freq, density, at, source_ohm) for at in freq])
+
+
+def band_gains(runs, corner):
+    options, files = runs.post("rx_band")
+    column, freq, start, stop, load = tone(options)
+    prf_dbm = numbers(options, "--prf-dbm")[0]
+    unknown = [name for name in files if name not in BAND_GHZ]
+    if unknown:
+        raise MeasureError(f"rx_band file {unknown[0]} has no RF frequency in BAND_GHZ")
+    folder = runs.run("rx_band", corner)
+    gains = [file_gain_db(folder / name, column, freq, start, stop, load, prf_dbm) for name in files]
+    return [BAND_GHZ[name] for name in files], gains
+
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+
+def plot_lna_sp(runs, corners, path):
+    options, files = runs.post("lna_sp")
+    low, high = numbers(options, "--band", 2)
+    figure, axes = new_figure()
+    axes.axvspan(low / 1e9, high / 1e9, color="0.92", zorder=0)
+
+    for corner in corners:
+        table = read_table(runs.run("lna_sp", corner) / files[0], "frequency")
+        freq = table.scale / 1e9
+        shown = (freq >= SP_SHOWN_GHZ[0]) & (freq <= SP_SHOWN_GHZ[1])
+        colour = COLOURS.get(corner)
+        axes.plot(freq[shown], db(table.complex("S_2_1"))[shown], color=colour, label=f"|S21| {corner}")
+        axes.plot(freq[shown], db(table.complex("S_1_1"))[shown], color=colour, linestyle="--",
+                  label=f"|S11| {corner}")
+
+    limit_line(axes, runs.limit("lna_s11"), "S11 limit")
+    axes.set_xlim(*SP_SHOWN_GHZ)
+    axes.set_ylim(bottom=min(axes.get_ylim()[0], SP_FLOOR_DB))
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("Magnitude (dB)")
+    axes.set_title("LNA S-parameters, extracted cores")
+    axes.legend(ncol=3, fontsize=8, loc="lower center")
+    save(figure, path)
+
+
+def plot_lna_nf(runs, corners, path):
+    options, files = runs.post("lna_noise")
+    column = text(options, "--column")
+    source_ohm = numbers(options, "--rs")[0]
+    figure, axes = new_figure()
+
+    for corner in corners:
+        table = read_table(runs.run("lna_noise", corner) / files[0], "frequency")
+        curve = noise_figure_curve(table.scale, table.real(column), source_ohm)
+        axes.plot(table.scale / 1e9, curve, marker="o", markersize=3, color=COLOURS.get(corner), label=corner)
+
+    limit_line(axes, runs.limit("lna_nf"), "limit at 60 GHz")
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("Noise figure (dB)")
+    axes.set_title("LNA noise figure, 50 ohm source at 290 K, extracted cores")
+    axes.legend(fontsize=8)
+    save(figure, path)
+
+
+def plot_compression(runs, corners, path):
+    options, files = runs.post("rx_p1db")
+    column, freq, start, stop, load = tone(options)
+    powers = numbers(options, "--prf-dbm", len(files))
+    figure, axes = new_figure()
+
+    for corner in corners:
+        folder = runs.run("rx_p1db", corner)
+        gains = [file_gain_db(folder / name, column, freq, start, stop, load, power)
+                 for name, power in zip(files, powers)]
+        inputs, outputs, ideal, (p1db_in, p1db_out) = compression(powers, gains)
+        colour = COLOURS.get(corner)
+        axes.plot(inputs, ideal, color="0.55", linestyle="--", label=f"linear, {corner}")
+        axes.plot(inputs, outputs, marker="o", markersize=4, color=colour, label=f"simulated, {corner}")
+        axes.plot([p1db_in], [p1db_out], marker="D", markersize=7, color="tab:orange", linestyle="none")
+        axes.annotate(f"P1dB {p1db_in:.1f} dBm", (p1db_in, p1db_out), textcoords="offset points",
+                      xytext=(8, -14), fontsize=9)
+
+    axes.set_xlabel("Available RF input power at 60 GHz (dBm)")
+    axes.set_ylabel("IF output power at 5.8 GHz (dBm)")
+    axes.set_title("Receiver compression, extracted LNA and bias")
+    axes.legend(fontsize=8, loc="upper left")
+    save(figure, path)
+
+
+def plot_cg_band(runs, corners, path):
+    figure, axes = new_figure()
+
+    for corner in corners:
+        freq, gains = band_gains(runs, corner)
+        axes.plot(freq, gains, marker="o", color=COLOURS.get(corner), label=corner)
+
+    axes.set_xticks(sorted(set(BAND_GHZ.values())))
+    axes.set_xlabel("RF frequency (GHz), IF 5.8 GHz")
+    axes.set_ylabel("Conversion gain (dB)")
+    axes.set_title("Receiver conversion gain, RF -30 dBm, extracted LNA and bias")
+    axes.legend(fontsize=8)
+    save(figure, path)
+
+
+# Output file, function, benches, corners
+PLOTS = [
+    ("lna_sp.png",      plot_lna_sp,      ["lna_sp"],    CORNERS),
+    ("lna_nf.png",      plot_lna_nf,      ["lna_noise"], CORNERS),
+    ("compression.png", plot_compression, ["rx_p1db"],   ("tt",)),
+    ("cg_band.png",     plot_cg_band,     ["rx_band"],   CORNERS),
+]
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="plots.py", description="Run the benches and draw the datasheet plots.")
+    parser.add_argument("--reuse", action="store_true", help=f"draw from the runs already under {RUNS}")
+    parser.add_argument("--runs", default=RUNS, help="folder of the bench runs, under the project's root")
+    parser.add_argument("--doc", default=str(ROOT / "doc"), help="folder the PNG files go to")
+    args = parser.parse_args(argv)
+
+    try:
+        runs = Runs(args.runs)
+        if not args.reuse:
+            simulate(runs, needs(PLOTS))
+        for name, draw, _, corners in PLOTS:
+            path = Path(args.doc) / name
+            draw(runs, corners, path)
+            print(f"wrote {path}")
+    except MeasureError as error:
+        sys.stderr.write(f"plots.py: {error}\n")
+        return 1
+    except OSError as error:
+        sys.stderr.write(f"plots.py: {error.filename or ''}: {error.strerror or error}\n")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
