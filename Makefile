@@ -15,7 +15,7 @@ NF_RUNS    ?= build/nf/estimate
 
 export PYTHON_EXE
 
-.PHONY: all test unit pending model model-records model-fault layout pictures signoff cg budget nf-estimate tables sim bias-vce clean
+.PHONY: all test unit pending model model-records model-fault layout pictures plots signoff cg budget nf-estimate tables sim bias-vce clean
 
 all: test
 
@@ -77,6 +77,15 @@ layout:
 
 pictures: layout
 	$(PYTHON_EXE) layout/snapshot.py $(foreach cell,$(DRAWN),build/gds/$(cell).gds doc/$(cell).png)
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Runs lna_sp, lna_noise, rx_band and rx_p1db (about 8 minutes) into
+# build/plots and draws the PNG files in doc/.
+
+plots: layout
+	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 # ------------------------------------------------------------------------------
 # Design work
