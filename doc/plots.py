@@ -23,6 +23,7 @@ ROOT     = Path(__file__).resolve().parents[1]
 CONFIG   = "signoff/bagnar.toml"
 LIMITS   = "signoff/bagnar.limits.toml"
 RUNS     = "build/plots"
+RECORDS  = "build/records"
 PARALLEL = 2
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -209,6 +210,20 @@ def compression(powers, gains):
     return inputs, outputs, ideal, (point, point + (outputs[0] - inputs[0]) - 1.0)
 
 
+def record(runs, name):
+    """A CSV table that make model-records leaves, as named columns."""
+    path = runs.records / name
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing (make model-records)")
+    try:
+        table = np.genfromtxt(path, delimiter=",", names=True, deletechars="")
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if table.size < 2 or any(np.any(~np.isfinite(table[name])) for name in table.dtype.names):
+        raise MeasureError(f"{path}: too few rows or a value that is not a number")
+    return table
+
+
 def noise_figure_curve(freq, density, source_ohm):
     return np.array([noise_figure_db(freq, density, at, source_ohm) for at in freq])
 
@@ -290,10 +305,13 @@ def plot_compression(runs, corners, path):
         axes.plot([p1db_in], [p1db_out], marker="D", markersize=7, color="tab:orange", linestyle="none")
         axes.annotate(f"P1dB {p1db_in:.1f} dBm", (p1db_in, p1db_out), textcoords="offset points",
                       xytext=(8, -14), fontsize=9)
+        model = record(runs, f"compression_{corner}.csv")
+        axes.plot(model["pin_dbm"], model["pin_dbm"] + model["model_gain_db"], color="tab:green",
+                  linestyle="-.", label=f"model, {corner}")
 
     axes.set_xlabel("Available RF input power at 60 GHz (dBm)")
     axes.set_ylabel("IF output power at 5.8 GHz (dBm)")
-    axes.set_title("Receiver compression, extracted LNA and bias")
+    axes.set_title("Receiver compression, extracted LNA and bias, and model")
     axes.legend(fontsize=8, loc="upper left")
     save(figure, path)
 
@@ -305,10 +323,27 @@ def plot_cg_band(runs, corners, path):
         freq, gains = band_gains(runs, corner)
         axes.plot(freq, gains, marker="o", color=COLOURS.get(corner), label=corner)
 
-    axes.set_xticks(sorted(set(BAND_GHZ.values())))
+    model = record(runs, "cg_rf_tt.csv")
+    axes.plot(model["rf_ghz"], model["model_cg_db"], color="tab:green", linestyle="-.", label="model, tt")
+
     axes.set_xlabel("RF frequency (GHz), IF 5.8 GHz")
     axes.set_ylabel("Conversion gain (dB)")
-    axes.set_title("Receiver conversion gain, RF -30 dBm, extracted LNA and bias")
+    axes.set_title("Conversion gain, RF -30 dBm: transistors (points) and model")
+    axes.legend(fontsize=8)
+    save(figure, path)
+
+
+def plot_if_response(runs, corners, path):
+    table = record(runs, "if_response_tt.csv")
+    figure, axes = new_figure()
+    styles = {"model_51.2": ("tab:blue", "-."), "model_54.2": ("tab:green", "-."), "model_56.2": ("tab:red", "-.")}
+    for name, (colour, line) in styles.items():
+        axes.plot(table["if_ghz"], table[name], color=colour, linestyle=line, label=f"model, LO {name[6:]} GHz")
+    axes.plot(table["if_ghz"], table["transistor_54.2"], marker="o", color="black", linestyle="none",
+              label="transistors, LO 54.2 GHz")
+    axes.set_xlabel("IF frequency (GHz)")
+    axes.set_ylabel("Conversion gain (dB)")
+    axes.set_title("Receiver IF response at tt, twelve tones of -50 dBm")
     axes.legend(fontsize=8)
     save(figure, path)
 
@@ -319,6 +354,7 @@ PLOTS = [
     ("lna_nf.png",      plot_lna_nf,      ["lna_noise"], CORNERS),
     ("compression.png", plot_compression, ["rx_p1db"],   ("tt",)),
     ("cg_band.png",     plot_cg_band,     ["rx_band"],   CORNERS),
+    ("if_response.png", plot_if_response, [],            ("tt",)),
 ]
 
 
@@ -331,10 +367,12 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help=f"draw from the runs already under {RUNS}")
     parser.add_argument("--runs", default=RUNS, help="folder of the bench runs, under the project's root")
     parser.add_argument("--doc", default=str(ROOT / "doc"), help="folder the PNG files go to")
+    parser.add_argument("--records", default=RECORDS, help="folder of the model's CSV records, under the project's root")
     args = parser.parse_args(argv)
 
     try:
         runs = Runs(args.runs)
+        runs.records = ROOT / args.records
         if not args.reuse:
             simulate(runs, needs(PLOTS))
         for name, draw, _, corners in PLOTS:

@@ -157,14 +157,27 @@ def make_runs(folder):
         write_transient(p1db / f"if_p{index}.txt", gain, power)
 
 
+def make_records(folder):
+    folder.mkdir(parents=True)
+    powers = [-40, -30, -26, -23, -20, -17, -14]
+    rows = "\n".join(f"{power},{gain}" for power, gain in zip(powers, [10.0, 10.0, 9.9, 9.5, 8.7, 7.4, 5.9]))
+    (folder / "compression_tt.csv").write_text("pin_dbm,model_gain_db\n" + rows + "\n")
+    rows = "\n".join(f"{57 + 0.2 * index:.1f},{10 - 0.1 * index}" for index in range(26))
+    (folder / "cg_rf_tt.csv").write_text("rf_ghz,model_cg_db\n" + rows + "\n")
+    rows = "\n".join(f"{4.7 + 0.2 * index:.1f},-3,-2.5,-2,-2.2" for index in range(12))
+    (folder / "if_response_tt.csv").write_text("if_ghz,transistor_54.2,model_51.2,model_54.2,model_56.2\n" + rows + "\n")
+
+
 def png_size(path):
     width, height = struct.unpack(">II", path.read_bytes()[16:24])
     return width, height
 
 
-def test_made_up_runs_give_four_png_files_of_the_datasheet_size(tmp_path):
+def test_made_up_runs_give_png_files_of_the_datasheet_size(tmp_path):
     make_runs(tmp_path / "runs")
-    assert plots.main(["--reuse", "--runs", str(tmp_path / "runs"), "--doc", str(tmp_path)]) == 0
+    make_records(tmp_path / "records")
+    assert plots.main(["--reuse", "--runs", str(tmp_path / "runs"), "--doc", str(tmp_path),
+                       "--records", str(tmp_path / "records")]) == 0
     for name, *_ in plots.PLOTS:
         assert png_size(tmp_path / name) == (640, 420)
 
@@ -174,6 +187,15 @@ def test_band_gains_read_each_transient_at_its_rf_frequency(tmp_path):
     freq, gains = plots.band_gains(plots.Runs(tmp_path / "runs"), "ss_hot")
     assert sorted(freq) == [57.0, 60.0, 62.0]
     assert gains == pytest.approx([6.0] * 3, abs=0.01)
+
+
+def test_a_missing_record_fails(tmp_path, capsys):
+    make_runs(tmp_path / "runs")
+    make_records(tmp_path / "records")
+    (tmp_path / "records" / "cg_rf_tt.csv").unlink()
+    assert plots.main(["--reuse", "--runs", str(tmp_path / "runs"), "--doc", str(tmp_path),
+                       "--records", str(tmp_path / "records")]) == 1
+    assert "cg_rf_tt.csv" in capsys.readouterr().err
 
 
 def test_a_missing_run_fails(tmp_path, capsys):
