@@ -99,6 +99,21 @@ corners and the twelve crossed corners, with the drawn bias extracted
 (`runs/bias_range.md`, section 7, and `runs/crossed_corners.md`). `doc/design_review.rst` records every review and
 `doc/failures.rst` every design failure met.
 
+The behavioural model in `model/` holds three Verilog-A modules compiled by
+OpenVAF (`make model`). The LNA is two resonators with input and output
+resistance, series input noise and a smooth limiter. The mixer multiplies its
+limited RF voltage by the LO and has an IF source resistance. The buffer is a
+resonant low-pass IF response with a limiter and a 50 ohm output. At each corner
+the `model` bench fits them from that corner's block runs (LNA S-parameters,
+noise and a one-tone transient into the downconverter, the downconverter at
+three RF levels and a twelve-tone IF sweep), then runs `rx_cg` on the
+transistors and on the model, whose netlist keeps the transistor levels'
+pins so the same deck serves both. It prints the magnitude of the difference
+(`model_cg`), the model's own gain and its IF ripple (`if_flat`). The
+`model_p1db` bench does the same fit at typical and compares the model's
+input P1dB with `rx_p1db`. `make model-records` takes the longer records
+through the model (`runs/model_records.md`).
+
 ## 3. Layout
 
 The two LNA cores and the bias are drawn by one gdstk script,
@@ -119,8 +134,8 @@ drawn, because Magic extracts no inductance.
 ## 4. Getting started
 
 Two commands do all the set-up on a fresh machine of this project's kind
-(Debian with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout,
-Magic, Netgen and `signoff`). The first draws the cells and runs the main
+(Debian with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, OpenVAF,
+KLayout, Magic, Netgen and `signoff`). The first draws the cells and runs the main
 job, the receiver's conversion gain at typical. The second runs every test
 and the whole sign-off.
 
@@ -129,8 +144,8 @@ python3 -m pip install -r requirements.txt && make layout cg
 bash .ci/run
 ```
 
-`make test` is the test command that `.ci/run` calls. It runs the unit tests
-(pytest), prints the open items of `signoff/pending`, draws the cells and
+`make test` is the test command that `.ci/run` calls. It compiles the model,
+runs the unit tests (pytest), prints the open items of `signoff/pending`, draws the cells and
 runs `signoff run` on each configuration in `signoff/`. gdstk comes from the
 Python registry; the kit's PCells run under the kit's own Python
 (`PYTHON_EXE`, by default `/opt/eda/bin/python3`), which has the klayout
@@ -157,10 +172,11 @@ The folders are listed below.
 | `benches/` | ngspice testbenches, one for each row |
 | `layout/` | the gdstk layout script, its PCell maker and the picture script |
 | `meas/` | measurement code the benches' post commands call |
-| `budget/` | cascade budget (`make budget`) |
+| `budget/` | cascade budget (`make budget`) and the receiver NF estimate from measured blocks (`make nf-estimate`) |
 | `char/` | sizing tables of npn13G2 and sg13_lv_nmos (`make tables`) |
 | `tools/` | deck generators, the capacitance sweep and the CI time table |
 | `signoff/` | sign-off configurations, locked rows and the pending list |
 | `runs/` | recorded results of runs too long for CI |
-| `doc/` | design review, design failures and pictures of the drawn cells |
+| `model/` | Verilog-A modules, the model's receiver netlist, its fit, the `model` benches and the records |
+| `doc/` | datasheet (`doc/datasheet.rst`), its plots (`make plots`), design review, design failures and pictures of the drawn cells |
 | `tests/` | unit tests, with inputs in `tests/cases/`, typed-in figures in `tests/fixtures/` and planted faults in `tests/faults/` |

@@ -30,4 +30,6 @@ The files are listed below with the command that made them.
 | `bench_times.md` | the same run, from its run folders | CPU time of each bench run of the first cut |
 | `review_runs.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0` | the runs that the first design review asks for |
 | `nf_estimate.md` | `make nf-estimate`, and scratch copies of `down_cg` and `ifbuf_noise` for its checks | single-sideband receiver NF estimate from measured blocks at tt and ss_hot, image band counted, and its checks |
+| `model_records.md` | `make model-records`, and `signoff sim signoff/bagnar.toml model_p1db --corner tt` | the model's input P1dB against the transistors', P1dB at five corners, IF response over the LO band, gain against RF frequency and two-tone IM3, each through the model |
+| `model_fault.md` | `make model-fault` and `signoff sim signoff/bagnar.toml model --corner tt` | the model's and the transistors' conversion gain with and without the IF shunt slip |
 | `meas_checks.md` | `python3 -m pytest tests/test_nf.py tests/test_passives.py` decks | NF measurement and coil Q checks |
