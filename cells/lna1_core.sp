@@ -21,7 +21,7 @@ xqa    ca  ba  ea  vss     npn13G2  Nx=4                $ 0.75 mA per emitter, N
 xra1   vbl nla     vss     rppd     w=0.5u   l=3.6u     $ 2 kohm, keeps the helper off the decoupling
 xcla   nla vss             cap_cmim w=11.5u  l=11.5u    $ 0.2 pF, settles in 0.5 ns
 xra2   nla ba      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke, 0.1 dB of NF
-xrca   ca  eb      vss     rppd     w=2u     l=3.58u    $ 500 ohm, de-Qs the interstage tank
+xrca   ca  eb      vss     rppd     w=1u     l=5.26u    $ 1.42 kohm, light de-Q keeps Qa's gain at slow corners
 
 * ------------------------------------------------------------------------------
 * Upper device

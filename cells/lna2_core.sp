@@ -36,6 +36,6 @@ xclb   nlb vss             cap_cmim w=11.5u  l=11.5u    $ 0.2 pF
 xcvb   vbu vss             cap_cmim w=36.46u l=36.46u   $ 2 pF, holds vbu while the bias loop is slow
 xrb2   nlb bb      vss     rppd     w=0.5u   l=3.6u     $ 2 kohm choke
 xcout  cb  out             cap_cmim w=7.07u  l=7.07u    $ 75 fF, series arm of the output match
-xrout  out vss     vss     rppd     w=4u     l=0.81u    $ 70 ohm, takes the LNA gain down to 14 dB after Qb
+xrout  out vss     vss     rppd     w=5.4u   l=0.81u    $ 52 ohm, takes back the gain that xrca adds in stage 1
 
 .ends lna2_core

@@ -361,6 +361,36 @@ for it (``runs/lna_extracted_tune.md``).
 At the crossing of slow transistors with fast passives at 85 C the extracted
 LNA read 6.34 dB of NF, against the 6 dB limit that holds at the locked
 corners (5.69 dB at ss_hot), and 5.97 dB with fast MOS against slow HBT at
-85 C. Slow HBTs at 85 C lower stage 1's gain, and the fast MIM corner moves
-the interstage tanks up and away from 60 GHz. It is not mended and is listed
-in ``signoff/pending`` (``runs/crossed_corners.md``).
+85 C. Against ss_hot, the fast rppd corner took 0.7 dB of S21 through the
+tanks' de-Q resistors and the fast MIM corner 1.0 dB through the coupling
+capacitors, so stage 2's noise counted for more. Stage 1's interstage rppd
+(``xrca``) went from 500 ohm to 1.42 kohm and stage 2's output shunt from 70
+to 52 ohm, which gives 5.84 dB at that crossing and 5.38 dB at ss_hot with
+S21 at tt unchanged. The input P1dB at tt fell from -22.74 to -23.62 dBm,
+because Qb1 is driven harder (LNA noise figure at the crossed corners).
+
+41. Coils alone could not mend the crossed NF
+---------------------------------------------
+
+Retuning only the coils outside the cores (``xle1``, ``xlb1``, ``xtl2`` and
+``xle2``) brought the extracted LNA's NF at the slow-transistor, fast-passive
+crossing to 5.88 dB, but no coil gave more than about 0.23 dB of NF for each
+dB of S21 added at tt. The set added 1.8 dB of S21 at tt and took the input P1dB to
+-24.51 dBm. The fix was made in the cores instead, as the previous entry describes.
+
+42. More drive into Qb2 compressed the receiver
+-----------------------------------------------
+
+Raising stage 2's interstage rppd from 500 to about 730 ohm along with stage
+1's, and cutting the output shunt to hold S21 at tt, gave 5.68 dB of NF at
+the same crossing but an input P1dB of -24.05 dBm, because Qb2 then
+compresses earlier. A larger Qb1 collector rppd in its place gave
+-23.97 dBm. Only stage 1's ``xrca`` was raised.
+
+43. Smaller coupling into Qb1 detuned the input
+-----------------------------------------------
+
+Cutting the 45 fF coupling into Qb1 to 36 fF, to give back the drive that a
+larger ``xrca`` adds, detuned Qa1's tank and the input match with it. The NF
+at the same crossing rose from 5.74 to 5.89 dB and S11 at tt from -9.9 to
+-8.5 dB. The coupling was left at 45 fF.

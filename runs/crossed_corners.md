@@ -12,7 +12,10 @@ includes `signoff/bagnar.toml`, adds the `bias_vce` deck as a bench and one
 The LNA cores and the bias are the drawn cells, extracted (capacitance only);
 the mixer and IF buffer are schematic. The bias and LNA figures were taken
 with the design as it stands, apart from Qa's base and emitter leads, drawn
-after these runs (they moved NF at ss_hot by -0.05 dB).
+after these runs (they moved NF at ss_hot by -0.05 dB). The LNA's ripple,
+S11, mu and NF were run again after stage 1's `xrca` and stage 2's `xrout`
+changed (LNA noise figure at the crossed corners). Neither resistor carries DC current, so the
+VCE and current columns stand.
 
 ## 1. Crossings
 
@@ -38,24 +41,24 @@ after these runs (they moved NF at ss_hot by -0.05 dB).
 
 | Crossing | Ripple (dB) | S11 (dB) | mu | NF (dB) | VCE (V) | Both stages (mA) |
 |---|---|---|---|---|---|---|
-| ff_hot_lv | 1.23 | -12.98 | 1.164 | 3.93 | 1.154 to 1.172 | 7.16 |
-| ff_cold_lv | 1.16 | -12.63 | 1.163 | 2.73 | 1.161 to 1.164 | 7.12 |
-| ss_cold_hv | 2.41 | -12.05 | 1.162 | 4.06 | 1.264 to 1.270 | 5.43 |
-| ss_hot_hv | 2.37 | -13.19 | 1.162 | 5.70 | 1.261 to 1.266 | 6.02 |
-| ff_pslow_cold | 1.91 | -11.55 | 1.162 | 2.53 | 1.207 to 1.217 | 6.37 |
-| ff_pslow_hot | 1.95 | -12.03 | 1.162 | 3.62 | 1.206 to 1.218 | 6.29 |
-| ss_pfast_cold | 1.76 | -12.37 | 1.163 | 4.52 | 1.211 to 1.226 | 6.08 |
-| ss_pfast_hot | 1.78 | -13.47 | 1.164 | **6.34** | 1.208 to 1.222 | 6.85 |
-| mos_ss_hbt_ff_cold | 1.53 | -12.21 | 1.163 | 2.61 | 1.210 to 1.214 | 6.73 |
-| mos_ss_hbt_ff_hot | 1.58 | -12.40 | 1.163 | 3.74 | 1.203 to 1.221 | 6.69 |
-| mos_ff_hbt_ss_cold | 2.11 | -12.14 | 1.163 | 4.26 | 1.215 to 1.221 | 5.73 |
-| mos_ff_hbt_ss_hot | 2.10 | -13.26 | 1.163 | 5.97 | 1.213 to 1.216 | 6.41 |
+| ff_hot_lv | 1.57 | -10.13 | 1.168 | 3.65 | 1.154 to 1.172 | 7.16 |
+| ff_cold_lv | 1.49 | -10.01 | 1.167 | 2.56 | 1.161 to 1.164 | 7.12 |
+| ss_cold_hv | 2.75 | -9.91 | 1.165 | 3.81 | 1.264 to 1.270 | 5.43 |
+| ss_hot_hv | 2.69 | -11.10 | 1.166 | 5.34 | 1.261 to 1.266 | 6.02 |
+| ff_pslow_cold | 2.33 | -9.17 | 1.165 | 2.40 | 1.207 to 1.217 | 6.37 |
+| ff_pslow_hot | 2.38 | -9.70 | 1.166 | 3.43 | 1.206 to 1.218 | 6.29 |
+| ss_pfast_cold | 2.09 | -9.76 | 1.167 | 4.15 | 1.211 to 1.226 | 6.08 |
+| ss_pfast_hot | 2.09 | -10.91 | 1.168 | 5.84 | 1.208 to 1.222 | 6.85 |
+| mos_ss_hbt_ff_cold | 1.92 | -9.50 | 1.166 | 2.47 | 1.210 to 1.214 | 6.73 |
+| mos_ss_hbt_ff_hot | 1.98 | -9.82 | 1.167 | 3.52 | 1.203 to 1.221 | 6.69 |
+| mos_ff_hbt_ss_cold | 2.46 | -9.78 | 1.166 | 3.96 | 1.215 to 1.221 | 5.73 |
+| mos_ff_hbt_ss_hot | 2.43 | -10.95 | 1.167 | 5.56 | 1.213 to 1.216 | 6.41 |
 
-The LNA misses the 6 dB noise limit at ss_pfast_hot, where slow transistors
-at 85 C meet fast passives, and keeps only 0.03 dB at mos_ff_hbt_ss_hot. Both
-are HBT-slow and hot: the lost fT lowers stage 1's gain, and the fast MIM
-corner shifts the interstage tanks up. This is listed in `signoff/pending`
-(`crossed_nf`) and is not mended.
+Before that change the LNA read 6.34 dB of NF at ss_pfast_hot, where slow
+transistors at 85 C meet fast passives, and 5.97 dB at mos_ff_hbt_ss_hot.
+Both are HBT-slow and hot, and at ss_pfast_hot the fast rppd and MIM corners
+took 0.7 and 1.0 dB of the LNA's S21 (against ss_hot). It now reads
+5.84 dB at ss_pfast_hot and 5.56 dB at mos_ff_hbt_ss_hot.
 
 ## 3. Bias
 
