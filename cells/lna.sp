@@ -21,13 +21,13 @@ xld1   s1_cb  s1_vst  coil l=196p                       $ centres the band on th
 * ------------------------------------------------------------------------------
 * Stage 2
 * ------------------------------------------------------------------------------
-* The output match presents about 70 ohm to Qb, so its collector swing stays
+* The output match presents about 60 ohm to Qb, so its collector swing stays
 * low.
 xs2    vdd vss s2_ba s2_ea s2_ca s2_eb s2_bi s2_bb s2_cb rf_out s2_vst vbl2 vbu lna2_core
 xle2   s2_ea  vss     coil l=500p                       $ keeps Qa's base-emitter swing small
 xtl2   s2_ca  s2_eb   vss line l=169p c=30f             $ 75 ohm line, tuned with the 30 fF arm
 xlbb2  s2_bi  s2_bb   coil l=950p                       $ high source impedance at Qb's base
-xld2   s2_cb  s2_vst  coil l=230p                       $ with xcout, about 70 ohm at Qb's collector
+xld2   s2_cb  s2_vst  coil l=230p                       $ with xcout, about 60 ohm at Qb's collector
 
 * ------------------------------------------------------------------------------
 * Output
