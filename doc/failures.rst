@@ -394,3 +394,43 @@ Cutting the 45 fF coupling into Qb1 to 36 fF, to give back the drive that a
 larger ``xrca`` adds, detuned Qa1's tank and the input match with it. The NF
 at the same crossing rose from 5.74 to 5.89 dB and S11 at tt from -9.9 to
 -8.5 dB. The coupling was left at 45 fF.
+
+44. Model limiter too soft for the LNA
+--------------------------------------
+
+The first model compressed each block with a tanh. The LNA between 50 ohm
+ports fell 0.93 dB at -22 dBm and 3.89 dB at -16 dBm, which a tanh cannot
+follow, because it reaches those two compressions 2.39 times apart in drive
+where the LNA reached them 2.0 times apart. Each limiter is now
+v / (1 + (v/vsat)^2p)^(1/2p) with the sharpness p fitted beside vsat, which
+gave 1.5 for the LNA at tt.
+
+45. Model conversion gain 0.2 dB high from the mixer's port
+-----------------------------------------------------------
+
+With the LNA's gain taken into the downconverter and the mixer's conversion
+set per volt of the model's own port voltage, the model read 0.22 dB above
+the transistors at tt. The pumped mixer input is 42.8 - j9.9 ohm, so from a
+50 ohm source its port sees 2 % more voltage than a 42.8 ohm resistor would.
+The conversion is now set per volt of the port voltage that the transistors
+showed, as the LNA's gain is taken into that port, which gave 0.05 dB at tt.
+
+46. Band fit stuck on a ridge
+-----------------------------
+
+The LNA's two resonators were first fitted by a coordinate search from the
+best grid point, which stopped at 0.09 dB rms on a band made from known
+resonators and returned the wrong Q. The fit now runs a Nelder-Mead simplex
+from the eight best grid points and recovers the known band exactly
+(``tests/test_model.py``).
+
+47. IF damping for a flatter IF response
+----------------------------------------
+
+The model's IF ripple from 4.7 to 6.9 GHz is 3.66 dB at ss_hot, above the
+stretch aim of 3 dB, because the IF coil and shunt capacitor peak near 6.1 GHz
+and the LNA's gain falls across the RF tones there. A 500 or 800 ohm rppd
+across the buffer's input lowered the downconverter's gain from -2.28 to
+-9.36 and -7.30 dB at tt and left 2.64 and 2.00 dB of ripple, because the
+response then rolls off instead of peaking. It was not kept, and the stretch
+row stays missed at ss_hot.
