@@ -9,8 +9,8 @@ noise. ngspice has no periodic noise analysis, so the figure is an estimate
 and not a simulation of the receiver's noise.
 
 Unless a section says otherwise, every figure here comes from
-`make nf-estimate NF_RUNS=build/nf2/estimate` (signoff 1.6c) at commit
-d560a9a, in 2 min 45 s of wall time. It runs
+`make nf-estimate` (signoff 1.6c) on the design of commit afe2684 (the LNA
+with stage 1's 1.42 kohm interstage rppd and the 52 ohm output shunt). It runs
 `signoff sim budget/estimate.toml lna_sp lna_noise down_cg down_zif ifbuf_noise lna_image down_cg_image --corner tt,ss_hot --samples 0 -j 2`
 and then `budget/cascade.py --measured` on its run folders. The LNA cores and
 the bias are extracted (capacitance only), and the mixer and IF buffer are
@@ -82,8 +82,8 @@ The bench figures at both corners are given below.
 
 | Figure | tt | ss_hot |
 |---|---|---|
-| `lna_sp` s21_60_db | 13.64 dB | 8.73 dB |
-| `lna_noise` nf_db | 3.91 dB | 5.69 dB |
+| `lna_sp` s21_60_db | 13.65 dB | 8.65 dB |
+| `lna_noise` nf_db | 3.68 dB | 5.38 dB |
 | `down_cg` cg_db | -2.28 dB | -2.75 dB |
 | `down_zif` Z_par | 627.7 + j132.2 ohm | 647.5 + j15.1 ohm |
 | `ifbuf_noise` Z_in | 14.6 - j283.1 ohm | 12.3 - j259.6 ohm |
@@ -91,8 +91,8 @@ The bench figures at both corners are given below.
 | `ifbuf_noise` NFmin | 2.21 dB | 2.94 dB |
 | `ifbuf_noise` Rn | 342.9 ohm | 471.5 ohm |
 | `ifbuf_noise` Zopt | 70.5 + j291.6 ohm | 61.0 + j267.6 ohm |
-| `lna_image` gain_image_db | 12.54 dB | 8.87 dB |
-| `lna_image` nf_image_db | 4.51 dB | 6.19 dB |
+| `lna_image` gain_image_db | 12.54 dB | 8.92 dB |
+| `lna_image` nf_image_db | 4.26 dB | 5.86 dB |
 | `down_cg_image` cg_db | -2.04 dB | -2.47 dB |
 
 The stages and the receiver follow from them as below, beside the plan's
@@ -101,11 +101,11 @@ not.
 
 | Stage | Gain tt | NF tt | Gain ss_hot | NF ss_hot | Plan gain tt | Plan NF tt | Plan gain ss_hot | Plan NF ss_hot |
 |---|---|---|---|---|---|---|---|---|
-| LNA (extracted) | 13.64 dB | 3.91 dB | 8.73 dB | 5.69 dB | 15.0 dB | 4.1 dB | 7.0 dB | 5.7 dB |
+| LNA (extracted) | 13.65 dB | 3.68 dB | 8.65 dB | 5.38 dB | 15.0 dB | 4.1 dB | 7.0 dB | 5.7 dB |
 | mixer (schematic) | -10.21 dB | 10.35 dB | -10.49 dB | 11.33 dB | -7.0 dB | 9.0 dB | -8.0 dB | 9.5 dB |
 | IF buffer (schematic) | 7.93 dB | 2.64 dB | 7.74 dB | 3.24 dB | 1.0 dB | 8.0 dB | 0.5 dB | 8.5 dB |
-| receiver, signal band alone | 11.36 dB | 5.14 dB | 5.99 dB | 8.48 dB | - | - | - | - |
-| receiver, single sideband estimate | 11.36 dB | 7.43 dB | 5.99 dB | 10.59 dB | 9.0 dB | 5.6 dB | -0.5 dB | 11.1 dB |
+| receiver, signal band alone | 11.37 dB | 4.97 dB | 5.91 dB | 8.36 dB | - | - | - | - |
+| receiver, single sideband estimate | 11.37 dB | 7.22 dB | 5.91 dB | 10.43 dB | 9.0 dB | 5.6 dB | -0.5 dB | 11.1 dB |
 
 Z_if is 81.0 + j231.8 ohm at tt and 80.5 + j229.5 ohm at ss_hot, mostly the
 reactance of the IF coil. The buffer's input is mostly capacitive, so the
@@ -117,20 +117,20 @@ The receiver's noise factor splits as below.
 
 | Term | tt | ss_hot |
 |---|---|---|
-| F_lna | 2.459 | 3.709 |
-| (F_mix - 1) / G_lna | 0.425 | 1.685 |
-| (F_buf - 1) L / G_lna | 0.380 | 1.660 |
-| F_sig | 3.264 (5.14 dB) | 7.054 (8.48 dB) |
-| G_img F_img | 50.78 | 32.07 |
+| F_lna | 2.333 | 3.451 |
+| (F_mix - 1) / G_lna | 0.425 | 1.717 |
+| (F_buf - 1) L / G_lna | 0.379 | 1.693 |
+| F_sig | 3.137 (4.97 dB) | 6.861 (8.36 dB) |
+| G_img F_img | 47.84 | 30.04 |
 | G_down,img / G_down | 0.24 dB | 0.28 dB |
-| F_img,add | 2.275 | 4.404 |
-| receiver F | 5.540 (7.43 dB) | 11.458 (10.59 dB) |
+| F_img,add | 2.136 | 4.190 |
+| receiver F | 5.273 (7.22 dB) | 11.051 (10.43 dB) |
 
-The image band adds 2.30 dB at tt and 2.11 dB at ss_hot. The LNA passes
-48.4 GHz only 1.1 dB below 60 GHz at tt, and 0.14 dB above it at ss_hot,
+The image band adds 2.26 dB at tt and 2.07 dB at ss_hot. The LNA passes
+48.4 GHz only 1.1 dB below 60 GHz at tt, and 0.27 dB above it at ss_hot,
 where the band has moved down. The downconverter converts the image slightly
-better than the signal at both corners. At tt the estimate is 1.8 dB above
-the plan's 5.6 dB, which left out the image band. At ss_hot it is 0.5 dB
+better than the signal at both corners. At tt the estimate is 1.6 dB above
+the plan's 5.6 dB, which left out the image band. At ss_hot it is 0.7 dB
 below the plan's 11.1 dB. No binding row of the specification bounds the
 receiver's NF, whose figure is an estimate.
 
@@ -141,8 +141,8 @@ benches in the same run, as below.
 
 | Figure | `lna_image` tt | own bench tt | `lna_image` ss_hot | own bench ss_hot |
 |---|---|---|---|---|
-| gain at 60 GHz, against `lna_sp` s21_60_db | 13.6387 dB | 13.6387 dB | 8.7307 dB | 8.7307 dB |
-| NF at 60 GHz, against `lna_noise` nf_db | 3.9078 dB | 3.9078 dB | 5.6928 dB | 5.6928 dB |
+| gain at 60 GHz, against `lna_sp` s21_60_db | 13.6486 dB | 13.6486 dB | 8.6515 dB | 8.6515 dB |
+| NF at 60 GHz, against `lna_noise` nf_db | 3.6815 dB | 3.6815 dB | 5.3809 dB | 5.3809 dB |
 
 Three checks of the mixer and buffer were run once at tt at commit 6fe07d5 on
 scratch copies of the benches, through `signoff sim` on a scratch
@@ -155,10 +155,9 @@ benches are unchanged since.
 | buffer voltage gain from `buf_in` to the load in that transient, against the `.ac` run | -8.54 dB | -8.53 dB |
 | buffer NF from `.noise` with the source set to Z_if (81.03 + j231.84 ohm) | 2.639 dB | 2.639 dB |
 
-An earlier scratch estimate, with the LNA's image NF interpolated from a 43 to
-53 GHz sweep at 1 GHz steps and 1 in place of T / 290 K, gave 7.44 dB at tt
-and 10.61 dB at ss_hot. Taking 1 in place of T / 290 K in this run would
-raise the image term by 0.002 at tt and 0.033 at ss_hot.
+An earlier estimate on the LNA before its crossed-corner change (commit
+d560a9a, 3.91 dB of LNA NF at tt) gave 7.43 dB at tt and 10.59 dB at ss_hot.
+The mixer and buffer figures above are unchanged from that run.
 
 ## 4. Limits
 
@@ -188,13 +187,13 @@ Cascade budget from budget/blocks.toml
 
   Estimate from measured blocks
   stage    netlist     gain_db  nf_db     plan gain_db  plan nf_db
-  lna      extracted     13.64   3.91             15.0         4.1
+  lna      extracted     13.65   3.68             15.0         4.1
   mixer    schematic    -10.21  10.35             -7.0         9.0
   ifbuf    schematic      7.93   2.64              1.0         8.0
-  receiver               11.36   7.43              9.0         5.6
+  receiver               11.37   7.22              9.0         5.6
 
-  Receiver NF estimate 7.43 dB at tt (single sideband, image noise counted), against the plan's 5.6 dB.
-  Image band at 48.4 GHz adds 2.275 to the noise factor, 2.30 dB over 5.14 dB.
+  Receiver NF estimate 7.22 dB at tt (single sideband, image noise counted), against the plan's 5.6 dB.
+  Image band at 48.4 GHz adds 2.136 to the noise factor, 2.26 dB over 4.97 dB.
   Mixer IF source impedance 81.0 + j231.8 ohm at 5.8 GHz, available loss 10.21 dB.
 
 2. Corner ss_hot
@@ -211,19 +210,19 @@ Cascade budget from budget/blocks.toml
 
   Estimate from measured blocks
   stage    netlist     gain_db  nf_db     plan gain_db  plan nf_db
-  lna      extracted      8.73   5.69              7.0         5.7
+  lna      extracted      8.65   5.38              7.0         5.7
   mixer    schematic    -10.49  11.33             -8.0         9.5
   ifbuf    schematic      7.74   3.24              0.5         8.5
-  receiver                5.99  10.59             -0.5        11.1
+  receiver                5.91  10.43             -0.5        11.1
 
-  Receiver NF estimate 10.59 dB at ss_hot (single sideband, image noise counted), against the plan's 11.1 dB.
-  Image band at 48.4 GHz adds 4.404 to the noise factor, 2.11 dB over 8.48 dB.
+  Receiver NF estimate 10.43 dB at ss_hot (single sideband, image noise counted), against the plan's 11.1 dB.
+  Image band at 48.4 GHz adds 4.190 to the noise factor, 2.07 dB over 8.36 dB.
   Mixer IF source impedance 80.5 + j229.5 ohm at 5.8 GHz, available loss 10.49 dB.
 
 The receiver NF is an estimate. It follows from block noise figures by Friis,
 because ngspice has no periodic noise analysis of the mixer.
 
-The measured figures come from the runs in build/nf2/estimate.
+The measured figures come from the runs in build/nf/estimate.
 The measured estimate is single sideband and counts the noise that the mixer
 converts from the image band at 48.4 GHz, because no filter rejects it ahead of
 the mixer. It takes the LNA's gain as |S21| into 50 ohm and the mixer's noise factor
