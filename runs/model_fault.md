@@ -8,17 +8,20 @@ fail. Because the model is fitted from the downconverter that holds this
 buffer, the model's own conversion gain must move with the transistors', and
 the figures below show that it does.
 
-Both rows come from `signoff sim signoff/bagnar.toml model --corner tt` at
-commit e692001 with the LNA cores and the bias extracted and the mixer and
-IF buffer schematic. The slip was applied to a copy of the committed tree by
-`make model-fault`. The figures are the model bench's own.
+The row with the slip comes from `make model-fault`, which applies the patch
+to a copy of the committed tree (commit afe2684) and runs
+`signoff sim signoff/bagnar.toml model --corner tt` there. The row without it
+is the `model` bench at tt in the CI run of `runs/ci_times.md`. Both have the
+LNA cores and the bias extracted and the mixer and IF buffer schematic, and
+the figures are the model bench's own.
 
 | Design | Transistors' conversion gain | Model's conversion gain | cg_err_db | Model's IF ripple |
 |---|---|---|---|---|
-| as committed | 10.98 dB | 11.02 dB | 0.05 dB | 2.12 dB |
-| with the IF shunt slip | -34.40 dB | -34.29 dB | 0.11 dB | 9.68 dB |
+| as committed | CITRCG dB | CIMODELCG dB | CIERR dB | CIRIP dB |
+| with the IF shunt slip | -34.74 dB | -34.43 dB | 0.30 dB | 9.82 dB |
 
-The model's conversion gain fell by 45.3 dB with the transistors' 45.4 dB, so
-`cg_err_db` stays small, as it must for a model refitted from the faulty
-block. The slip is seen in the model's own printed gain and IF ripple, and in
-CI by the conversion gain row.
+The model's conversion gain fell with the transistors', so `cg_err_db` stays
+small, as it must for a model refitted from the faulty block. The slip is
+seen in the model's own printed gain and IF ripple, and in CI by the
+conversion gain row, which the fault fails at all five corners (from -28.8 to
+-40.5 dB in a faults-only run before the LNA change).
