@@ -370,7 +370,8 @@ kit. The table gives each finding with its cover.
        benches.
      - Project row ``model_p1db`` at typical in ``signoff run``: the
        model's input P1dB against ``rx_p1db``, at most 1 dB on the
-       magnitude. 0.25 dB in ``signoff sim`` (``runs/model_records.md``).
+       magnitude. 0.63 dB in the CI run (``runs/ci_times.md``), and 0.09 to
+       0.76 dB at the other corners (``runs/model_records.md``).
    * - 3
      - CI time with the additions.
      - minor
@@ -434,11 +435,12 @@ was checked against the design and the plan was fixed where it applied.
      - serious
      - The LNA's gain and compression are taken with the transistor
        downconverter as its load, LO on, and the mixer's conversion per volt
-       at its port, so the mismatch is inside the measured figures. At
-       typical the design's reflections are 0.07 (LNA output) and 0.13
-       (pumped mixer input), 0.08 dB of mismatch.
-     - ``model_cg`` at five corners in ``signoff run``;
-       ``tests/test_model.py`` (model receiver against its own equations).
+       at its port, so the mismatch is inside the measured figures. On the
+       LNA before its crossed-corner change the reflections at typical were
+       0.07 (LNA output) and 0.13 (pumped mixer input), 0.08 dB of mismatch.
+     - ``model_cg`` at five corners in ``signoff run``, 0.18 dB at most in
+       the CI run; ``tests/test_model.py`` (model receiver against its own
+       equations).
    * - 2
      - The LNA's compression fitted between 50 ohm ports does not follow the
        load it drives, which moves the model's P1dB by more than 1 dB.

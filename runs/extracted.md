@@ -4,7 +4,11 @@ The two LNA cores and the bias are drawn by `layout/cores.py` and extracted
 by `signoff` (capacitance only, Magic). The coils and lines stay lumped in
 `cells/lna.sp`, and were retuned for the extracted cores
 (`runs/lna_extracted_tune.md`). The mixer and IF buffer are not drawn and are
-schematic in every column.
+schematic in every column. The figures below are for the design of commit
+fc9c3f4, before stage 1's interstage rppd went from 500 ohm to 1.42 kohm and
+stage 2's output shunt from 70 to 52 ohm for the crossed corners
+(`runs/crossed_nf.md`). Qa's wiring, which the hand estimate of section 4
+covers (section 3), did not change.
 
 ## 1. LNA and receiver
 

@@ -17,7 +17,7 @@ the figures are the model bench's own.
 
 | Design | Transistors' conversion gain | Model's conversion gain | cg_err_db | Model's IF ripple |
 |---|---|---|---|---|
-| as committed | CITRCG dB | CIMODELCG dB | CIERR dB | CIRIP dB |
+| as committed | 10.96 dB | 11.03 dB | 0.07 dB | 2.19 dB |
 | with the IF shunt slip | -34.74 dB | -34.43 dB | 0.30 dB | 9.82 dB |
 
 The model's conversion gain fell with the transistors', so `cg_err_db` stays
