@@ -14,6 +14,7 @@ import numpy as np
 from matplotlib.figure import Figure
 
 from meas import MeasureError, wrdata
+from meas.command import run
 from meas.nf import noise_figure_db
 from meas.p1db import compression_point
 from meas.sp import db
@@ -362,7 +363,7 @@ PLOTS = [
 # Command line
 # ------------------------------------------------------------------------------
 
-def main(argv=None):
+def draw_all(argv):
     parser = argparse.ArgumentParser(prog="plots.py", description="Run the benches and draw the datasheet plots.")
     parser.add_argument("--reuse", action="store_true", help=f"draw from the runs already under {RUNS}")
     parser.add_argument("--runs", default=RUNS, help="folder of the bench runs, under the project's root")
@@ -370,22 +371,18 @@ def main(argv=None):
     parser.add_argument("--records", default=RECORDS, help="folder of the model's CSV records, under the project's root")
     args = parser.parse_args(argv)
 
-    try:
-        runs = Runs(args.runs)
-        runs.records = ROOT / args.records
-        if not args.reuse:
-            simulate(runs, needs(PLOTS))
-        for name, draw, _, corners in PLOTS:
-            path = Path(args.doc) / name
-            draw(runs, corners, path)
-            print(f"wrote {path}")
-    except MeasureError as error:
-        sys.stderr.write(f"plots.py: {error}\n")
-        return 1
-    except OSError as error:
-        sys.stderr.write(f"plots.py: {error.filename or ''}: {error.strerror or error}\n")
-        return 1
-    return 0
+    runs = Runs(args.runs)
+    runs.records = ROOT / args.records
+    if not args.reuse:
+        simulate(runs, needs(PLOTS))
+    for name, draw, _, corners in PLOTS:
+        path = Path(args.doc) / name
+        draw(runs, corners, path)
+        print(f"wrote {path}")
+
+
+def main(argv=None):
+    return run("plots.py", draw_all, argv)
 
 
 if __name__ == "__main__":
