@@ -27,7 +27,7 @@ JOBS   = 2
 # ------------------------------------------------------------------------------
 # Stimuli of the block benches
 # ------------------------------------------------------------------------------
-# These must equal the decks' own sources (tests/test_model_decks.py).
+# These must equal the decks' own sources (tests/test_model.py).
 
 F_RF        = 60e9
 F_LO        = 54.2e9
@@ -44,7 +44,11 @@ P1DB_DBM    = (-40, -30, -26, -23, -20, -17, -14)
 LOAD        = 50.0
 LNA_BAND    = (48e9, 72e9)
 LO_EMF      = 0.63246
-IF_REST     = {"mix_rlo": 50.0, "mix_rif": 50.0, "buf_rin": 1e3, "buf_rout": 50.0}
+
+# Ports the fit leaves fixed. The mixer's IF source and the buffer's input
+# enter the gain only as a divider, which the fitted gains absorb, and the
+# buffer's output drives the same 50 ohm load in every deck.
+FIXED_PORTS = {"mix_rlo": 50.0, "mix_rif": 50.0, "buf_rin": 1e3, "buf_rout": 50.0}
 
 
 def available_dbm(emf):
@@ -194,7 +198,7 @@ def rx_p1db(path):
 
 def parameters(small, nf_db, lna_gains, levels, if_db):
     """Module parameters from the block measurements, in the modules' units."""
-    params = dict(IF_REST)
+    params = dict(FIXED_PORTS)
 
     # mixer RF port, the real part of its pumped input impedance
     rrf = levels[0]["zin"].real
