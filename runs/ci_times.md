@@ -5,8 +5,9 @@
 machine, with nothing else running. It took 25 min 18 s of wall time (1518 s),
 and ended with `SIGNOFF PASS` for both `signoff/bagnar.toml` and
 `signoff/lna.toml`, exit 0, after 251 unit tests passed. A second clean-clone
-run on the final commit (1a8d857), which changed only documents and the
-model bench's comments since, took 26 min 31 s (1591 s; spec 1352 s, faults
+run on commit 1a8d857, which since changed the documents, emptied the
+pending list, renamed a constant in the model bench and moved the plot
+script onto the measurement commands' error handling, took 26 min 31 s (1591 s; spec 1352 s, faults
 179 s), gave the same verdicts, and wrote the same figures to every printed
 digit. The table below was
 made by `python3 tools/ci_times.py build/signoff/bagnar/report.json
