@@ -3,9 +3,9 @@
 # ==============================================================================
 import sys
 
-from meas import MeasureError, wrdata
+from meas import MeasureError
 from meas.command import Parser, emit, run
-from meas.tone import phasor
+from meas.tone import phasor, transient
 
 
 def impedance(time, voltage, freq, start, stop, current):
@@ -37,8 +37,7 @@ def main(argv=None):
     parser.add_argument("file", metavar="FILE")
     args = parser.parse_args(argv)
 
-    table = wrdata.read(args.file)
-    table.check_scale("time")
+    table = transient(args.file)
     voltage = table.real(args.column)
     try:
         value = impedance(table.scale, voltage, args.freq, args.start, args.stop, args.current)

@@ -69,10 +69,16 @@ def power_gain_db(peak, load, input_dbm):
     return 10 * math.log10(power_mw) - input_dbm
 
 
-def file_gain_db(path, column, freq, start, stop, load, input_dbm):
-    """Power gain of one wrdata transient, the tone taken from column."""
+def transient(path):
+    """One wrdata file, refused unless its scale is time."""
     table = wrdata.read(path)
     table.check_scale("time")
+    return table
+
+
+def file_gain_db(path, column, freq, start, stop, load, input_dbm):
+    """Power gain of one wrdata transient, the tone taken from column."""
+    table = transient(path)
     values = table.real(column)
     try:
         peak = amplitude(table.scale, values, freq, start, stop)

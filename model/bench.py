@@ -16,7 +16,7 @@ from meas import MeasureError, wrdata
 from meas.command import Parser, emit, run
 from meas.nf import noise_figure_db
 from meas.p1db import compression_point
-from meas.tone import phasor, power_gain_db
+from meas.tone import file_gain_db, phasor, power_gain_db, transient
 from model import fit
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -129,13 +129,11 @@ class Runner:
 # Block measurements
 # ------------------------------------------------------------------------------
 
-def tone(path, column, freq, window=WINDOW):
-    table = wrdata.read(path)
-    table.check_scale("time")
+def tone(table, column, freq, window=WINDOW):
     try:
         return phasor(table.scale, table.real(column), freq, *window)
     except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
+        raise MeasureError(f"{table.path}: {error}") from None
 
 
 def lna_small_signal(path):
@@ -159,35 +157,36 @@ def lna_noise(path):
 
 def lna_tones(path):
     """LNA voltage gain 2 V2 / EMF into the downconverter at each level."""
-    return np.array([abs(tone(path / f"lna_tone_{index}.txt", "v(xrx.lna_out)", F_RF)) * 2 / emf
+    return np.array([abs(tone(transient(path / f"lna_tone_{index}.txt"), "v(xrx.lna_out)", F_RF)) * 2 / emf
                      for index, emf in enumerate(LNA_EMF, start=1)])
 
 
 def down_levels(path):
     rows = []
     for index, emf in enumerate(DOWN_EMF, start=1):
-        file = path / f"down_level_{index}.txt"
-        port = tone(file, "v(rf)", F_RF)
+        table = transient(path / f"down_level_{index}.txt")
+        port = tone(table, "v(rf)", F_RF)
         rows.append({"emf": emf,
-                     "out": abs(tone(file, "v(if_out)", F_IF)),
-                     "base": abs(tone(file, "v(xdown.buf_in)", F_IF)),
+                     "out": abs(tone(table, "v(if_out)", F_IF)),
+                     "base": abs(tone(table, "v(xdown.buf_in)", F_IF)),
                      "rf": abs(port),
                      "zin": fit.source_impedance(-1j * emf, port)})
     return rows
 
 
 def if_response_db(file, emf):
-    return np.array([power_gain_db(abs(tone(file, "v(if_out)", freq, IF_WINDOW)), LOAD, available_dbm(emf))
+    table = transient(file)
+    return np.array([power_gain_db(abs(tone(table, "v(if_out)", freq, IF_WINDOW)), LOAD, available_dbm(emf))
                      for freq in IF_TONES])
 
 
 def rx_cg_db(path):
-    return power_gain_db(abs(tone(path / "if_60.txt", "v(if_out)", F_IF)), LOAD, available_dbm(RX_EMF))
+    return file_gain_db(path / "if_60.txt", "v(if_out)", F_IF, *WINDOW, LOAD, available_dbm(RX_EMF))
 
 
 def rx_p1db(path):
     powers = list(P1DB_DBM)
-    gains = [power_gain_db(abs(tone(path / f"if_p{index}.txt", "v(if_out)", F_IF)), LOAD, power)
+    gains = [file_gain_db(path / f"if_p{index}.txt", "v(if_out)", F_IF, *WINDOW, LOAD, power)
              for index, power in enumerate(powers, start=1)]
     return compression_point(powers, gains), gains
 

@@ -12,7 +12,7 @@ import numpy as np
 
 from meas import MeasureError
 from meas.command import Parser, emit, run
-from meas.tone import power_gain_db
+from meas.tone import transient
 from model import bench, fit
 
 LO_BAND     = (51.2e9, 54.2e9, 56.2e9)
@@ -57,11 +57,11 @@ def im3_level(emf):
 
 def iip3_dbm(path, emf):
     """Input IP3 per tone from the lower and upper products, the worse one."""
-    file = path / "rx_im3.txt"
-    fundamentals = [abs(bench.tone(file, "v(if_out)", freq, bench.IF_WINDOW)) for freq in IM3_FUNDAMENTALS]
-    products = [abs(bench.tone(file, "v(if_out)", freq, bench.IF_WINDOW)) for freq in IM3_PRODUCTS]
+    table = transient(path / "rx_im3.txt")
+    fundamentals = [abs(bench.tone(table, "v(if_out)", freq, bench.IF_WINDOW)) for freq in IM3_FUNDAMENTALS]
+    products = [abs(bench.tone(table, "v(if_out)", freq, bench.IF_WINDOW)) for freq in IM3_PRODUCTS]
     if min(products) <= 0:
-        raise MeasureError(f"{file}: no third-order product found")
+        raise MeasureError(f"{table.path}: no third-order product found")
     tone_dbm = bench.available_dbm(emf)
     return min(tone_dbm + 10 * math.log10(fundamental / product)
                for fundamental, product in zip(fundamentals, products))
