@@ -91,10 +91,10 @@ plots: layout
 # Design work
 # ------------------------------------------------------------------------------
 
-cg:
+cg: layout
 	$(SIGNOFF) sim signoff/bagnar.toml rx_cg --corner $(CORNER)
 
-sim:
+sim: layout
 	$(SIGNOFF) sim signoff/bagnar.toml $(BENCH) --corner $(CORNER)
 
 budget:
@@ -106,7 +106,7 @@ nf-estimate: layout
 	$(PYTHON) budget/cascade.py budget/blocks.toml --measured $(NF_RUNS)
 
 tables:
-	$(PYTHON) char/characterise.py
+	$(PYTHON) -m char.characterise
 
 bias-vce:
 	$(PYTHON) tools/bias_vce.py

@@ -15,10 +15,13 @@ from pathlib import Path
 
 import numpy as np
 
+from meas import MeasureError
+from meas.noisepar import noise_parameters
+
 ROOT    = Path(__file__).resolve().parents[1]
 HERE    = ROOT / "char"
 RUNS    = ROOT / "build" / "char"
-COMMAND = "make tables (python3 char/characterise.py)"
+COMMAND = "make tables (python3 -m char.characterise)"
 
 BOLTZMANN = 1.380649e-23
 T0        = 290.0
@@ -167,34 +170,6 @@ def mason_u(y11, y12, y21, y22):
     return abs(y21 - y12) ** 2 / denominator
 
 
-def noise_parameters(admittances, factors):
-    """Fmin, Rn and Yopt from noise factors measured at known source admittances.
-
-    F*Gs = a*Gs + Rn*(Gs^2 + Bs^2) + b*Bs + c is linear in (a, Rn, b, c), so
-    six or more sources give a least-squares solution.
-    """
-    ys = np.asarray(admittances, dtype=complex)
-    factors = np.asarray(factors, dtype=float)
-    if ys.size < 6 or ys.size != factors.size:
-        raise CharError("noise fit needs six or more source admittances, one factor each")
-    if np.any(ys.real <= 0):
-        raise CharError("source conductance must be positive")
-    gs, bs = ys.real, ys.imag
-    matrix = np.column_stack([gs, gs**2 + bs**2, bs, np.ones_like(gs)])
-    (a, rn, b, c), *_ = np.linalg.lstsq(matrix, factors * gs, rcond=None)
-    if rn <= 0:
-        raise CharError(f"fitted Rn of {rn:g} ohm is not positive")
-    bopt = -b / (2 * rn)
-    gopt_squared = c / rn - bopt**2
-    if gopt_squared <= 0:
-        raise CharError("fitted Gopt is not real")
-    gopt = math.sqrt(gopt_squared)
-    fmin = a + 2 * rn * gopt
-    model = fmin + rn / gs * np.abs(ys - complex(gopt, bopt)) ** 2
-    residual = float(np.max(np.abs(model / factors - 1)))
-    return fmin, rn, complex(gopt, bopt), residual
-
-
 def noise_factor(density, source_ohm):
     return density**2 / (4 * BOLTZMANN * T0 * source_ohm)
 
@@ -291,7 +266,10 @@ def noise_point(folder, tag, impedances):
             raise CharError(f"{folder.name}: noise_{tag}_{source} is not centred on {F_NOISE:g} Hz")
         admittances.append(1 / exact)
         factors.append(noise_factor(columns["inoise_spectrum"][1].real, exact.real))
-    return noise_parameters(admittances, factors)
+    try:
+        return noise_parameters(admittances, factors)
+    except MeasureError as error:
+        raise CharError(str(error)) from None
 
 
 def npn_point(folder, temp, nx, tag, jc_ma, impedances):

@@ -6,12 +6,39 @@ import sys
 
 import numpy as np
 
-from char.characterise import CharError, noise_parameters
 from meas import MeasureError, wrdata
 from meas.command import Parser, emit, run
 from meas.nf import BOLTZMANN, T0
 
 FIT_LIMIT = 1e-3
+
+
+def noise_parameters(admittances, factors):
+    """Fmin, Rn and Yopt from noise factors measured at known source admittances.
+
+    F*Gs = a*Gs + Rn*(Gs^2 + Bs^2) + b*Bs + c is linear in (a, Rn, b, c), so
+    six or more sources give a least-squares solution.
+    """
+    ys = np.asarray(admittances, dtype=complex)
+    factors = np.asarray(factors, dtype=float)
+    if ys.size < 6 or ys.size != factors.size:
+        raise MeasureError("noise fit needs six or more source admittances, one factor each")
+    if np.any(ys.real <= 0):
+        raise MeasureError("source conductance must be positive")
+    gs, bs = ys.real, ys.imag
+    matrix = np.column_stack([gs, gs**2 + bs**2, bs, np.ones_like(gs)])
+    (a, rn, b, c), *_ = np.linalg.lstsq(matrix, factors * gs, rcond=None)
+    if rn <= 0:
+        raise MeasureError(f"fitted Rn of {rn:g} ohm is not positive")
+    bopt = -b / (2 * rn)
+    gopt_squared = c / rn - bopt**2
+    if gopt_squared <= 0:
+        raise MeasureError("fitted Gopt is not real")
+    gopt = math.sqrt(gopt_squared)
+    fmin = a + 2 * rn * gopt
+    model = fmin + rn / gs * np.abs(ys - complex(gopt, bopt)) ** 2
+    residual = float(np.max(np.abs(model / factors - 1)))
+    return fmin, rn, complex(gopt, bopt), residual
 
 
 def point(table, freq):
@@ -56,7 +83,7 @@ def fit(admittances, factors):
     """Fmin, Rn and Yopt, refused where the fit misses a measured factor."""
     try:
         fmin, rn, yopt, residual = noise_parameters(admittances, factors)
-    except CharError as error:
+    except MeasureError as error:
         raise MeasureError(f"noise parameters: {error}") from None
     if residual > FIT_LIMIT:
         raise MeasureError(f"noise parameters miss a measured noise factor by {residual:.2%}")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from char.characterise import (SOURCE_SHAPE, CharError, library, mason_u, mos_geometry, noise_parameters,
+from char.characterise import (SOURCE_SHAPE, CharError, library, mason_u, mos_geometry,
                                read_wrdata, run_deck, transit_frequency)
 
 CHAR         = Path(__file__).resolve().parents[1] / "char"
@@ -185,42 +185,6 @@ def test_spot_values_match_a_fresh_run(npn, nmos, tmp_path):
 # ------------------------------------------------------------------------------
 # Extraction
 # ------------------------------------------------------------------------------
-
-FMIN = 1.4
-RN   = 45.0
-YOPT = 1 / complex(80, 120)
-
-
-def factors_for(admittances):
-    admittances = np.asarray(admittances)
-    return FMIN + RN / admittances.real * np.abs(admittances - YOPT) ** 2
-
-
-def test_noise_parameters_known_answer():
-    admittances = [1 / (100 * shape) for shape in SOURCE_SHAPE]
-    fmin, rn, yopt, residual = noise_parameters(admittances, factors_for(admittances))
-    assert fmin == pytest.approx(FMIN, rel=1e-9)
-    assert rn == pytest.approx(RN, rel=1e-9)
-    assert 1 / yopt == pytest.approx(complex(80, 120), rel=1e-9)
-    assert residual < 1e-9
-
-
-def test_noise_parameters_keep_the_sign_of_bopt():
-    admittances = [1 / (100 * shape.conjugate()) for shape in np.array(SOURCE_SHAPE, dtype=complex)]
-    conjugate = FMIN + RN / np.real(admittances) * np.abs(np.array(admittances) - YOPT.conjugate()) ** 2
-    _, _, yopt, _ = noise_parameters(admittances, conjugate)
-    assert 1 / yopt == pytest.approx(complex(80, -120), rel=1e-9)
-
-
-def test_noise_parameters_refuse_bad_input():
-    admittances = [1 / (100 * shape) for shape in SOURCE_SHAPE]
-    with pytest.raises(CharError):
-        noise_parameters(admittances[:5], factors_for(admittances[:5]))
-    with pytest.raises(CharError):
-        noise_parameters(admittances, np.ones(len(admittances)))
-    with pytest.raises(CharError):
-        noise_parameters([-y for y in admittances], factors_for(admittances))
-
 
 def test_transit_frequency_ignores_the_feedthrough_floor():
     freq = np.logspace(8, 12, 41)

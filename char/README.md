@@ -1,6 +1,6 @@
 # Sizing tables
 
-The tables in this folder give small-signal and noise figures of one npn13G2 and one sg13_lv_nmos against bias. They size the LNA, mixer and IF buffer devices. They are simulated in ngspice 45 with the IHP SG13G2 kit's models at typical process (`hbt_typ`, `mos_tt`) and at -20, 27 and 85 C. `make tables` runs `char/characterise.py`, which writes every CSV here in about 5 s with at most two ngspice runs at once. Each CSV opens with a comment line naming that command and the kit corner. Every figure in this document comes from `make tables` and from the kit's models. None is measured.
+The tables in this folder give small-signal and noise figures of one npn13G2 and one sg13_lv_nmos against bias. They size the LNA, mixer and IF buffer devices. They are simulated in ngspice 45 with the IHP SG13G2 kit's models at typical process (`hbt_typ`, `mos_tt`) and at -20, 27 and 85 C. `make tables` runs `python3 -m char.characterise`, which writes every CSV here in about 5 s with at most two ngspice runs at once. Each CSV opens with a comment line naming that command and the kit corner. Every figure in this document comes from `make tables` and from the kit's models. None is measured.
 
 ## 1. Files
 
