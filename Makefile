@@ -15,7 +15,7 @@ NF_RUNS    ?= build/nf/estimate
 
 export PYTHON_EXE
 
-.PHONY: all test unit pending model model-records model-fault layout pictures plots signoff cg budget nf-estimate tables sim bias-vce clean
+.PHONY: all test unit pending model model-records model-fault layout pictures plots signoff cg budget nf-estimate tables sim crossed bias-vce clean
 
 all: test
 
@@ -107,6 +107,10 @@ nf-estimate: layout
 
 tables:
 	$(PYTHON) -m char.characterise
+
+# LNA rows at the twelve crossed corners, outside CI (runs/crossed_nf.md)
+crossed: layout
+	$(PYTHON) tools/crossed.py --jobs 2
 
 bias-vce:
 	$(PYTHON) tools/bias_vce.py
