@@ -15,7 +15,7 @@ NF_RUNS    ?= build/nf/estimate
 
 export PYTHON_EXE
 
-.PHONY: all test unit pending model model-records model-fault layout pictures plots signoff cg budget nf-estimate tables sim crossed bias-vce clean
+.PHONY: all test unit pending model model-records model-fault layout pictures plots sheet signoff cg budget nf-estimate tables sim crossed bias-vce clean
 
 all: test
 
@@ -86,6 +86,23 @@ pictures: layout
 
 plots: layout
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+
+# Receiver rows at the four outer corners, which the specification bounds at
+# typical alone, and the LNA's operating point under mismatch, for the
+# datasheet. About 40 CPU minutes, outside CI.
+SHEET      := build/sheet
+SHEET_MADE := make sheet
+
+sheet: layout
+	@mkdir -p $(SHEET)
+	$(SIGNOFF) sim signoff/bagnar.toml rx_p1db rx_band rx_dc lna_sp --corner ss_cold,ss_hot,ff_cold,ff_hot \
+		--samples 0 -j 4 --out $(SHEET)/corners > $(SHEET)/corners.log
+	$(SIGNOFF) sim signoff/bagnar.toml lna_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 \
+		--out $(SHEET)/dc > $(SHEET)/dc.log
+	$(SIGNOFF) sim signoff/bagnar.toml lna_dc --corner tt --samples 30 -j 4 \
+		--out $(SHEET)/dc_mismatch > $(SHEET)/dc_mismatch.log
+	$(foreach run,corners dc dc_mismatch,$(PYTHON) tools/keep.py --made-by "$(SHEET_MADE)" \
+		$(SHEET)/$(run).log runs/sheet_$(run).log &&) true
 
 # ------------------------------------------------------------------------------
 # Design work
