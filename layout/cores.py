@@ -62,7 +62,12 @@ class Kit:
                 for key in wanted if not (folder / f"{key}.gds").exists()]
         if args:
             python = os.environ.get("PYTHON_EXE", "python3")
-            subprocess.run([python, str(ROOT / "layout/pcells.py"), str(folder), *args], check=True)
+            # The kit's PCell library writes and deletes fixed names in the
+            # temporary folder, so two builds at once break each other.
+            scratch = OUT / "tmp"
+            scratch.mkdir(parents=True, exist_ok=True)
+            environment = dict(os.environ, TMPDIR=str(scratch))
+            subprocess.run([python, str(ROOT / "layout/pcells.py"), str(folder), *args], check=True, env=environment)
         for key in wanted:
             library = gdstk.read_gds(str(folder / f"{key}.gds"))
             self.cells[key] = next(c for c in library.cells if c.name == key)
