@@ -430,74 +430,497 @@ def draw(name, kit, kinds, rows, channels, pins):
 # ------------------------------------------------------------------------------
 # LNA stages
 # ------------------------------------------------------------------------------
-# The transistors sit at the ends of the low row, next to the edges where
-# their coils attach, so the RF tracks stay short. Qb's bypass sits beside its
-# emitter. The decoupling capacitors fill the high row, on nodes that are
-# grounded at RF.
-LNA = {"in": "rf", "bx": "rf", "ba": "rf", "ea": "rf", "ca": "rf", "eb": "rf", "bi": "rf",
-       "bb": "rf", "cb": "rf", "out": "rf", "vdd": "power", "vst": "power", "vss": "power"}
+# Each stage is one band between two rows of pins. Qa sits with its collector
+# down and Qb with its collector up, their emitters facing the bypass between
+# them, so every terminal reaches its pin on the nearest edge through a via
+# tower. Coil pairs sit side by side: bx ba ea vss cb vst along the top edge,
+# ca eb bi bb out vdd along the bottom. Decoupling fills the rest of the band.
+LEVEL = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5, 6: TOPMETAL1}
+LEVEL_NAME = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1"}
+CUT = {1: (VIA1, "Via1"), 2: (VIA2, "Via2"), 3: (VIA3, "Via3"), 4: (VIA4, "Via4"), 5: (TOPVIA1, "TopVia1")}
+
+BAND   = 23.0       # cell height, pin row to pin row
+RING   = 1.5        # Metal1 of the substrate frame
+CLEAR  = 0.6        # wide metal to wide metal on Metal1 to Metal5
+TCLEAR = 1.64       # TopMetal1 space
+TV     = 0.42       # TopVia1 cut, space and TopMetal1 enclosure
+
+
+def array(cell, layer, box, size, pitch, inset):
+    """Cuts filling box less inset, centred; returns their number."""
+    x0, y0, x1, y1 = box[0] + inset, box[1] + inset, box[2] - inset, box[3] - inset
+    if x1 - x0 < size or y1 - y0 < size:
+        return 0
+    nx = int((x1 - x0 - size) / pitch + 1e-6) + 1
+    ny = int((y1 - y0 - size) / pitch + 1e-6) + 1
+    cx = snap((x0 + x1 - (nx - 1) * pitch) / 2)
+    cy = snap((y0 + y1 - (ny - 1) * pitch) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x, y = cx + i * pitch, cy + j * pitch
+            rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    return nx * ny
+
+
+def centre(b):
+    return ((b[0] + b[2]) / 2, (b[1] + b[3]) / 2)
+
+
+def overlap(a, b):
+    return (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
+
+
+class Path:
+    def __init__(self, name, bound, lead=0.0, pin=""):
+        self.name, self.bound, self.lead, self.pin = name, bound, lead, pin
+        self.segments = []
+
+    def strap(self, layer, length, width):
+        self.segments.append(("strap", layer, length, width))
+        return self
+
+    def tower(self, counts):
+        self.segments += [("cuts", name, count) for name, count in counts]
+        return self
+
+
+class Core:
+    def __init__(self, name, kit):
+        self.cell = gdstk.Cell(name)
+        self.kit = kit
+        self.ground = gdstk.Cell(name + "_ground")
+        self.keepout = []
+        self.paths = []
+        self.pins = []
+
+    # Shapes
+    def box(self, level, b, cell=None):
+        rect(cell or self.cell, LEVEL[level], *b)
+
+    def stack(self, b, bottom, top, top_box=None, cell=None):
+        """Metal bottom..top over box b (TopMetal1 over top_box), full via arrays; returns cut counts."""
+        cell = cell or self.cell
+        top_box = top_box or b
+        counts = []
+        for level in range(bottom, top + 1):
+            self.box(level, top_box if level == 6 else b, cell)
+        for level in range(bottom, top):
+            layer, name = CUT[level]
+            if level < 5:
+                count = array(cell, layer, b, VIA, PITCH, 0.1)
+            else:
+                inner = (max(b[0] + 0.1, top_box[0] + TV), max(b[1] + 0.1, top_box[1] + TV),
+                         min(b[2] - 0.1, top_box[2] - TV), min(b[3] - 0.1, top_box[3] - TV))
+                count = array(cell, layer, inner, TV, 2 * TV, 0)
+            if count < 1:
+                sys.exit(f"cores: {self.cell.name}: no {name} cut fits in {b}")
+            counts.append((name, count))
+        return counts
+
+    def place(self, key, x, y, sx=1, sy=1, keep=True):
+        """Kit cell with its origin at (x, y), mirrored in x (sx = -1) and y (sy = -1)."""
+        rotation = math.pi if sx < 0 else 0
+        reflect = (sx < 0) != (sy < 0)
+        self.cell.add(gdstk.Reference(self.kit[key], (snap(x), snap(y)), rotation=rotation, x_reflection=reflect))
+        (a, b), (c, d) = self.kit[key].bounding_box()
+        if keep:
+            self.keepout.append(self.map(x, y, sx, sy, (a, b, c, d)))
+
+    @staticmethod
+    def map(x, y, sx, sy, b):
+        xs = (x + sx * b[0], x + sx * b[2])
+        ys = (y + sy * b[1], y + sy * b[3])
+        return (min(xs), min(ys), max(xs), max(ys))
+
+    def plate(self, key, layer):
+        """Bounding box of one layer of a kit cell."""
+        boxes = [p.bounding_box() for p in self.kit[key].get_polygons(depth=None) if p.layer == layer and p.datatype == 0]
+        return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
+                max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
+
+    def label(self, name, level, x, y):
+        pin(self.cell, name, LEVEL[level], x, y)
+        self.pins.append((name, x, y))
+
+    def path(self, name, bound, lead=0.0, pin=""):
+        self.paths.append(Path(name, bound, lead, pin))
+        return self.paths[-1]
+
+    # Devices
+    def npn(self, key, nx, x0, y0, sx, sy, reach, exit_m5=None, exit_tm1=None):
+        """npn13G2 with its collector tower on the +y side, base tower on the -y side and
+        the emitter plane over the device, led out along +x to reach (local units)."""
+        self.place(key, x0, y0, sx, sy)
+        left, right = -0.925, 1.85 * nx - 0.925
+        tower_left, tower_right = -4.0, right + 1.0
+        g = lambda b: self.map(x0, y0, sx, sy, b)
+
+        emitter = (left - 0.3, -2.2, right + 0.3, 5.4)
+        emitter_top = (left - 0.3, -1.66, right + 0.3, 4.85)
+        ecounts = self.stack(g(emitter), 2, 5)
+        inner = g((emitter_top[0] + TV, emitter_top[1] + TV, emitter_top[2] - TV, emitter_top[3] - TV))
+        tv = array(self.cell, TOPVIA1, inner, TV, 2 * TV, 0)
+        self.box(6, g(emitter_top))
+        if exit_m5:
+            self.box(5, g((right + 0.3, exit_m5[0], reach, exit_m5[1])))
+            tv += array(self.cell, TOPVIA1, g((right + 0.3 + 0.1 + TV, max(exit_m5[0], exit_tm1[0]) + TV,
+                                               reach - TV, min(exit_m5[1], exit_tm1[1]) - TV)), TV, 2 * TV, 0)
+        self.box(6, g((right + 0.3, exit_tm1[0], reach, exit_tm1[1])))
+        ecounts.append(("TopVia1", tv))
+
+        collector = (tower_left, 6.0, tower_right, 11.0)
+        self.box(1, g((tower_left, 1.02, tower_right, 6.0)))
+        ccounts = self.stack(g(collector), 1, 6, g((tower_left, 6.5, tower_right, 11.0)))
+        base = (tower_left, -7.8, tower_right, -2.8)
+        self.box(1, g((tower_left, -2.8, tower_right, -1.02)))
+        bcounts = self.stack(g(base), 1, 6, g((tower_left, -7.8, tower_right, -3.3)))
+
+        width = tower_right - tower_left
+        return {
+            "e": (ecounts, right - left + 0.6, 5.4 + 2.2),
+            "c": (ccounts, width, 6.0 - 1.46),
+            "b": (bcounts, width, 2.8 - 1.26),
+            "collector": g(collector), "base": g(base), "emitter": g(emitter),
+            "collector_top": g((tower_left, 6.5, tower_right, 11.0)), "base_top": g((tower_left, -7.8, tower_right, -3.3)),
+            "strip": right - left,
+        }
+
+    def res(self, key, x, y, w, l, turn=False):
+        """rppd at (x, y); upright its ends are below and above, turned they are left and right.
+        Returns the two contact boxes (low or left end first)."""
+        if turn:
+            # Rotated a quarter turn: body along x from x to x + l
+            self.cell.add(gdstk.Reference(self.kit[key], (snap(x + l + 0.0), snap(y)), rotation=math.pi / 2))
+            (a, b), (c, d) = self.kit[key].bounding_box()
+            self.keepout.append((x + l - d, y + a, x + l - b, y + c))
+            ends = [(x + l + 0.13, y + 0.02, x + l + 0.43, y + w - 0.02), (x - 0.43, y + 0.02, x - 0.13, y + w - 0.02)]
+            return ends[1], ends[0]
+        self.place(key, x, y)
+        return (x + 0.02, y - 0.43, x + w - 0.02, y - 0.13), (x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43)
+
+    def cap(self, key, x, y):
+        """cap_cmim with its MIM's lower left at (x, y); returns the top and bottom plate boxes."""
+        self.place(key, x, y, keep=False)
+        top = self.plate(key, TOPMETAL1)
+        bottom = self.plate(key, METAL5)
+        return (x + top[0], y + top[1], x + top[2], y + top[3]), (x + bottom[0], y + bottom[1], x + bottom[2], y + bottom[3])
+
+    def top_tap(self, x, y, bottom=3):
+        """TopMetal1 down to a thin metal through four TopVia1 (a decoupling plate's tap)."""
+        top_via(self.cell, x, y, bottom)
+
+    def wire(self, level, points, width=0.5):
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            rect(self.cell, LEVEL[level], min(xa, xb) - width / 2, min(ya, yb) - width / 2,
+                 max(xa, xb) + width / 2, max(ya, yb) + width / 2)
+
+    def jump(self, x, y, bottom, top, cell=None):
+        via(cell or self.cell, x, y, bottom, top)
+
+    # Ground
+    def tie(self, b):
+        """Metal5 down to the ground plane through full via arrays."""
+        return self.stack(b, 1, 5, cell=self.ground)
+
+    def frame(self, width):
+        x0, y0, x1, y1 = 0.0, 0.0, width, BAND
+        across = self.kit.want("ptap1", w=f"{x1 - x0:.2f}u", l="0.78u", Calculate="w&l")
+        upward = self.kit.want("ptap1", w="0.78u", l=f"{y1 - y0 - 4.0:.2f}u", Calculate="w&l")
+        self.kit.make()
+        for key, x, y in ((across, x0, y0 + 0.36), (across, x0, y1 - 1.14),
+                          (upward, x0 + 0.36, y0 + 2.0), (upward, x1 - 1.14, y0 + 2.0)):
+            self.ground.add(gdstk.Reference(self.kit[key], (snap(x), snap(y))))
+        for a, b, c, d in ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
+                           (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)):
+            rect(self.ground, METAL1, a, b, c, d)
+        pin(self.cell, "vss", METAL1, x0 + 0.75, (y0 + y1) / 2)
+
+    def plane(self, width):
+        """Metal1 and Metal2 over the whole cell, clear of every other net and device."""
+        inside = gdstk.rectangle((0, 0), (width, BAND))
+        for layer in (METAL1, METAL2):
+            others = [p for p in self.cell.get_polygons(depth=None) if p.layer == layer]
+            holes = gdstk.offset(others, CLEAR, join="miter") if others else []
+            holes += [gdstk.rectangle((b[0] - 0.3, b[1] - 0.3), (b[2] + 0.3, b[3] + 0.3)) for b in self.keepout]
+            sheet = gdstk.boolean(inside, holes, "not", layer=layer)
+            sheet = gdstk.offset(gdstk.offset(sheet, -0.15), 0.15, layer=layer)
+            for polygon in sheet:
+                self.ground.add(polygon)
+        for polygon in self.ground.polygons:
+            self.cell.add(polygon)
+        for reference in self.ground.references:
+            self.cell.add(reference)
+
+
+def stage(kit, name, first):
+    """One current-reuse stage; first adds the input capacitor, the second stage has the
+    base-coil damping and output shunt resistors."""
+    want = kit.want
+    core = Core(name, kit)
+    qa, qb = want("npn13G2", Nx=4), want("npn13G2", Nx=2)
+    choke = want("rppd", w="0.5u", l="3.6u", b=0)
+    supply = want("rppd", w="20u", l="1.3u", b=0)
+    if first:
+        coupling, output, bypass = 5.48, 6.32, (23.05, 11.5)
+        rca, rcb = (1, 5.26), (2, 3.58)
+        cin = want("cmim", w="13.27u", l="13.27u")
+    else:
+        coupling, output, bypass = 4.47, 7.07, (23.2, 11.5)
+        rca, rcb = (2, 3.58), None
+    cc = want("cmim", w=f"{coupling}u", l=f"{coupling}u")
+    cout = want("cmim", w=f"{output}u", l=f"{output}u")
+    cbyp = want("cmim", w=f"{bypass[0]}u", l=f"{bypass[1]}u")
+    csup = want("cmim", w="51.14u", l="17.6u")
+    cdec = want("cmim", w="11.5u", l="11.5u")
+    cvb = want("cmim", w="86.3u", l="15.4u")
+    rca_key = want("rppd", w=f"{rca[0]}u", l=f"{rca[1]}u", b=0)
+    rcb_key = want("rppd", w=f"{rcb[0]}u", l=f"{rcb[1]}u", b=0) if rcb else None
+    rbb_key = None if first else want("rppd", w="1u", l="1.27u", b=0)
+    rout_key = None if first else want("rppd", w="5.4u", l="0.81u", b=0)
+    kit.make()
+    H = BAND
+
+    # ------------------------------------------------------------------
+    # Left: vbl feed and its decoupling
+    # ------------------------------------------------------------------
+    cla_top, cla_bottom = core.cap(cdec, 3.0, 6.0)
+    core.tie((cla_bottom[0], 17.8, cla_bottom[2], H - 0.2))
+    tap = (cla_top[2] - 1.2, 2.6)
+    core.box(6, (tap[0] - 1.1, tap[1], tap[0] + 1.1, cla_top[1] + 1.0))
+    core.top_tap(*tap)
+    low, high = (centre(end) for end in core.res(choke, 16.4, 6.0, 0.5, 3.6))
+    core.jump(*low, 1, 3)
+    core.jump(*high, 1, 3)
+    core.wire(3, [tap, (17.6, tap[1])])
+    core.wire(3, [low, (low[0], tap[1])])
+    core.wire(3, [high, (high[0], 12.5), (1.0, 12.5)])
+    core.label("vbl", 3, 1.0, 12.5)
+    x = 19.0
+    if first:
+        cin_top, cin_bottom = core.cap(cin, x + 0.6, H - 2.7 - 13.27)
+        core.box(6, (cin_top[0], cin_top[3] - 1.0, cin_top[0] + 4.0, H))
+        core.box(5, (cin_bottom[2] - 4.0, cin_bottom[3] - 1.0, cin_bottom[2], H))
+        core.label("in", 6, cin_top[0] + 2.0, H - 0.5)
+        core.label("bx", 5, cin_bottom[2] - 2.0, H - 0.5)
+        core.path("in, cin top plate to pin", 0.5, H - cin_top[3], "in").strap("TopMetal1", H - cin_top[3], 4.0)
+        core.path("bx, cin bottom plate to pin", 0.5, H - cin_bottom[3], "bx").strap("Metal5", H - cin_bottom[3], 4.0)
+        x = cin_top[2] + TCLEAR + 4.0
+    else:
+        x = 27.5
+
+    # ------------------------------------------------------------------
+    # Qa, collector down, emitter led right then up to ea
+    # ------------------------------------------------------------------
+    xa, ya = snap(x), 13.1
+    column = (xa + 7.475 + TCLEAR, xa + 7.475 + TCLEAR + 3.4)
+    a = core.npn(qa, 4, xa, ya, 1, -1, column[1] - xa, exit_m5=(-2.2, 3.8), exit_tm1=(-1.66, 3.55))
+    core.box(6, (column[0], 9.55, column[1], H))
+    core.label("ea", 6, (column[0] + column[1]) / 2, H - 0.5)
+    lead_e = (column[0] + column[1]) / 2 - (xa + 6.475) + H - ya
+    counts, width, length = a["e"]
+    core.path("ea, Qa emitter to pin", 0.3, lead_e, "ea").strap("Metal2", 2.2, width).tower(counts) \
+        .strap("TopMetal1", column[0] - (xa + 6.475), 6.5).strap("TopMetal1", H - ya, 3.4)
+    counts, width, length = a["b"]
+    core.box(6, (a["base_top"][0], a["base_top"][3], a["base_top"][2], H))
+    core.label("ba", 6, xa + 1.75, H - 0.5)
+    core.path("ba, Qa base to pin", 0.3, H - (ya + 1.14), "ba").strap("Metal1", length + 2.5, width).tower(counts) \
+        .strap("TopMetal1", H - a["base_top"][1] - 2.5, width)
+    counts, width, length = a["c"]
+    core.box(6, (a["collector_top"][0], 0.0, a["collector_top"][2], a["collector_top"][1]))
+    core.label("ca", 6, xa + 1.75, 0.5)
+    core.path("ca, Qa collector to pin", 0.5, ya - 1.24, "ca").strap("Metal1", length + 2.5, width).tower(counts) \
+        .strap("TopMetal1", a["collector"][1] + 2.5, width)
+
+    # Qa base feed, left of the base tower under the input capacitor
+    feed = core.res(choke, xa - 4.0 - 0.43 - 3.6 - 0.13, 18.2, 0.5, 3.6, turn=True)
+    core.box(1, (feed[1][0], feed[1][1], xa - 3.9, feed[1][3]))
+    nla = centre(feed[0])
+    core.jump(*nla, 1, 3)
+    core.wire(3, [nla, (17.6, nla[1]), (17.6, 2.6)])
+
+    # ------------------------------------------------------------------
+    # Interstage capacitor right of Qa's collector tower, bi led right on Metal5
+    # ------------------------------------------------------------------
+    cc_x = xa + 7.475 + CLEAR + 0.6 + 0.02
+    cc_top, cc_bottom = core.cap(cc, cc_x, 2.6)
+    core.box(6, (a["collector_top"][2] - 0.5, cc_top[1], cc_top[0] + 0.5, a["collector_top"][3]))
+    bi_end = xa + 26.0
+    core.box(5, (cc_bottom[2] - 0.5, 0.3, bi_end, 4.8))
+    core.box(5, (bi_end - 3.0, 0.0, bi_end, 4.8))
+    core.label("bi", 5, bi_end - 1.5, 0.5)
+    core.path("ca, Qa collector to cc", 0.5, 0.0).strap("Metal1", length + 2.5, width).tower(counts) \
+        .strap("TopMetal1", cc_top[0] - a["collector_top"][2] + 1.0, 4.0)
+    core.path("bi, cc bottom plate to pin", 0.5, bi_end - 1.5 - cc_bottom[2] + 2.5, "bi") \
+        .strap("Metal5", bi_end - 1.5 - cc_bottom[2], 4.5)
+
+    # Damping resistor from ca to eb, under cc
+    damp = core.res(rca_key, a["collector"][2] + 0.43, 3.2, rca[0], rca[1], turn=True)
+    core.box(1, (a["collector"][2] - 0.2, damp[0][1], damp[0][2], damp[0][3]))
+    damp_eb = centre(damp[1])
+    core.jump(*damp_eb, 1, 3)
+
+    # ------------------------------------------------------------------
+    # Bypass with the common ground point above it
+    # ------------------------------------------------------------------
+    xb = snap(cc_bottom[2] + CLEAR + 0.6 + 0.02)
+    byp_top, byp_bottom = core.cap(cbyp, xb, 6.2)
+    ground = (xb + 0.2, 18.0, xb + 5.2, H)
+    core.tie(ground)
+    core.stack(ground, 5, 6, (ground[0], byp_top[3] + TCLEAR, ground[2], H), cell=core.ground)
+    core.label("vss", 6, (ground[0] + ground[2]) / 2, H - 0.5)
+    core.box(6, (xb + 0.4, 0.0, xb + 5.0, byp_top[1] + 1.0))
+    core.label("eb", 6, xb + 2.7, 0.5)
+    for column_x in (xb + 8.0, xb + 13.0):
+        core.tie((column_x, byp_bottom[3] - 0.3, column_x + 4.0, H - 0.2))
+
+    # ------------------------------------------------------------------
+    # Qb, collector up, emitter led left onto the bypass plate
+    # ------------------------------------------------------------------
+    xq = snap(byp_top[2] + TCLEAR + 3.775 + 0.05)
+    yq = 9.9
+    reach = xq - byp_top[2] + 1.0
+    b = core.npn(qb, 2, xq, yq, -1, 1, reach, exit_tm1=(-1.66, 4.85))
+    counts, width, length = b["e"]
+    core.path("eb, Qb emitter to bypass", 0.5, 0.0).strap("Metal2", 2.2, width).tower(counts) \
+        .strap("TopMetal1", 4.0, 6.5)
+    core.path("eb, bypass to pin", 0.5, (xq - 2.775) - (xb + 2.7) + yq, "eb").strap("Metal2", 2.2, width) \
+        .tower(counts).strap("TopMetal1", xq - 2.775 - (xb + 2.7), 11.0).strap("TopMetal1", byp_top[1] + 1.0, 4.6)
+    counts, width, length = b["c"]
+    core.box(6, (b["collector_top"][0], b["collector_top"][3], b["collector_top"][2], H))
+    core.label("cb", 6, xq + 0.1, H - 0.5)
+    core.path("cb, Qb collector to pin", 0.5, H - (yq + 1.24), "cb").strap("Metal1", length + 2.5, width) \
+        .tower(counts).strap("TopMetal1", H - b["collector_top"][1] - 2.5, width)
+    ccounts, cwidth, clength = counts, width, length
+    counts, width, length = b["b"]
+    core.box(6, (b["base_top"][0], 0.0, b["base_top"][2], b["base_top"][1]))
+    core.label("bb", 6, xq + 0.1, 0.5)
+    core.path("bb, Qb base to pin", 0.5, yq - 1.14, "bb").strap("Metal1", length + 2.5, width) \
+        .tower(counts).strap("TopMetal1", b["base"][3] - 2.5, width)
+
+    # Damping path ca to eb: Metal3 under the bypass, up into Qb's emitter plane
+    up = xq - 3.775 - CLEAR - 0.3
+    core.wire(3, [damp_eb, (up, damp_eb[1])], 1.0)
+    core.jump(up, damp_eb[1], 3, 4)
+    core.wire(4, [(up, damp_eb[1]), (up, 10.5)], 1.0)
+    core.jump(up, 10.5, 3, 4)
+    core.wire(3, [(up, 10.5), (xq - 2.0, 10.5)], 1.0)
+
+    # Qb base feed, right of the base tower
+    feed = core.res(choke, b["base"][2] + 0.43 + 0.2, 3.0, 0.5, 3.6, turn=True)
+    core.box(1, (b["base"][2] - 0.2, feed[0][1], feed[0][2], feed[0][3]))
+    nlb = centre(feed[1])
+    core.jump(*nlb, 1, 3)
+
+    # ------------------------------------------------------------------
+    # Output capacitor on Qb's collector, out led down on Metal5
+    # ------------------------------------------------------------------
+    xo = snap(b["collector"][2] + CLEAR + 0.6 + 0.02)
+    out_top, out_bottom = core.cap(cout, xo, H - 3.7 - output)
+    core.box(6, (b["collector_top"][2] - 0.5, b["collector_top"][1], out_top[0] + 0.5, out_top[3]))
+    core.box(5, (out_bottom[0], 0.0, out_bottom[2], out_bottom[1] + 0.5))
+    core.label("out", 5, (out_bottom[0] + out_bottom[2]) / 2, 0.5)
+    core.path("cb, Qb collector to cout", 0.5, 0.0).strap("Metal1", clength + 2.5, cwidth).tower(ccounts) \
+        .strap("TopMetal1", out_top[0] - b["collector_top"][2] + 1.0, 3.0)
+    core.path("out, cout bottom plate to pin", 0.5, out_bottom[1], "out") \
+        .strap("Metal5", out_bottom[1], out_bottom[2] - out_bottom[0])
+    right = out_bottom[2]
+
+    if not first:
+        # Output shunt beside the out strap, its ground end into the frame
+        shunt = core.res(rout_key, right + 1.2, 2.6, 5.4, 0.81)
+        pad = (shunt[1][0], shunt[1][1], shunt[1][2], shunt[1][1] + 4.0)
+        counts = core.stack(pad, 1, 5)
+        core.box(5, (right - 1.0, pad[1], pad[2], pad[3]))
+        core.path("out, cout to rout", 0.5, 0.0).strap("Metal5", out_bottom[1] - pad[1], out_bottom[2] - out_bottom[0]) \
+            .tower(counts).strap("Metal1", 2.0, 5.36)
+        rect(core.ground, METAL1, shunt[0][0], 1.0, shunt[0][2], shunt[0][3])
+        right = pad[2] + 1.0
+
+        # Base coil damping from bi to bb
+        damp = core.res(rbb_key, xq - 8.0, 2.3, 1, 1.27, turn=True)
+        core.box(1, (damp[1][0], damp[1][1], b["base"][0] + 0.2, damp[1][3]))
+        end = centre(damp[0])
+        core.stack((end[0] - 0.6, end[1] - 0.6, end[0] + 0.6, end[1] + 0.6), 1, 5)
+        core.box(5, (bi_end - 0.5, 0.3, end[0] + 0.6, 4.8))
+        core.box(5, (end[0] - 0.6, 0.3, end[0] + 0.6, end[1] + 0.6))
+
+    # ------------------------------------------------------------------
+    # Stage supply: decoupling, feed resistor, vst beside cb
+    # ------------------------------------------------------------------
+    xs = snap(right + CLEAR + 0.6 + 0.3)
+    sup_top, sup_bottom = core.cap(csup, xs, 2.8)
+    core.box(6, (sup_top[0], sup_top[3] - 1.0, sup_top[0] + 4.0, H))
+    core.label("vst", 6, sup_top[0] + 2.0, H - 0.5)
+    core.tie((sup_top[0] + 6.0, sup_bottom[3] - 0.3, sup_bottom[2], H - 0.2))
+    xr = snap(sup_bottom[2] + CLEAR + 0.3)
+    feed_low, feed_high = core.res(supply, xr, 14.5, 20, 1.3)
+    vst_box = (xr, 9.9, xr + 20.0, feed_low[3])
+    vdd_box = (xr, feed_high[1], xr + 20.0, H - RING - CLEAR)
+    vst_counts = core.stack(vst_box, 1, 6, (xr, 9.9, xr + 20.0, feed_low[1] - 1.0))
+    vdd_counts = core.stack(vdd_box, 1, 5)
+    core.box(6, (sup_top[2] - 1.0, 9.9, xr + 20.0, feed_low[1] - 1.0))
+    core.box(6, (xr, feed_high[3] + 1.0, xr + 20.0, H))
+    tv = array(core.cell, TOPVIA1, (xr + TV, feed_high[3] + 1.0 + TV, xr + 20.0 - TV, H - RING - CLEAR - 0.1), TV, 2 * TV, 0)
+    vdd_counts.append(("TopVia1", tv))
+    core.label("vdd", 6, xr + 10.0, H - 0.5)
+    core.path("vst, rsup to pin", 0.5, 0.0, "vst").strap("Metal1", 2.0, 20.0).tower(vst_counts) \
+        .strap("TopMetal1", xr - sup_top[0] + 10.0, 3.0).strap("TopMetal1", H - sup_top[3], 4.0)
+    core.path("vdd, pin to rsup", 0.5, 0.0, "vdd").strap("Metal1", 2.0, 20.0).tower(vdd_counts) \
+        .strap("TopMetal1", 2.0, 20.0)
+    core.path("vst, csup to pin", 0.5, H - sup_top[3], "vst").strap("TopMetal1", H - sup_top[3], 4.0)
+
+    if rcb_key:
+        # Collector damping under cout, from cb across to the vst tower on Metal3
+        damp = core.res(rcb_key, b["collector"][2] + 0.43 + 0.2, 17.0, rcb[0], rcb[1], turn=True)
+        core.box(1, (b["collector"][2] - 0.2, damp[0][1], damp[0][2], damp[0][3]))
+        end = centre(damp[1])
+        core.jump(*end, 1, 3)
+        core.wire(3, [end, (end[0] + 1.0, end[1])])
+        core.jump(end[0] + 1.0, end[1], 3, 4)
+        core.wire(4, [(end[0] + 1.0, end[1]), (end[0] + 1.0, 12.0)])
+        core.jump(end[0] + 1.0, 12.0, 3, 4)
+        core.wire(3, [(end[0] + 1.0, 12.0), (xr + 1.0, 12.0)])
+
+    # ------------------------------------------------------------------
+    # Right: vbu feed of Qb and its decoupling
+    # ------------------------------------------------------------------
+    xd = snap(xr + 20.0 + CLEAR + 1.0)
+    clb_top, clb_bottom = core.cap(cdec, xd, 8.2)
+    core.tie((clb_bottom[0], clb_bottom[3] - 0.3, clb_bottom[2], H - 0.2))
+    core.box(6, (clb_top[0] + 0.5, 4.0, clb_top[0] + 2.7, clb_top[1] + 1.0))
+    core.top_tap(clb_top[0] + 1.6, 5.0)
+    core.wire(3, [nlb, (nlb[0], 9.0), (clb_top[0] + 1.6, 9.0), (clb_top[0] + 1.6, 5.0)])
+    rb1 = core.res(choke, clb_bottom[2] + CLEAR + 0.5, 3.5, 0.5, 3.6)
+    core.jump(rb1[0][0] + 0.23, rb1[0][1] + 0.15, 1, 3)
+    core.wire(3, [(clb_top[0] + 1.6, 5.0), (clb_top[0] + 1.6, 3.0), (rb1[0][0] + 0.23, 3.0),
+                  (rb1[0][0] + 0.23, rb1[0][1] + 0.15)])
+    vbu = (rb1[1][0] + 0.23, rb1[1][1] + 0.15)
+    core.jump(*vbu, 1, 3)
+    xv = snap(rb1[1][2] + CLEAR + 1.5)
+    cvb_top, cvb_bottom = core.cap(cvb, xv, 5.0)
+    core.tie((cvb_bottom[0], cvb_bottom[3] - 0.3, cvb_bottom[2], H - 0.2))
+    core.box(6, (cvb_top[0] + 0.5, 1.9, cvb_top[0] + 2.7, cvb_top[1] + 1.0))
+    core.top_tap(cvb_top[0] + 1.6, 2.8)
+    width = snap(cvb_bottom[2] + CLEAR + RING)
+    core.wire(3, [vbu, (vbu[0], 10.0), (cvb_top[0] + 1.0, 10.0)])
+    core.wire(3, [(cvb_top[0] + 1.6, 2.8), (width - 1.0, 2.8)])
+    core.wire(4, [(cvb_top[0] + 1.0, 10.0), (cvb_top[0] + 1.0, 2.8)])
+    core.jump(cvb_top[0] + 1.0, 10.0, 3, 4)
+    core.label("vbu", 3, width - 1.0, 2.8)
+
+    core.frame(width)
+    core.plane(width)
+    return core, width * H
 
 
 def lna1_core(kit):
-    want = kit.want
-    low = [
-        ("npn", want("npn13G2", Nx=4), 4, "ca", "ba", "ea", "", True),
-        ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "ba", "nla"),
-        ("cap", want("cmim", w="5.48u", l="5.48u"), 5.48, "ca", "T", "bi", "B"),
-        ("res", want("rppd", w="1u", l="5.26u", b=0), 1, 5.26, "ca", "eb", 0, "T"),
-        ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "vbl", "nla"),
-        ("res", want("rppd", w="20u", l="1.3u", b=0), 20, 1.3, "vdd", "vst"),
-        ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "vbu", "nlb"),
-        ("res", want("rppd", w="2u", l="3.58u", b=0), 2, 3.58, "vst", "cb", 0, "T"),
-        ("cap", want("cmim", w="6.32u", l="6.32u"), 6.32, "cb", "T", "out", "T"),
-        ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "bb", "nlb"),
-        ("npn", want("npn13G2", Nx=2), 2, "cb", "bb", "eb", "T"),
-        ("bypass", want("cmim", w="16.28u", l="16.28u"), 16.28, "vss", "B"),
-    ]
-    high = [
-        ("cap", want("cmim", w="13.27u", l="13.27u"), 13.27, "in", "B", "bx", "B"),
-        ("cap", want("cmim", w="11.5u", l="11.5u"), 11.5, "nla", "B", "vss", "B"),
-        ("cap", want("cmim", w="30u", l="30u"), 30, "vst", "B", "vss", "B"),
-        ("cap", want("cmim", w="11.5u", l="11.5u"), 11.5, "nlb", "B", "vss", "B"),
-        ("cap", want("cmim", w="36.46u", l="36.46u"), 36.46, "vbu", "B", "vss", "B"),
-    ]
-    channels = [["vss", "vdd", "bi", "vbu", "bb", "vbl", "ba"],
-                ["ca", "nla", "cb", "eb", "out", "nlb", "in", "vbu", "bx", "vst", "vss"],
-                []]
-    pins = {"in": "L", "bx": "L", "ca": "L", "bi": "L", "vbl": "L",
-            "vdd": "R", "vst": "R", "vbu": "R", "bb": "R", "eb": "R", "cb": "R", "out": "R"}
-    return draw("lna1_core", kit, LNA, [low, high], channels, pins)
+    core, area = stage(kit, "lna1_core", True)
+    return core.cell, area, core
 
 
 def lna2_core(kit):
-    want = kit.want
-    low = [
-        ("npn", want("npn13G2", Nx=4), 4, "ca", "ba", "ea", "", True),
-        ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "ba", "nla"),
-        ("cap", want("cmim", w="4.47u", l="4.47u"), 4.47, "ca", "T", "bi", "B"),
-        ("res", want("rppd", w="2u", l="3.58u", b=0), 2, 3.58, "ca", "eb", 0, "T"),
-        ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "vbl", "nla"),
-        ("res", want("rppd", w="20u", l="1.3u", b=0), 20, 1.3, "vdd", "vst"),
-        ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "vbu", "nlb"),
-        ("res", want("rppd", w="5.4u", l="0.81u", b=0), 5.4, 0.81, "vss", "out"),
-        ("cap", want("cmim", w="7.07u", l="7.07u"), 7.07, "cb", "T", "out", "T"),
-        ("res", want("rppd", w="1u", l="1.27u", b=0), 1, 1.27, "bb", "bi", 0, "B"),
-        ("res", want("rppd", w="0.5u", l="3.6u", b=0), 0.5, 3.6, "bb", "nlb"),
-        ("npn", want("npn13G2", Nx=2), 2, "cb", "bb", "eb", "T"),
-        ("bypass", want("cmim", w="16.33u", l="16.33u"), 16.33, "vss", "B"),
-    ]
-    high = [
-        ("cap", want("cmim", w="11.5u", l="11.5u"), 11.5, "nla", "B", "vss", "B"),
-        ("cap", want("cmim", w="30u", l="30u"), 30, "vst", "B", "vss", "B"),
-        ("cap", want("cmim", w="11.5u", l="11.5u"), 11.5, "nlb", "B", "vss", "B"),
-        ("cap", want("cmim", w="36.46u", l="36.46u"), 36.46, "vbu", "B", "vss", "B"),
-    ]
-    channels = [["vss", "vdd", "bi", "vbu", "bb", "vbl", "ba"],
-                ["ca", "nla", "cb", "eb", "out", "nlb", "vbu", "vst", "vss"],
-                []]
-    pins = {"ca": "L", "bi": "R", "vbl": "L",
-            "vdd": "R", "vst": "R", "vbu": "R", "bb": "R", "eb": "R", "cb": "R", "out": "R"}
-    return draw("lna2_core", kit, LNA, [low, high], channels, pins)
+    core, area = stage(kit, "lna2_core", False)
+    return core.cell, area, core
 
 
 # ------------------------------------------------------------------------------
@@ -569,17 +992,52 @@ def bias(kit):
 
 
 # ------------------------------------------------------------------------------
+# Path report
+# ------------------------------------------------------------------------------
+# Resistance of every current and RF path from its drawn straps and cuts, at
+# the kit's typical and high-resistance figures, with its lead to the pin.
+# build/gds/paths.json carries the same figures to tools/wiring.py.
+def report(cores):
+    import json
+    import wiring
+
+    rows, pins, good = [], {}, True
+    for core in cores:
+        for item in core.paths:
+            typical = wiring.path(item.segments)
+            high = wiring.path(item.segments, "high")
+            limit = wiring.current_limit(item.segments)
+            ok = typical <= item.bound and item.lead <= 15.0
+            good &= ok
+            rows.append((core.cell.name, item.name, typical, high, item.bound, item.lead,
+                         wiring.lead_ph(item.lead), limit, "" if ok else "BREAKS"))
+            if item.pin:
+                pins.setdefault(core.cell.name, {})[item.pin] = {
+                    "ohm": round(typical, 4), "ohm_high": round(high, 4),
+                    "lead_um": round(item.lead, 2), "lead_ph": round(wiring.lead_ph(item.lead), 2)}
+    print(f"{'cell':<10} {'path':<34} {'ohm':>6} {'ss_hot':>6} {'bound':>5} {'lead um':>7} {'pH':>5} {'mA max':>6}")
+    for cell, name, typical, high, bound, lead, ph, limit, flag in rows:
+        print(f"{cell:<10} {name:<34} {typical:6.3f} {high:6.3f} {bound:5.2f} {lead:7.1f} {ph:5.1f} {limit:6.1f} {flag}")
+    (OUT / "paths.json").write_text(json.dumps(pins, indent=1) + "\n")
+    return good
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     kit = Kit()
+    cores = []
     for make in (lna1_core, lna2_core, bias):
-        cell, area = make(kit)
+        cell, area, *core = make(kit)
+        cores += core
         library = gdstk.Library("bagnar", unit=1e-6, precision=1e-9)
         library.add(cell, *cell.dependencies(True))
         library.write_gds(str(OUT / f"{cell.name}.gds"))
         print(f"{cell.name}: {area:.0f} um2")
+    if not report(cores):
+        sys.exit("cores: a path breaks its bound")
 
 
 if __name__ == "__main__":
