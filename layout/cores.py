@@ -764,13 +764,14 @@ def stage(kit, name, first):
     # ------------------------------------------------------------------
     xb = snap(cc_bottom[2] + CLEAR + 0.6 + 0.02)
     byp_top, byp_bottom = core.cap(cbyp, xb, 6.2)
-    ground = (xb + 0.2, 18.0, xb + 5.2, H)
-    core.tie(ground)
-    core.stack(ground, 5, 6, (ground[0], byp_top[3] + TCLEAR, ground[2], H), cell=core.ground)
+    ground = (xb + 0.2, 18.0, xb + 6.6, H)
+    counts = core.tie(ground)
+    counts += core.stack(ground, 5, 6, (ground[0], byp_top[3] + TCLEAR, ground[2], H), cell=core.ground)
     core.label("vss", 6, (ground[0] + ground[2]) / 2, H - 0.5)
+    core.path("vss, G pin to plane", 0.5, 0.0, "vss").tower(counts[:0:-1])
     core.box(6, (xb + 0.4, 0.0, xb + 5.0, byp_top[1] + 1.0))
     core.label("eb", 6, xb + 2.7, 0.5)
-    for column_x in (xb + 8.0, xb + 13.0):
+    for column_x in (xb + 8.6, xb + 14.0):
         core.tie((column_x, byp_bottom[3] - 0.3, column_x + 4.0, H - 0.2))
 
     # ------------------------------------------------------------------
@@ -783,8 +784,9 @@ def stage(kit, name, first):
     counts, width, length = b["e"]
     core.path("eb, Qb emitter to bypass", 0.5, 0.0).strap("Metal2", 2.2, width).tower(counts) \
         .strap("TopMetal1", 4.0, 6.5)
-    core.path("eb, bypass to pin", 0.5, (xq - 2.775) - (xb + 2.7) + yq, "eb").strap("Metal2", 2.2, width) \
-        .tower(counts).strap("TopMetal1", xq - 2.775 - (xb + 2.7), 11.0).strap("TopMetal1", byp_top[1] + 1.0, 4.6)
+    core.path("eb, Qb emitter to pin", 0.5, byp_top[1], "eb").strap("Metal2", 2.2, width) \
+        .tower(counts).strap("TopMetal1", xq - 2.775 - (xb + 2.7), byp_top[3] - byp_top[1]) \
+        .strap("TopMetal1", byp_top[1], 4.6)
     counts, width, length = b["c"]
     core.box(6, (b["collector_top"][0], b["collector_top"][3], b["collector_top"][2], H))
     core.label("cb", 6, xq + 0.1, H - 0.5)
@@ -828,11 +830,12 @@ def stage(kit, name, first):
     if not first:
         # Output shunt beside the out strap, its ground end into the frame
         shunt = core.res(rout_key, right + 1.2, 2.6, 5.4, 0.81)
-        pad = (shunt[1][0], shunt[1][1], shunt[1][2], shunt[1][1] + 4.0)
+        pad = (shunt[1][0] - 1.0, shunt[1][1], shunt[1][2] + 1.0, shunt[1][1] + 5.0)
         counts = core.stack(pad, 1, 5)
         core.box(5, (right - 1.0, pad[1], pad[2], pad[3]))
-        core.path("out, cout to rout", 0.5, 0.0).strap("Metal5", out_bottom[1] - pad[1], out_bottom[2] - out_bottom[0]) \
-            .tower(counts).strap("Metal1", 2.0, 5.36)
+        core.path("out, cout to rout", 0.5, 0.0) \
+            .strap("Metal5", out_bottom[1] - pad[3], out_bottom[2] - out_bottom[0]) \
+            .strap("Metal5", pad[0] - right + 3.0, pad[3] - pad[1]).tower(counts).strap("Metal1", 2.5, 7.36)
         rect(core.ground, METAL1, shunt[0][0], 1.0, shunt[0][2], shunt[0][3])
         right = pad[2] + 1.0
 
@@ -863,10 +866,10 @@ def stage(kit, name, first):
     tv = array(core.cell, TOPVIA1, (xr + TV, feed_high[3] + 1.0 + TV, xr + 20.0 - TV, H - RING - CLEAR - 0.1), TV, 2 * TV, 0)
     vdd_counts.append(("TopVia1", tv))
     core.label("vdd", 6, xr + 10.0, H - 0.5)
-    core.path("vst, rsup to pin", 0.5, 0.0, "vst").strap("Metal1", 2.0, 20.0).tower(vst_counts) \
-        .strap("TopMetal1", xr - sup_top[0] + 10.0, 3.0).strap("TopMetal1", H - sup_top[3], 4.0)
-    core.path("vdd, pin to rsup", 0.5, 0.0, "vdd").strap("Metal1", 2.0, 20.0).tower(vdd_counts) \
-        .strap("TopMetal1", 2.0, 20.0)
+    core.path("vst, rsup to pin", 0.5, 0.0).strap("Metal1", 2.0, 20.0).tower(vst_counts) \
+        .strap("TopMetal1", xr - sup_top[2] + 1.0, feed_low[1] - 1.0 - 9.9) \
+        .strap("TopMetal1", sup_top[2] - sup_top[0], sup_top[3] - sup_top[1]).strap("TopMetal1", H - sup_top[3], 4.0)
+    core.path("vdd, pin to rsup", 0.5, 0.0, "vdd").strap("Metal1", 2.0, 20.0).tower(vdd_counts)
     core.path("vst, csup to pin", 0.5, H - sup_top[3], "vst").strap("TopMetal1", H - sup_top[3], 4.0)
 
     if rcb_key:
