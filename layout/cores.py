@@ -115,6 +115,7 @@ class Net:
     def __init__(self, cell, name, y, width=TRACK):
         self.cell, self.name, self.y, self.width = cell, name, y, width
         self.xs = []
+        self.stubs = []
 
     def stub(self, x, y, width=0.4, landing=2, layer=2):
         """A stub on Metal2 or Metal4 from a landing at (x, y) to the track, with its vias."""
@@ -125,6 +126,7 @@ class Net:
         if landing != layer:
             via(self.cell, x, y, min(landing, layer), max(landing, layer), nx, 1)
         self.xs.append((x, width))
+        self.stubs.append((x, abs(self.y - y), width, layer, landing, nx))
 
     def edge(self, x):
         """The track runs to the cell edge at x, where its port is labelled."""
@@ -374,6 +376,7 @@ class Floor:
         for row, y0 in zip(drawn, base):
             self.cell.add(gdstk.Reference(row.cell, (0, y0)))
         tracks = {key: Net(self.cell, key[0], level, self.width_of(key[0])) for key, level in levels.items()}
+        self.tracks = tracks
         for index, (row, y0) in enumerate(zip(drawn, base)):
             for net, side, x, y, w, landing in row.taps:
                 key = (net, index + 1 if side == "T" else index)
@@ -424,7 +427,7 @@ class Floor:
 def draw(name, kit, kinds, rows, channels, pins):
     floor = Floor(name, kit, kinds)
     area = floor.build(rows, channels, pins)
-    return floor.cell, area
+    return floor.cell, area, floor
 
 
 # ------------------------------------------------------------------------------
@@ -444,6 +447,7 @@ RING   = 1.5        # Metal1 of the substrate frame
 CLEAR  = 0.6        # wide metal to wide metal on Metal1 to Metal5
 TCLEAR = 1.64       # TopMetal1 space
 TV     = 0.42       # TopVia1 cut, space and TopMetal1 enclosure
+SPACE_RF = 2.0      # ground plane back from other nets
 
 
 def array(cell, layer, box, size, pitch, inset):
@@ -547,7 +551,7 @@ class Core:
         return self.paths[-1]
 
     # Devices
-    def npn(self, key, nx, x0, y0, sx, sy, reach, exit_m5=None, exit_tm1=None):
+    def npn(self, key, nx, x0, y0, sx, sy, reach, exit_m5=None, exit_tm1=None, shield=True):
         """npn13G2 with its collector tower on the +y side, base tower on the -y side and
         the emitter plane over the device, led out along +x to reach (local units)."""
         self.place(key, x0, y0, sx, sy)
@@ -555,9 +559,12 @@ class Core:
         tower_left, tower_right = -4.0, right + 1.0
         g = lambda b: self.map(x0, y0, sx, sy, b)
 
+        # With shield, Metal2 stays off the collector pad, whose coupling to
+        # the emitter feeds back across the device
         emitter = (left - 0.3, -2.2, right + 0.3, 5.4)
         emitter_top = (left - 0.3, -1.66, right + 0.3, 4.85)
-        ecounts = self.stack(g(emitter), 2, 5)
+        ecounts = self.stack(g((left - 0.3, -2.2, right + 0.3, 0.8 if shield else 5.4)), 2, 3) \
+            + self.stack(g(emitter), 3, 5)
         inner = g((emitter_top[0] + TV, emitter_top[1] + TV, emitter_top[2] - TV, emitter_top[3] - TV))
         tv = array(self.cell, TOPVIA1, inner, TV, 2 * TV, 0)
         self.box(6, g(emitter_top))
@@ -570,6 +577,7 @@ class Core:
 
         collector = (tower_left, 6.0, tower_right, 11.0)
         self.box(1, g((tower_left, 1.02, tower_right, 6.0)))
+        self.keepout.append(g((tower_left, 1.02, tower_right, 6.0)))
         ccounts = self.stack(g(collector), 1, 6, g((tower_left, 6.5, tower_right, 11.0)))
         base = (tower_left, -7.8, tower_right, -2.8)
         self.box(1, g((tower_left, -2.8, tower_right, -1.02)))
@@ -640,7 +648,7 @@ class Core:
         inside = gdstk.rectangle((0, 0), (width, BAND))
         for layer in (METAL1, METAL2):
             others = [p for p in self.cell.get_polygons(depth=None) if p.layer == layer]
-            holes = gdstk.offset(others, CLEAR, join="miter") if others else []
+            holes = gdstk.offset(others, SPACE_RF, join="miter") if others else []
             holes += [gdstk.rectangle((b[0] - 0.3, b[1] - 0.3), (b[2] + 0.3, b[3] + 0.3)) for b in self.keepout]
             sheet = gdstk.boolean(inside, holes, "not", layer=layer)
             sheet = gdstk.offset(gdstk.offset(sheet, -0.15), 0.15, layer=layer)
@@ -780,7 +788,7 @@ def stage(kit, name, first):
     xq = snap(byp_top[2] + TCLEAR + 3.775 + 0.05)
     yq = 9.9
     reach = xq - byp_top[2] + 1.0
-    b = core.npn(qb, 2, xq, yq, -1, 1, reach, exit_tm1=(-1.66, 4.85))
+    b = core.npn(qb, 2, xq, yq, -1, 1, reach, exit_tm1=(-1.66, 4.85), shield=False)
     counts, width, length = b["e"]
     core.path("eb, Qb emitter to bypass", 0.5, 0.0).strap("Metal2", 2.2, width).tower(counts) \
         .strap("TopMetal1", 4.0, 6.5)
@@ -1006,7 +1014,7 @@ def report(cores):
 
     rows, pins, good = [], {}, True
     for core in cores:
-        for item in core.paths:
+        for item in getattr(core, "paths", []):
             typical = wiring.path(item.segments)
             high = wiring.path(item.segments, "high")
             limit = wiring.current_limit(item.segments)
@@ -1022,6 +1030,45 @@ def report(cores):
     for cell, name, typical, high, bound, lead, ph, limit, flag in rows:
         print(f"{cell:<10} {name:<34} {typical:6.3f} {high:6.3f} {bound:5.2f} {lead:7.1f} {ph:5.1f} {limit:6.1f} {flag}")
     (OUT / "paths.json").write_text(json.dumps(pins, indent=1) + "\n")
+    for core in cores:
+        good &= matched(core, wiring) if hasattr(core, "tracks") else True
+    return good
+
+
+# Matched taps of the bias: each stub with its vias and the track to the
+# common end (the core's emitter resistor, the rightmost tap on core_e, or the
+# middle of the track). A spread of IR drop over 1 % of the core's delta-VBE
+# (0.54 mV) would move the stage current by 1 %, and counts as out of balance.
+MATCHED = [("core emitters", "core_e", 0, 12e-6, "end"), ("core bases", "base", 0, 2e-6, "middle"),
+           ("core collectors", "gate", 1, 12e-6, "middle"), ("mirror drains, base", "base", 2, 12e-6, "middle"),
+           ("mirror drains, gate", "gate", 2, 12e-6, "middle")]
+
+
+def matched(floor, wiring):
+    good = True
+    print(f"\n{'cell':<10} {'matched taps':<22} {'taps':>4} {'least':>6} {'largest':>7} {'mV':>6}")
+    for name, net, channel, current, end in MATCHED:
+        track = floor.tracks.get((net, channel))
+        if track is None or not track.stubs:
+            print(f"{floor.cell.name:<10} {name:<22} no track")
+            good = False
+            continue
+        xs = [x for x, *rest in track.stubs]
+        anchor = max(xs) if end == "end" else (min(xs) + max(xs)) / 2
+        values = []
+        for x, length, width, layer, landing, count in track.stubs:
+            if end == "end" and x == anchor:
+                continue
+            segments = [("strap", LEVEL_NAME[layer], length, width), ("cuts", CUT[min(3, layer)][1], count),
+                        ("strap", "Metal3", abs(x - anchor), track.width)]
+            if landing != layer:
+                segments += [("cuts", CUT[level][1], count) for level in range(min(landing, layer), max(landing, layer))]
+            values.append(wiring.path(segments))
+        offset = (max(values) - min(values)) * current * 1e3
+        ok = offset <= 0.54
+        good &= ok
+        print(f"{floor.cell.name:<10} {name:<22} {len(values):4d} {min(values):6.2f} {max(values):7.2f} "
+              f"{offset:6.3f} {'' if ok else 'OUT OF BALANCE'}")
     return good
 
 
