@@ -15,7 +15,7 @@ NF_RUNS    ?= build/nf/estimate
 
 export PYTHON_EXE
 
-.PHONY: all test unit pending model model-records model-fault layout pictures plots signoff cg budget nf-estimate tables sim bias-vce clean
+.PHONY: all test unit pending model model-records model-fault layout wiring pictures plots signoff cg budget nf-estimate tables sim bias-vce clean
 
 all: test
 
@@ -74,6 +74,11 @@ model-fault:
 
 layout:
 	$(PYTHON) layout/cores.py
+
+# LNA rows at tt and ss_hot with the path report's resistances and lead
+# inductances at the core pins, recorded in runs/wiring.md (a few minutes).
+wiring: layout
+	$(PYTHON) tools/wiring.py
 
 pictures: layout
 	$(PYTHON_EXE) layout/snapshot.py $(foreach cell,$(DRAWN),build/gds/$(cell).gds doc/$(cell).png)

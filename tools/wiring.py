@@ -49,10 +49,11 @@ STAGE_PINS = {
 
 
 def wired_lna(text, paths, figures):
-    """cells/lna.sp with a series resistor and inductor at every reported pin."""
+    """cells/lna.sp with a series resistor and inductor at every reported pin. The
+    lead coils go, and each coil or line loses the leads that it included."""
     key = "ohm" if figures == "typical" else "ohm_high"
-    added = []
     lines = text.splitlines()
+    added, renames, lead_of = [], {}, {}
     for cell, (instance, prefix, ports) in STAGE_PINS.items():
         pins = paths.get(cell)
         if not pins:
@@ -60,37 +61,63 @@ def wired_lna(text, paths, figures):
         index = next((i for i, line in enumerate(lines) if line.split()[:1] == [instance]), None)
         if index is None:
             sys.exit(f"wiring: no instance {instance} in cells/lna.sp")
-        nodes = lines[index].split()[1:1 + len(ports)]
+        words = lines[index].split()
+        nodes = words[1:1 + len(ports)]
         for position, port in enumerate(ports):
             if port not in pins or port == "vss":
                 continue
-            outer = nodes[position]
-            inner = f"{prefix}_{port}_core" if not outer.startswith(prefix + "_") else outer
-            if inner == outer:
-                outer = outer + "_pin"
-                lines = [swap_node(line, inner, outer) if line.split()[:1] != [instance] else line for line in lines]
-            nodes[position] = inner
-            figure = pins[port]
-            added += [f"rw_{prefix}_{port} {inner} {prefix}_{port}_mid {figure[key]:.4f}",
-                      f"lw_{prefix}_{port} {prefix}_{port}_mid {outer} {figure['lead_ph']:.2f}p"]
-        lines[index] = " ".join([instance, *nodes, *lines[index].split()[1 + len(ports):]])
+            node = nodes[position]
+            core_side = node if node.startswith(prefix + "_") else f"{prefix}_{port}_core"
+            pin_side = node + "_pin" if core_side == node else node
+            if core_side == node:
+                renames[node] = pin_side
+            nodes[position] = core_side
+            lead_of[pin_side] = pins[port]["lead_ph"]
+            added += [f"rw_{prefix}_{port} {core_side} {prefix}_{port}_mid {pins[port][key]:.4f}",
+                      f"lw_{prefix}_{port} {prefix}_{port}_mid {pin_side} {max(pins[port]['lead_ph'], 0.01):.2f}p"]
+        lines[index] = " ".join([instance, *nodes, *words[1 + len(ports):]])
         if "vss" in pins:
             # The emitter coil returns to the common ground point through its own path
-            coil = next(i for i, line in enumerate(lines) if re.match(rf"xle{prefix[1]}\s", line))
-            lines[coil] = lines[coil].replace(" vss ", f" {prefix}_ground ", 1)
-            figure = pins["vss"]
-            added += [f"rw_{prefix}_ground {prefix}_ground {prefix}_ground_mid {figure[key]:.4f}",
-                      f"lw_{prefix}_ground {prefix}_ground_mid vss {max(figure['lead_ph'], 0.01):.2f}p"]
-    end = next(i for i, line in enumerate(lines) if line.startswith(".ends lna"))
+            coil = next((i for i, line in enumerate(lines) if re.match(rf"xle{prefix[1]}\s", line)), None)
+            if coil is None:
+                sys.exit(f"wiring: no emitter coil xle{prefix[1]} in cells/lna.sp")
+            lines[coil] = re.sub(r"\bvss\b", f"{prefix}_ground", lines[coil], count=1)
+            added += [f"rw_{prefix}_ground {prefix}_ground {prefix}_ground_mid {pins['vss'][key]:.4f}",
+                      f"lw_{prefix}_ground {prefix}_ground_mid vss {max(pins['vss']['lead_ph'], 0.01):.2f}p"]
+            lead_of[f"{prefix}_ground"] = pins["vss"]["lead_ph"]
+
+    instances = {instance for instance, _, _ in STAGE_PINS.values()}
+    result = []
+    for line in lines:
+        words = line.split()
+        if not words or line.startswith("*") or words[0] in instances or words[0].startswith("."):
+            result.append(line)
+            continue
+        words = [renames.get(word, word) for word in words]
+        if words[0].startswith("xlead"):
+            # The pins' own leads stand in for this coil
+            merge = {words[2]: words[1]}
+            added = [" ".join(merge.get(word, word) for word in item.split()) for item in added]
+            continue
+        value = next((i for i, word in enumerate(words) if word.startswith("l=")), None)
+        leads = sum(lead_of.get(node, 0.0) for node in words[1:3])
+        if value is not None and leads > 0:
+            inductance = picohenry(words[value][2:])
+            if inductance <= leads:
+                sys.exit(f"wiring: {words[0]} is no longer than its leads")
+            words[value] = f"l={inductance - leads:.2f}p"
+        result.append(" ".join(words))
+    end = next(i for i, line in enumerate(result) if line.startswith(".ends lna"))
     note = ["", "* Drawn wiring at the core pins, made by tools/wiring.py"]
-    return "\n".join(lines[:end] + note + added + [""] + lines[end:]) + "\n"
+    return "\n".join(result[:end] + note + added + [""] + result[end:]) + "\n"
 
 
-def swap_node(line, old, new):
-    if line.startswith("*") or not line.strip():
-        return line
-    words = line.split()
-    return " ".join(new if word == old else word for word in words)
+def picohenry(text):
+    scale = {"p": 1.0, "n": 1e3, "f": 1e-3}
+    match = re.fullmatch(r"([0-9.]+)([pnf]?)", text)
+    if not match:
+        sys.exit(f"wiring: cannot read the inductance {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1e12) if match.group(2) else float(match.group(1)) * 1e12
 
 
 def write_tree(paths, figures):
