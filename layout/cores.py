@@ -470,10 +470,6 @@ def centre(b):
     return ((b[0] + b[2]) / 2, (b[1] + b[3]) / 2)
 
 
-def overlap(a, b):
-    return (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
-
-
 class Path:
     def __init__(self, name, bound, lead=0.0, pin=""):
         self.name, self.bound, self.lead, self.pin = name, bound, lead, pin
@@ -727,7 +723,7 @@ def stage(kit, name, first):
     lead_e = (column[0] + column[1]) / 2 - (xa + 6.475) + H - ya
     counts, width, length = a["e"]
     core.path("ea, Qa emitter to pin", 0.3, lead_e, "ea").strap("Metal2", 2.2, width).tower(counts) \
-        .strap("TopMetal1", column[0] - (xa + 6.475), 6.5).strap("TopMetal1", H - ya, 3.4)
+        .strap("TopMetal1", column[0] - (xa + 6.475), 5.2).strap("TopMetal1", H - ya, 3.4)
     counts, width, length = a["b"]
     core.box(6, (a["base_top"][0], a["base_top"][3], a["base_top"][2], H))
     core.label("ba", 6, xa + 1.75, H - 0.5)
