@@ -96,7 +96,8 @@ def wired_lna(text, paths, figures):
         words = [renames.get(word, word) for word in words]
         if words[0].startswith("xlead"):
             # The pins' own leads stand in for this coil
-            merge = {words[2]: words[1]}
+            keep, drop = (words[2], words[1]) if not words[2].endswith("_pin") else (words[1], words[2])
+            merge = {drop: keep}
             added = [" ".join(merge.get(word, word) for word in item.split()) for item in added]
             continue
         value = next((i for i, word in enumerate(words) if word.startswith("l=")), None)
@@ -183,7 +184,7 @@ def judge(value, mode, limit):
 
 def commit():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "layout", "cells", "benches", "signoff"],
+    dirty = subprocess.run(["git", "status", "--porcelain", "layout", "cells", "benches", "signoff", "tools"],
                            cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
