@@ -57,3 +57,43 @@ def test_garbled_geometry_fails(segments):
 def test_negative_lead_fails():
     with pytest.raises(ValueError):
         lead_ph(-1)
+
+
+# ------------------------------------------------------------------------------
+# Wired LNA deck
+# ------------------------------------------------------------------------------
+def test_wired_lna_puts_every_pin_in_series():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+    import wiring as tool
+
+    lna = (Path(__file__).resolve().parents[1] / "cells" / "lna.sp").read_text()
+    figure = {"ohm": 0.25, "ohm_high": 0.5, "lead_um": 8.0, "lead_ph": 4.0}
+    pins = ["in", "bx", "ba", "ea", "ca", "eb", "bi", "bb", "cb", "out", "vst", "vdd", "vss"]
+    paths = {"lna1_core": {pin: dict(figure) for pin in pins},
+             "lna2_core": {pin: dict(figure) for pin in pins if pin not in ("in", "bx")}}
+    typical = tool.wired_lna(lna, paths, "typical")
+    high = tool.wired_lna(lna, paths, "high")
+    assert "rw_s1_ba s1_ba s1_ba_mid 0.2500" in typical
+    assert "rw_s1_ba s1_ba s1_ba_mid 0.5000" in high
+    assert "lw_s1_ba s1_ba_mid s1_ba_pin 4.00p" in typical
+    assert "lw_s2_out s2_out_mid rf_out 4.00p" in typical
+    assert "lw_s2_ba s2_ba_mid s1_out_pin 4.00p" in typical
+    assert "xlead" not in typical.split("* Drawn wiring")[0].split(".subckt lna")[1]
+    # the base coil loses the two leads it included
+    coil = next(line for line in typical.splitlines() if line.startswith("xlb1 "))
+    value = float(coil.split("l=")[1].split("p")[0])
+    original = float(next(line for line in lna.splitlines() if line.startswith("xlb1")).split("l=")[1].split("p")[0])
+    assert value == pytest.approx(original - 8.0)
+
+
+def test_wired_lna_needs_both_cores():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+    import wiring as tool
+
+    lna = (Path(__file__).resolve().parents[1] / "cells" / "lna.sp").read_text()
+    with pytest.raises(SystemExit):
+        tool.wired_lna(lna, {"lna1_core": {}}, "typical")

@@ -20,6 +20,8 @@ The files are listed below with the command that made them.
 | `extracted.md` | the CI run and `signoff sim ... --schematic` | schematic against extracted, cell areas and wiring, wiring resistance by hand |
 | `crossed_corners.md` | `signoff sim` on a scratch configuration with twelve crossed corners | every block's shortest benches at the crossings |
 | `crossed_nf.md` | `signoff sim` on a scratch configuration with twelve crossed corners, and scratch copies of its run decks | LNA noise figure mended at the crossings, attempts not kept, LNA and receiver rows at the five corners |
+| `lna_redraw.md` | `make layout` and `signoff sim signoff/bagnar.toml BENCH --corner CORNERS --samples 0` on the extracted cores | LNA cores redrawn to the wiring rules: path report, coils, LNA rows at five corners before and after, receiver gain and P1dB at tt |
+| `wiring.md` | `make wiring` (`tools/wiring.py`) | LNA rows at tt and ss_hot with and without the drawn wiring at the core pins |
 | `lna_extracted_tune.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0` on the extracted cores | LNA retuned for its drawn cores at five corners, receiver gain and P1dB |
 | `lna_third_cut.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0`, and a scratch copy of `rx_p1db` for the stage probe | third LNA cut (upper emitters on their bypass) at five corners, schematic, compression by stage |
 | `lna_second_cut.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0` | second LNA cut, schematic (its emitter coils were later removed) |
