@@ -470,10 +470,19 @@ def centre(b):
     return ((b[0] + b[2]) / 2, (b[1] + b[3]) / 2)
 
 
+STAGE_MA = 3.8      # stage current at ff_hot
+
+
 class Path:
     def __init__(self, name, bound, lead=0.0, pin=""):
         self.name, self.bound, self.lead, self.pin = name, bound, lead, pin
         self.segments = []
+        self.current = 0.0
+
+    def stage(self):
+        """The path carries the stage's DC current."""
+        self.current = STAGE_MA
+        return self
 
     def strap(self, layer, length, width):
         self.segments.append(("strap", layer, length, width))
@@ -722,7 +731,7 @@ def stage(kit, name, first):
     core.label("ea", 6, (column[0] + column[1]) / 2, H - 0.5)
     lead_e = (column[0] + column[1]) / 2 - (xa + 6.475) + H - ya
     counts, width, length = a["e"]
-    core.path("ea, Qa emitter to pin", 0.3, lead_e, "ea").strap("Metal2", 2.2, width).tower(counts) \
+    core.path("ea, Qa emitter to pin", 0.3, lead_e, "ea").stage().strap("Metal2", 2.2, width).tower(counts) \
         .strap("TopMetal1", column[0] - (xa + 6.475), 5.2).strap("TopMetal1", H - ya, 3.4)
     counts, width, length = a["b"]
     core.box(6, (a["base_top"][0], a["base_top"][3], a["base_top"][2], H))
@@ -732,7 +741,7 @@ def stage(kit, name, first):
     counts, width, length = a["c"]
     core.box(6, (a["collector_top"][0], 0.0, a["collector_top"][2], a["collector_top"][1]))
     core.label("ca", 6, xa + 1.75, 0.5)
-    core.path("ca, Qa collector to pin", 0.5, ya - 1.24, "ca").strap("Metal1", length + 2.5, width).tower(counts) \
+    core.path("ca, Qa collector to pin", 0.5, ya - 1.24, "ca").stage().strap("Metal1", length + 2.5, width).tower(counts) \
         .strap("TopMetal1", a["collector"][1] + 2.5, width)
 
     # Qa base feed, left of the base tower under the input capacitor
@@ -772,7 +781,7 @@ def stage(kit, name, first):
     counts = core.tie(ground)
     counts += core.stack(ground, 5, 6, (ground[0], byp_top[3] + TCLEAR, ground[2], H), cell=core.ground)
     core.label("vss", 6, (ground[0] + ground[2]) / 2, H - 0.5)
-    core.path("vss, G pin to plane", 0.5, 0.0, "vss").tower(counts[:0:-1])
+    core.path("vss, G pin to plane", 0.5, 0.0, "vss").stage().tower(counts[:0:-1])
     core.box(6, (xb + 0.4, 0.0, xb + 5.0, byp_top[1] + 1.0))
     core.label("eb", 6, xb + 2.7, 0.5)
     for column_x in (xb + 8.6, xb + 14.0):
@@ -786,15 +795,15 @@ def stage(kit, name, first):
     reach = xq - byp_top[2] + 1.0
     b = core.npn(qb, 2, xq, yq, -1, 1, reach, exit_tm1=(-1.66, 4.85), shield=False)
     counts, width, length = b["e"]
-    core.path("eb, Qb emitter to bypass", 0.5, 0.0).strap("Metal2", 2.2, width).tower(counts) \
+    core.path("eb, Qb emitter to bypass", 0.5, 0.0).stage().strap("Metal2", 2.2, width).tower(counts) \
         .strap("TopMetal1", 4.0, 6.5)
-    core.path("eb, Qb emitter to pin", 0.5, byp_top[1], "eb").strap("Metal2", 2.2, width) \
+    core.path("eb, Qb emitter to pin", 0.5, byp_top[1], "eb").stage().strap("Metal2", 2.2, width) \
         .tower(counts).strap("TopMetal1", xq - 2.775 - (xb + 2.7), byp_top[3] - byp_top[1]) \
         .strap("TopMetal1", byp_top[1], 4.6)
     counts, width, length = b["c"]
     core.box(6, (b["collector_top"][0], b["collector_top"][3], b["collector_top"][2], H))
     core.label("cb", 6, xq + 0.1, H - 0.5)
-    core.path("cb, Qb collector to pin", 0.5, H - (yq + 1.24), "cb").strap("Metal1", length + 2.5, width) \
+    core.path("cb, Qb collector to pin", 0.5, H - (yq + 1.24), "cb").stage().strap("Metal1", length + 2.5, width) \
         .tower(counts).strap("TopMetal1", H - b["collector_top"][1] - 2.5, width)
     ccounts, cwidth, clength = counts, width, length
     counts, width, length = b["b"]
@@ -870,10 +879,10 @@ def stage(kit, name, first):
     tv = array(core.cell, TOPVIA1, (xr + TV, feed_high[3] + 1.0 + TV, xr + 20.0 - TV, H - RING - CLEAR - 0.1), TV, 2 * TV, 0)
     vdd_counts.append(("TopVia1", tv))
     core.label("vdd", 6, xr + 10.0, H - 0.5)
-    core.path("vst, rsup to pin", 0.5, 0.0).strap("Metal1", 2.0, 20.0).tower(vst_counts) \
+    core.path("vst, rsup to pin", 0.5, 0.0).stage().strap("Metal1", 2.0, 20.0).tower(vst_counts) \
         .strap("TopMetal1", xr - sup_top[2] + 1.0, feed_low[1] - 1.0 - 9.9) \
         .strap("TopMetal1", sup_top[2] - sup_top[0], sup_top[3] - sup_top[1]).strap("TopMetal1", H - sup_top[3], 4.0)
-    core.path("vdd, pin to rsup", 0.5, 0.0, "vdd").strap("Metal1", 2.0, 20.0).tower(vdd_counts)
+    core.path("vdd, pin to rsup", 0.5, 0.0, "vdd").stage().strap("Metal1", 2.0, 20.0).tower(vdd_counts)
     core.path("vst, csup to pin", 0.5, H - sup_top[3], "vst").strap("TopMetal1", H - sup_top[3], 4.0)
 
     if rcb_key:
@@ -1014,17 +1023,19 @@ def report(cores):
             typical = wiring.path(item.segments)
             high = wiring.path(item.segments, "high")
             limit = wiring.current_limit(item.segments)
-            ok = typical <= item.bound and item.lead <= 15.0
+            ok = typical <= item.bound and item.lead <= 15.0 and limit >= item.current
             good &= ok
             rows.append((core.cell.name, item.name, typical, high, item.bound, item.lead,
-                         wiring.lead_ph(item.lead), limit, "" if ok else "BREAKS"))
+                         wiring.lead_ph(item.lead), limit, item.current, "" if ok else "BREAKS"))
             if item.pin:
                 pins.setdefault(core.cell.name, {})[item.pin] = {
                     "ohm": round(typical, 4), "ohm_high": round(high, 4),
                     "lead_um": round(item.lead, 2), "lead_ph": round(wiring.lead_ph(item.lead), 2)}
-    print(f"{'cell':<10} {'path':<34} {'ohm':>6} {'ss_hot':>6} {'bound':>5} {'lead um':>7} {'pH':>5} {'mA max':>6}")
-    for cell, name, typical, high, bound, lead, ph, limit, flag in rows:
-        print(f"{cell:<10} {name:<34} {typical:6.3f} {high:6.3f} {bound:5.2f} {lead:7.1f} {ph:5.1f} {limit:6.1f} {flag}")
+    print(f"{'cell':<10} {'path':<34} {'ohm':>6} {'ss_hot':>6} {'bound':>5} {'lead um':>7} {'pH':>5} "
+          f"{'mA max':>6} {'mA':>4}")
+    for cell, name, typical, high, bound, lead, ph, limit, current, flag in rows:
+        print(f"{cell:<10} {name:<34} {typical:6.3f} {high:6.3f} {bound:5.2f} {lead:7.1f} {ph:5.1f} "
+              f"{limit:6.1f} {current:4.1f} {flag}")
     (OUT / "paths.json").write_text(json.dumps(pins, indent=1) + "\n")
     for core in cores:
         good &= matched(core, wiring) if hasattr(core, "tracks") else True
