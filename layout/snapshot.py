@@ -16,6 +16,8 @@ def snapshot(gds, png, width=900):
     view.load_layer_props(LAYERS)
     view.max_hier()
     box = view.active_cellview().layout().top_cell().dbbox()
+    # A long, low cell gets a wider picture so that its rows stay legible
+    width = max(width, min(2400, int(width * box.width() / box.height() / 3)))
     height = int(width * box.height() / box.width()) + 1
     view.zoom_box(box)
     view.save_image(png, width, height)
