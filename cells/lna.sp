@@ -25,7 +25,7 @@ xlead3 s2_out rf_out  coil l=5.8p                       $ out 11.6 um
 * ------------------------------------------------------------------------------
 xs1    vdd vss s1_in s1_bx s1_ba s1_ea s1_ca s1_eb s1_bi s1_bb s1_cb s1_out s1_vst vbl1 vbu lna1_core
 xlb1   s1_bx  s1_ba   coil l=138p                       $ input match with xcin; leads bx 1.0, ba 4.4 pH
-xle1   s1_ea  vss     coil l=32.4p                      $ sets the real part of Zin; lead ea 7.1 pH
+xle1   s1_ea  vss     coil l=32.4p                      $ sets the real part of Zin; lead ea 7.3 pH
 xtl1   s1_ca  s1_eb   vss line l=135p c=26f             $ 75 ohm line, Qa's load; leads ca 5.9, eb 3.1 pH
 xlbb1  s1_bi  s1_bb   coil l=23.8p                      $ leads bi 6.1, bb 4.4 pH
 xld1   s1_cb  s1_vst  coil l=156p                       $ centres the band; leads cb 5.9, vst 1.3 pH
@@ -36,7 +36,7 @@ xld1   s1_cb  s1_vst  coil l=156p                       $ centres the band; lead
 * The output match presents about 60 ohm to Qb, so its collector swing stays
 * low.
 xs2    vdd vss s2_ba s2_ea s2_ca s2_eb s2_bi s2_bb s2_cb s2_out s2_vst vbl2 vbu lna2_core
-xle2   s2_ea  vss     coil l=386p                       $ keeps Qa's base-emitter swing small; lead ea 7.1 pH
+xle2   s2_ea  vss     coil l=386p                       $ keeps Qa's base-emitter swing small; lead ea 7.3 pH
 xtl2   s2_ca  s2_eb   vss line l=151p c=30f             $ 75 ohm line, tuned with the 30 fF arm; leads ca 5.9, eb 3.1 pH
 xlbb2  s2_bi  s2_bb   coil l=736p                       $ high source impedance at Qb's base; leads bi 6.6, bb 4.4 pH
 xld2   s2_cb  s2_vst  coil l=175p                       $ with xcout, about 60 ohm at Qb's collector; leads cb 5.9, vst 1.3 pH

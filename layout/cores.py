@@ -725,14 +725,14 @@ def stage(kit, name, first):
     # Qa, collector down, emitter led right then up to ea
     # ------------------------------------------------------------------
     xa, ya = snap(x), 13.1
-    column = (xa + 7.475 + TCLEAR, xa + 7.475 + TCLEAR + 3.4)
+    column = (xa + 7.475 + TCLEAR, xa + 7.475 + TCLEAR + 4.0)
     a = core.npn(qa, 4, xa, ya, 1, -1, column[1] - xa, exit_m5=(-2.2, 3.8), exit_tm1=(-1.66, 3.55))
     core.box(6, (column[0], 9.55, column[1], H))
     core.label("ea", 6, (column[0] + column[1]) / 2, H - 0.5)
     lead_e = (column[0] + column[1]) / 2 - (xa + 6.475) + H - ya
     counts, width, length = a["e"]
     core.path("ea, Qa emitter to pin", 0.3, lead_e, "ea").stage().strap("Metal2", 2.2, width).tower(counts) \
-        .strap("TopMetal1", column[0] - (xa + 6.475), 5.2).strap("TopMetal1", H - ya, 3.4)
+        .strap("TopMetal1", column[0] - (xa + 6.475), 5.2).strap("TopMetal1", H - ya, column[1] - column[0])
     counts, width, length = a["b"]
     core.box(6, (a["base_top"][0], a["base_top"][3], a["base_top"][2], H))
     core.label("ba", 6, xa + 1.75, H - 0.5)
@@ -777,15 +777,13 @@ def stage(kit, name, first):
     # ------------------------------------------------------------------
     xb = snap(cc_bottom[2] + CLEAR + 0.6 + 0.02)
     byp_top, byp_bottom = core.cap(cbyp, xb, 6.2)
-    ground = (xb + 0.2, 18.0, xb + 6.6, H)
+    ground = (xb + 0.2, 18.0, byp_top[2] - 0.2, H)
     counts = core.tie(ground)
     counts += core.stack(ground, 5, 6, (ground[0], byp_top[3] + TCLEAR, ground[2], H), cell=core.ground)
-    core.label("vss", 6, (ground[0] + ground[2]) / 2, H - 0.5)
+    core.label("vss", 6, xb + 3.4, H - 0.5)
     core.path("vss, G pin to plane", 0.5, 0.0, "vss").stage().tower(counts[:0:-1])
     core.box(6, (xb + 0.4, 0.0, xb + 5.0, byp_top[1] + 1.0))
     core.label("eb", 6, xb + 2.7, 0.5)
-    for column_x in (xb + 8.6, xb + 14.0):
-        core.tie((column_x, byp_bottom[3] - 0.3, column_x + 4.0, H - 0.2))
 
     # ------------------------------------------------------------------
     # Qb, collector up, emitter led left onto the bypass plate
