@@ -16,8 +16,7 @@ The figures below come from `signoff sim signoff/bagnar.toml BENCH --corner
 CORNERS --samples 0 -j 2` (signoff 1.6c) with the LNA cores and the bias
 extracted (capacitance only) and the mixer and IF buffer schematic. The
 earlier cores ran at commit 64dcf7e (`build/sim/before`), the redrawn cores at
-commit 472e94c (`build/sim/after`), whose extracted netlists equal those of
-commit 2802b7c. `signoff run signoff/lna.toml --only drc,lvs` passed on the
+commit 5b9c4d1 (`build/sim/final`). `signoff run signoff/lna.toml --only drc,lvs` passed on the
 redrawn cells (zero DRC errors with the antenna and density rules not run,
 LVS match on all three cells).
 
@@ -36,7 +35,7 @@ output shunt fed through 0.367 ohm.
 | in | cin top plate | 0.014 | 0.016 | 0.5 | 3.0 |
 | bx | cin bottom plate | 0.046 | 0.054 | 0.5 | 2.1 |
 | ba | Qa base | 0.237 | 0.465 | 0.3 | 8.8 |
-| ea | Qa emitter | 0.273 | 0.508 | 0.3 | 14.2 |
+| ea | Qa emitter | 0.266 | 0.499 | 0.3 | 14.5 |
 | ca | Qa collector | 0.267 | 0.501 | 0.5 | 11.9 |
 | bi | cc bottom plate | 0.190 | 0.223 | 0.5 | 12.2 |
 | eb | Qb emitter, across the bypass plate | 0.372 | 0.683 | 0.5 | 6.3 |
@@ -45,7 +44,7 @@ output shunt fed through 0.367 ohm.
 | out | cout bottom plate | 0.145 | 0.170 | 0.5 | 12.4 |
 | vst | csup top plate | 0.012 | 0.014 | 0.5 | 2.6 |
 | vdd | supply resistor | 0.123 | 0.252 | 0.5 | 0.0 |
-| vss | ground point to the plane | 0.312 | 0.652 | 0.5 | 0.0 |
+| vss | ground point to the plane | 0.087 | 0.182 | 0.5 | 0.0 |
 
 Leads are measured from the nearest terminal of the pin's net, a device strip
 or a capacitor plate, and are counted in the coils of `cells/lna.sp` at
@@ -65,11 +64,11 @@ their leads are coils of their own (`xlead1` to `xlead3`).
 | Instance | Was | Now | Leads included |
 |---|---|---|---|
 | `xlb1` | 160 pH | 138 pH | 5.4 pH |
-| `xle1` | 28.5 pH | 32.4 pH | 7.1 pH |
+| `xle1` | 28.5 pH | 32.4 pH | 7.3 pH |
 | `xtl1` | 145 pH | 135 pH | 9.1 pH |
 | `xlbb1` | 30 pH | 23.8 pH | 10.5 pH |
 | `xld1` | 196 pH | 156 pH | 7.2 pH |
-| `xle2` | 500 pH | 386 pH | 7.1 pH |
+| `xle2` | 500 pH | 386 pH | 7.3 pH |
 | `xtl2` | 169 pH | 151 pH | 9.1 pH |
 | `xlbb2` | 950 pH | 736 pH | 11.0 pH |
 | `xld2` | 230 pH | 175 pH | 7.2 pH |
@@ -81,23 +80,23 @@ The table gives every LNA row before and after the redraw.
 | Figure | Cores | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | S21 ripple, 57 to 62 GHz (dB) | before | 2.243 | 2.775 | 2.722 | 1.446 | 1.518 |
-| | after | 1.451 | 2.051 | 2.055 | 0.732 | 0.803 |
+| | after | 1.495 | 2.093 | 2.092 | 0.773 | 0.840 |
 | S11 largest, 57 to 62 GHz (dB) | before | -9.80 | -9.93 | -11.13 | -10.09 | -10.20 |
-| | after | -9.66 | -9.96 | -11.11 | -9.88 | -9.81 |
+| | after | -9.68 | -10.00 | -11.15 | -9.87 | -9.81 |
 | mu least, 1 to 120 GHz | before | 1.1664 | 1.1655 | 1.1656 | 1.1673 | 1.1675 |
 | | after | 1.1664 | 1.1655 | 1.1656 | 1.1673 | 1.1675 |
 | NF at 60 GHz (dB) | before | 3.682 | 3.832 | 5.381 | 2.549 | 3.637 |
-| | after | 3.784 | 3.916 | 5.438 | 2.625 | 3.768 |
+| | after | 3.795 | 3.928 | 5.455 | 2.632 | 3.779 |
 | VCE least (V) | before | 1.2096 | 1.1652 | 1.1616 | 1.2600 | 1.2519 |
 | | after | 1.2093 | 1.1649 | 1.1631 | 1.2606 | 1.2516 |
 | VCE largest (V) | before | 1.2203 | 1.1702 | 1.1659 | 1.2634 | 1.2716 |
-| | after | 1.2207 | 1.1706 | 1.1660 | 1.2636 | 1.2721 |
+| | after | 1.2207 | 1.1705 | 1.1660 | 1.2636 | 1.2721 |
 | Stage current, least of the two (mA) | before | 3.055 | 2.626 | 2.942 | 3.526 | 3.582 |
 | | after | 3.105 | 2.664 | 2.970 | 3.622 | 3.652 |
 | Kick decay, least (dB) | before | 22.76 | 21.58 | 21.86 | 23.04 | 23.09 |
 | | after | 22.72 | 21.78 | 21.14 | 22.99 | 23.03 |
 | S21 at 60 GHz (dB), reported | before | 13.65 | 11.62 | 8.65 | 18.26 | 15.31 |
-| | after | 13.42 | 11.72 | 9.02 | 17.52 | 14.70 |
+| | after | 13.30 | 11.61 | 8.91 | 17.40 | 14.58 |
 
 The "before" cores carried their wiring resistance unseen. With the path
 resistances and leads put back at the pins, the redrawn cores still meet
