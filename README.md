@@ -128,17 +128,21 @@ through the model (`runs/model_records.md`).
 The two LNA cores and the bias are drawn by one gdstk script,
 `layout/cores.py`, from the kit's KLayout PCells (npn13G2, rppd, cap_cmim,
 pmosHV, ntap1, ptap1), which `layout/pcells.py` makes one at a time under the
-kit's Python. Devices sit in rows, and every net runs on a named Metal3 track
-in the channel beside its row, joined across channels by Metal4 spines. Each
-cell has a ptap1 and Metal1 ground frame. In the LNA cores the transistors
-sit at the ends of the low row next to the edges where their coils attach,
-Qb's bypass sits against its emitter on a TopMetal1 strap, and Qa's base and
-emitter run to the edge on wide Metal2 with no via. In the bias the nine core
-units form one common-centroid row with a dummy at each end, and the core's
-PMOS mirror is interdigitated finger by finger. `make layout` writes
-`build/gds/`, and `make pictures` draws `doc/lna1_core.png`,
-`doc/lna2_core.png` and `doc/bias.png` from it. The coils and lines are not
-drawn, because Magic extracts no inductance.
+kit's Python. Each cell has a ptap1 and Metal1 ground frame. Each LNA core is
+one band between two rows of pins: Qa (collector down) and Qb (collector up)
+face the bypass between them, every terminal reaches TopMetal1 or Metal5
+through a via tower and its pin on the nearest edge, and a Metal1 and
+Metal2 ground plane fills the band. `make layout` prints the resistance,
+lead and current rating of every LNA path, and stops if one breaks its bound.
+In the bias, devices sit in rows and every net runs on a named Metal3 track
+in the channel beside its row, joined across channels by Metal4 spines. The
+nine core units form one common-centroid row with a dummy at each end, and
+the core's PMOS mirror is interdigitated finger by finger. `make layout`
+writes `build/gds/`, `make pictures` draws `doc/lna1_core.png`,
+`doc/lna2_core.png` and `doc/bias.png` from it, and `make wiring` reruns the
+LNA rows with the drawn wiring put back at the core pins
+(`runs/wiring.md`). The coils and lines are not drawn, because Magic
+extracts no inductance.
 
 ## 4. Getting started
 
