@@ -105,11 +105,35 @@ every LNA row at tt and ss_hot (`runs/wiring.md`, NF 5.76 dB at ss_hot).
 ## 4. Receiver at typical
 
 `rx_cg` and `rx_p1db` ran at tt with the redrawn cores and the receiver
-benches as they stand at commit 472e94c (read window 3 to 8 ns).
+benches as they stand at commit 5b9c4d1 (read window 3 to 8 ns).
 
 | Figure | Before | After |
 |---|---|---|
-| Conversion gain (dB) | 10.96 | 10.79 |
-| Input P1dB (dBm) | -23.62 | -22.91 |
+| Conversion gain (dB) | 10.96 | 10.67 |
+| Input P1dB (dBm) | -23.62 | -22.84 |
 
 The "before" figures are those of the signed CI run (`signoff_extracted_values.csv`).
+
+## 5. Crossed corners
+
+`lna_sp`, `lna_noise` and `lna_dc` ran at the twelve crossings of *Crossed
+corners* (section 1) through a scratch configuration
+(`build/xnf/crossed.toml`, which includes the wiring run's configuration) on
+the cores of commit 2802b7c, whose Qa emitter column and ground point were
+then enlarged. Every row held there: ripple at most 2.02 dB, S11 at most
+-9.24 dB, mu at least 1.1655, VCE 1.154 to 1.271 V, and NF at most 5.94 dB
+(ss_pfast_hot). The two crossings with the highest NF ran again on the final
+cores, with and without the wiring of `make wiring`.
+
+| Crossing | NF extracted (dB) | With wiring, typical figures (dB) | With wiring, high figures (dB) |
+|---|---|---|---|
+| ss_pfast_hot | 5.966 | 6.125 | 6.336 |
+| mos_ff_hbt_ss_hot | 5.649 | 5.787 | 5.977 |
+
+With the wiring estimate the LNA misses 6 dB at ss_pfast_hot, slow
+transistors with fast passives at 85 C, as the signed cores did (about
+6.05 dB by the earlier estimate). A retune on scratch copies of these decks
+reached 5.92 dB there with the typical figures (`xlb1` 146 pH, `xlbb1`
+28 pH, `xle2` 363 pH, `xtl2` 160 pH, `xlbb2` 733 pH, `xld2` 197 pH), but it
+raises S21 at tt by 0.6 dB, which would cost about as much of the input
+P1dB, so it was not taken.
