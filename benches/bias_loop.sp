@@ -29,10 +29,10 @@ xq2h   gate   base  core_e vss npn13G2 Nx=1
 xrcore core_e vss   vss    rppd w=2u    l=4.8u
 
 * start-up
-xrsu   vdd     start   vss rppd w=0.5u  l=79.4u b=5
-xqsu   vdd     start   start_e vss npn13G2 Nx=1
+xrsu   start   vss     vss rppd w=0.5u  l=79.4u b=5
+xmsu   start_e start   vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrsue  start_e base    vss rppd w=0.5u  l=38.2u
-xqoff  start   base    vss vss npn13G2 Nx=1
+xmoff  start   gate    vdd vdd sg13_hv_pmos w=6.4u l=1u ng=1 as=2.18p ad=2.18p ps=13.48u pd=13.48u
 
 * ctat current
 xmd    ctat_top gate     vdd    vdd sg13_hv_pmos w=3.2u l=1u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u

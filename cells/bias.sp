@@ -27,13 +27,16 @@ xrcore core_e vss   vss    rppd w=2u    l=4.8u                     $ 660 ohm, 58
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* xqsu feeds the base line while the core is off. Once the core runs, xqoff
-* saturates and holds start near 11 mV, so xqsu is off. Both devices sit
-* outside the model's VCE and VBE range by design and are exempt from it.
-xrsu   vdd     start   vss rppd w=0.5u  l=79.4u b=5                $ 247 kohm, 10 uA
-xqsu   vdd     start   start_e vss npn13G2 Nx=1
+* xmsu feeds the base line while the core is off and xrsu holds start low. Once
+* the core runs, its copy xmoff lifts start to within 0.1 V of vdd, so xmsu is
+* off. xmoff then rests in triode, which is harmless for a MOS. An npn clamp
+* pulling start down sat in deep saturation, where the kit's VBIC model drew
+* a base current that grew with every time step of a fine transient and
+* took the core current 6 % low within 10 ns.
+xrsu   start   vss     vss rppd w=0.5u  l=79.4u b=5                $ 247 kohm, 10 uA
+xmsu   start_e start   vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ 80 uA into the base line while start is low
 xrsue  start_e base    vss rppd w=0.5u  l=38.2u                    $ 20 kohm limits the kick
-xqoff  start   base    vss vss npn13G2 Nx=1
+xmoff  start   gate    vdd vdd sg13_hv_pmos w=6.4u l=1u ng=1 as=2.18p ad=2.18p ps=13.48u pd=13.48u  $ 21 uA if active, so xmsu turns off once the core has a third of its current
 
 * ------------------------------------------------------------------------------
 * CTAT current

@@ -524,7 +524,6 @@ def bias(kit):
     core = [dummy] + [q("gate", "base", "core_e")] * 4 + [q("base", "base", "vss")] \
         + [q("gate", "base", "core_e")] * 4 + [dummy]
     start = [r(2, 4.8, "core_e", "vss"),
-             q("start", "base", "vss"), q("vdd", "start", "start_e"),
              q("ctat_top", "ctat_top", "ctat_mid"), q("ctat_mid", "ctat_mid", "vss"),
              q("ctat_g", "ctat_top", "ctat_e")]
     references = [
@@ -544,9 +543,10 @@ def bias(kit):
         p(2.55, "sink_b", "gate"), p(3.2, "ctat_top", "gate"),
         p(5, "ctat_g", "ctat_g"), p(6, "ref1_c", "ctat_g"), p(6, "ref2_c", "ctat_g"),
         p(2.5, "buf_c", "ctat_g"), p(1.25, "sink_b", "ctat_g"),
-        p(8, "load", "load"), p(8, "drive", "load"), p(80, "vbu", "drive", 8)]
+        p(8, "load", "load"), p(8, "drive", "load"), p(80, "vbu", "drive", 8),
+        p(6.4, "start", "gate"), p(1, "start_e", "start")]
     passives = [
-        r(0.5, 79.4, "vdd", "start", 5), r(0.5, 38.2, "start_e", "base"), r(0.5, 47, "ctat_e", "vss", 1),
+        r(0.5, 79.4, "start", "vss", 5), r(0.5, 38.2, "start_e", "base"), r(0.5, 47, "ctat_e", "vss", 1),
         r(0.5, 38.2, "help1_c", "vdd"), r(0.5, 84.1, "vbl1", "vss", 1), r(0.5, 66.4, "vbl1", "ref1_b", 9),
         cap(10, "vbl1", "ref1_b"), cap(54, "ref1_c", "vss"),
         r(0.5, 38.2, "help2_c", "vdd"), r(0.5, 84.1, "vbl2", "vss", 1), r(0.5, 66.4, "vbl2", "ref2_b", 9),
