@@ -45,7 +45,7 @@ xmhd   ctat_g   ctat_g   vdd    vdd sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p 
 * stage 1 reference, helper cut at help1
 xmr1   ref1_c   gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmh1   ref1_c   ctat_g  vdd    vdd sg13_hv_pmos w=6u  l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xcr1   ref1_c   vss            cap_cmim w=54u l=54u
+xcr1   ref1_c   vss            cap_cmim w=27u l=27u
 xrh1   vdd      help1_c vss    rppd w=0.5u  l=38.2u
 xqh1   help1_c  ref1_c  help1  vss npn13G2 Nx=1
 xrl1   vbl1     vss     vss    rppd w=0.5u  l=84.1u b=1
@@ -58,7 +58,7 @@ xre1   ref1_e   vss     vss    rppd w=1u    l=6.75u
 * stage 2 reference, helper cut at help2
 xmr2   ref2_c   gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmh2   ref2_c   ctat_g  vdd    vdd sg13_hv_pmos w=6u  l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xcr2   ref2_c   vss            cap_cmim w=54u l=54u
+xcr2   ref2_c   vss            cap_cmim w=27u l=27u
 xrh2   vdd      help2_c vss    rppd w=0.5u  l=38.2u
 xqh2   help2_c  ref2_c  help2  vss npn13G2 Nx=1
 xrl2   vbl2     vss     vss    rppd w=0.5u  l=84.1u b=1

@@ -61,7 +61,7 @@ xmhd   ctat_g   ctat_g   vdd    vdd sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p 
 * At tt that is 3.98 kohm * 4.94 uA / 57.1 nA = 345 kohm.
 xmr1   ref1_c   gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ 31 uA PTAT
 xmh1   ref1_c   ctat_g  vdd    vdd sg13_hv_pmos w=6u  l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ 17 uA CTAT
-xcr1   ref1_c   vss            cap_cmim w=54u l=54u                $ 4.4 pF, dominant pole, slow enough that a disturbed vbl settles
+xcr1   ref1_c   vss            cap_cmim w=27u l=27u                $ 1.1 pF, dominant pole, vbl back within 8 ns of a load step
 xrh1   vdd      help1_c vss    rppd w=0.5u  l=38.2u                $ 20 kohm, 0.3 V
 xqh1   help1_c  ref1_c  vbl1   vss npn13G2 Nx=1                    $ 15 uA, 10 uA bleed plus Qa's base current
 xrl1   vbl1     vss     vss    rppd w=0.5u  l=84.1u b=1            $ 88 kohm bleed
@@ -77,7 +77,7 @@ xre1   ref1_e   vss     vss    rppd w=1u    l=6.75u                $ 1.83 kohm, 
 * Stage 2's emitter coil drops 0.7 ohm more than stage 1's, so xre2 is larger.
 xmr2   ref2_c   gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmh2   ref2_c   ctat_g  vdd    vdd sg13_hv_pmos w=6u  l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xcr2   ref2_c   vss            cap_cmim w=54u l=54u
+xcr2   ref2_c   vss            cap_cmim w=27u l=27u
 xrh2   vdd      help2_c vss    rppd w=0.5u  l=38.2u
 xqh2   help2_c  ref2_c  vbl2   vss npn13G2 Nx=1
 xrl2   vbl2     vss     vss    rppd w=0.5u  l=84.1u b=1

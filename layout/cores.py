@@ -548,9 +548,9 @@ def bias(kit):
     passives = [
         r(0.5, 79.4, "start", "vss", 5), r(0.5, 38.2, "start_e", "base"), r(0.5, 47, "ctat_e", "vss", 1),
         r(0.5, 38.2, "help1_c", "vdd"), r(0.5, 84.1, "vbl1", "vss", 1), r(0.5, 66.4, "vbl1", "ref1_b", 9),
-        cap(10, "vbl1", "ref1_b"), cap(54, "ref1_c", "vss"),
+        cap(10, "vbl1", "ref1_b"), cap(27, "ref1_c", "vss"),
         r(0.5, 38.2, "help2_c", "vdd"), r(0.5, 84.1, "vbl2", "vss", 1), r(0.5, 66.4, "vbl2", "ref2_b", 9),
-        cap(10, "vbl2", "ref2_b"), cap(54, "ref2_c", "vss"),
+        cap(10, "vbl2", "ref2_b"), cap(27, "ref2_c", "vss"),
         r(0.5, 38.2, "helpf_c", "vdd"), r(0.5, 86.0, "vbuf", "vss", 1), r(1, 41.8, "buf_e", "vss"),
         cap(24, "buf_c", "vss"),
         r(0.5, 79.4, "vdd", "half", 5), r(0.5, 79.4, "half", "vss", 5), r(0.5, 81.0, "vbu", "rep_b", 19),
