@@ -25,19 +25,19 @@ xdown vdd 0 rf lo if_out iref_mix vbuf downconv
 * ------------------------------------------------------------------------------
 * Transient
 * ------------------------------------------------------------------------------
-* 60 and 54.2 GHz repeat every 5 ns (29 IF cycles), so the window 3 to 8 ns
-* holds the IF tone alone once the networks have settled.
+* 60 and 54.2 GHz repeat every 5 ns (29 IF cycles), so a 5 ns window holds the
+* IF tone alone. The gain is read from 8 to 13 ns and checked against 3 to 8 ns.
 .control
 set num_threads=1
-save v(if_out) v(xdown.xmix.gate)
-tran 0.5p 8n 0 0.5p
+save v(if_out) v(xdown.xmix.gate) i(vdd)
+tran 0.5p 13n 0 0.5p
 
 * Gate peak against the thin-oxide rating
-meas tran gate_peak_v max v(xdown.xmix.gate) from=3n to=8n
+meas tran gate_peak_v max v(xdown.xmix.gate) from=3n to=13n
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata if_tran.txt v(if_out)
+wrdata if_tran.txt v(if_out) i(vdd)
 .endc
 .end

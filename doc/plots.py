@@ -98,6 +98,15 @@ def tone(options):
     return text(options, "--column"), freq, start, stop, load
 
 
+def windows(options, count):
+    """Read window of each of count files, from one --start and --stop or one per file."""
+    found = []
+    for name in ("--start", "--stop"):
+        values = options.get(name) or []
+        found.append(numbers(options, name, 1 if len(values) == 1 else count) * (count if len(values) == 1 else 1))
+    return list(zip(*found))
+
+
 class Runs:
     """Bench posts, limits and run folders under one plots folder."""
 
@@ -291,14 +300,14 @@ def plot_lna_nf(runs, corners, path):
 
 def plot_compression(runs, corners, path):
     options, files = runs.post("rx_p1db")
-    column, freq, start, stop, load = tone(options)
+    column, freq, load = text(options, "--column"), numbers(options, "--freq")[0], numbers(options, "--load")[0]
     powers = numbers(options, "--prf-dbm", len(files))
     figure, axes = new_figure()
 
     for corner in corners:
         folder = runs.run("rx_p1db", corner)
         gains = [file_gain_db(folder / name, column, freq, start, stop, load, power)
-                 for name, power in zip(files, powers)]
+                 for name, power, (start, stop) in zip(files, powers, windows(options, len(files)))]
         inputs, outputs, ideal, (p1db_in, p1db_out) = compression(powers, gains)
         colour = COLOURS.get(corner)
         axes.plot(inputs, ideal, color="0.55", linestyle="--", label=f"linear, {corner}")

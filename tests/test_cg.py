@@ -15,10 +15,11 @@ from meas import MeasureError, tone, wrdata
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 IF    = 5.8e9
-TONE  = ["--column", "v(if_out)", "--freq", "5.8e9", "--start", "3e-9", "--stop", "8e-9", "--load", "50"]
+TONE  = ["--column", "v(if_out)", "--freq", "5.8e9", "--start", "8e-9", "--stop", "13e-9", "--earliest", "3e-9",
+         "--bias", "i(vdd)", "--load", "50"]
 
 
-def uneven_time(stop=8e-9, seed=1):
+def uneven_time(stop=13e-9, seed=1):
     steps = np.random.default_rng(seed).uniform(0.05e-12, 0.6e-12, size=int(stop / 0.2e-12))
     time = np.concatenate([[0.0], np.cumsum(steps)])
     return np.append(time[time < stop], stop)
@@ -34,7 +35,8 @@ def two_tone(time, peak, phase=0.7):
 
 def write_transient(path, peak):
     time = uneven_time()
-    wrdata.write(path, "time", time, {"v(if_out)": two_tone(time, peak)})
+    supply = -8.3e-3 + 1e-4 * np.sin(2 * math.pi * 60e9 * time)
+    wrdata.write(path, "time", time, {"v(if_out)": two_tone(time, peak), "i(vdd)": supply})
     return path
 
 
@@ -98,7 +100,7 @@ def test_one_file_prints_the_gain(tmp_path):
     path = write_transient(tmp_path / "cg.txt", 0.137)
     done = command(*TONE, "--prf-dbm", "-30", "--name", "cg_db", str(path))
     assert done.returncode == 0, done.stderr
-    assert list(figures(done.stdout)) == ["cg_db"]
+    assert list(figures(done.stdout)) == ["cg_db", "drift_db", "tau_ns"]
     assert figures(done.stdout)["cg_db"] == pytest.approx(expected_gain(0.137), abs=0.005)
 
 
@@ -108,7 +110,8 @@ def test_several_files_print_each_and_the_least(tmp_path, peaks):
     done = command(*TONE, "--prf-dbm", "-30", "--name", "cg_min_db", *paths)
     assert done.returncode == 0, done.stderr
     result = figures(done.stdout)
-    assert list(result) == ["cg_min_db_1", "cg_min_db_2", "cg_min_db_3", "cg_min_db"]
+    assert list(result)[:4] == ["cg_min_db_1", "cg_min_db_2", "cg_min_db_3", "cg_min_db"]
+    assert list(result)[4:] == ["drift_db_1", "drift_db_2", "drift_db_3", "tau_ns_1", "tau_ns_2", "tau_ns_3"]
     for index, peak in enumerate(peaks, start=1):
         assert result[f"cg_min_db_{index}"] == pytest.approx(expected_gain(peak), abs=0.005)
     assert result["cg_min_db"] == pytest.approx(expected_gain(0.05), abs=0.005)
@@ -139,7 +142,7 @@ def test_bad_input_fails_on_one_line(tmp_path, column, name, message):
 def test_one_bad_file_among_several_prints_nothing(tmp_path):
     good = write_transient(tmp_path / "good.txt", 0.1)
     bad = tmp_path / "bad.txt"
-    bad.write_text(" time v(if_out)\n 0 0.1\n 1e-9 garbled\n")
+    bad.write_text(" time v(if_out) i(vdd)\n 0 0.1 1e-3\n 1e-9 garbled 1e-3\n")
     done = command(*TONE, "--prf-dbm", "-30", "--name", "cg_min_db", str(good), str(bad))
     assert done.returncode != 0
     assert done.stdout == ""

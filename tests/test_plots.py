@@ -40,6 +40,17 @@ def test_post_options_split_options_from_files():
     assert plots.text(options, "--name") == "ip1db_dbm"
 
 
+def test_windows_one_for_all_files_or_one_for_each():
+    options, files = plots.post_options(P1DB_POST)
+    assert plots.windows(options, len(files)) == [(3e-9, 8e-9), (3e-9, 8e-9)]
+    options, files = plots.post_options(P1DB_POST.replace("--start 3e-9 --stop 8e-9",
+                                                          "--start 8e-9 38e-9 --stop 13e-9 43e-9"))
+    assert plots.windows(options, len(files)) == [(8e-9, 13e-9), (38e-9, 43e-9)]
+    options, files = plots.post_options(P1DB_POST.replace("--start 3e-9", "--start 8e-9 38e-9 9e-9"))
+    with pytest.raises(MeasureError, match="3 values where 2"):
+        plots.windows(options, len(files))
+
+
 def test_post_options_stop_at_a_second_command():
     options, files = plots.post_options("python3 -m meas.worst --log $SIGNOFF_DIR/run.log --min a "
                                         "&& python3 -m meas.worst --max b")
@@ -122,9 +133,12 @@ def test_noise_figure_curve_reads_a_3_db_source_at_every_point():
 # Whole script on made-up runs
 # ------------------------------------------------------------------------------
 
-def write_transient(path, gain_db, prf_dbm):
+def write_transient(path, gain_db, prf_dbm, bench):
+    """A steady tone that covers every read window of the bench's post command."""
+    options, _ = plots.Runs(plots.RUNS).post(bench)
+    stop = max(float(value) for value in options["--stop"])
     peak = math.sqrt(2 * 50 * 1e-3 * 10 ** ((gain_db + prf_dbm) / 10))
-    time = np.linspace(0, 8e-9, 8001)
+    time = np.linspace(0, stop, int(round(stop / 1e-12)) + 1)
     values = peak * np.sin(2 * math.pi * 5.8e9 * time) + 0.3 * np.cos(2 * math.pi * 60e9 * time)
     wrdata.write(path, "time", time, {"v(if_out)": values})
 
@@ -148,13 +162,13 @@ def make_runs(folder):
         band_folder = folder / corner / "spec" / "rx_band" / corner
         band_folder.mkdir(parents=True)
         for name in plots.BAND_GHZ:
-            write_transient(band_folder / name, gain, -30)
+            write_transient(band_folder / name, gain, -30, "rx_band")
 
     p1db = folder / "tt" / "spec" / "rx_p1db" / "tt"
     p1db.mkdir(parents=True)
     for index, (power, gain) in enumerate(zip([-40, -30, -26, -23, -20, -17, -14],
                                               [10.0, 10.0, 9.9, 9.6, 8.8, 7.5, 6.0]), start=1):
-        write_transient(p1db / f"if_p{index}.txt", gain, power)
+        write_transient(p1db / f"if_p{index}.txt", gain, power, "rx_p1db")
 
 
 def make_records(folder):

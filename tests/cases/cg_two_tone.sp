@@ -12,12 +12,16 @@ rl   if_out 0   50
 vstep c  0   pulse(0 1 0.1n 13p 29p 0.31n 0.77n)
 rc    c  0   1k
 
+* A steady supply current for the settling check
+vdd   d  0   1
+rd    d  0   1k
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 0.5p 8n 0 1p
-wrdata cg_two_tone.txt v(if_out)
+tran 0.5p 13n 0 1p
+wrdata cg_two_tone.txt v(if_out) i(vdd)
 .endc
 .end
