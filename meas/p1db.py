@@ -4,8 +4,8 @@
 import sys
 
 from meas import MeasureError
-from meas.command import Parser, emit, run, tone_arguments
-from meas.tone import file_gain_db
+from meas.command import Parser, each_file, emit, run, tone_arguments
+from meas.settle import file_settled_gain, settle_figures
 
 
 def compression_point(powers, gains, drop=1.0):
@@ -35,8 +35,8 @@ def compression_point(powers, gains, drop=1.0):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = Parser(prog="meas.p1db", description="Input 1 dB compression point from one transient per input power.")
-    tone_arguments(parser)
+    parser = Parser(prog="meas.p1db", description="Input 1 dB compression point from one settled transient per input power.")
+    tone_arguments(parser, per_file=True)
     parser.add_argument("--prf-dbm", type=float, nargs="+", required=True, metavar="P",
                         help="available RF input power in dBm of each file, in file order")
     parser.add_argument("files", nargs="+", metavar="FILE")
@@ -44,10 +44,15 @@ def main(argv=None):
 
     if len(args.prf_dbm) != len(args.files):
         raise MeasureError(f"{len(args.prf_dbm)} input powers for {len(args.files)} files")
-    gains = [file_gain_db(path, args.column, args.freq, args.start, args.stop, args.load, power)
-             for path, power in zip(args.files, args.prf_dbm)]
+    count = len(args.files)
+    windows = zip(each_file("start", args.start, count), each_file("stop", args.stop, count),
+                  each_file("earliest", args.earliest, count))
+    reads = [file_settled_gain(path, args.column, args.bias, args.freq, start, stop, earliest, args.load, power)
+             for path, power, (start, stop, earliest) in zip(args.files, args.prf_dbm, windows)]
+    gains = [gain for gain, _, _ in reads]
     point = compression_point(args.prf_dbm, gains)
-    emit([(f"gain_{index}", gain) for index, gain in enumerate(gains, start=1)] + [(args.name, point)])
+    emit([(f"gain_{index}", gain) for index, gain in enumerate(gains, start=1)] + [(args.name, point)]
+         + settle_figures(reads))
 
 
 if __name__ == "__main__":

@@ -83,7 +83,7 @@ def test_missing_short_or_garbled_numbers_fail():
 def test_the_receiver_posts_give_what_the_plots_read():
     runs = plots.Runs(plots.RUNS)
     options, files = runs.post("rx_p1db")
-    assert len(plots.numbers(options, "--prf-dbm", len(files))) == 7
+    assert len(plots.numbers(options, "--prf-dbm", len(files))) == 5
     _, files = runs.post("rx_band")
     assert sorted(plots.BAND_GHZ[name] for name in files) == [57.0, 60.0, 62.0]
     assert plots.numbers(runs.post("lna_sp")[0], "--band", 2) == [57e9, 62e9]
@@ -166,8 +166,8 @@ def make_runs(folder):
 
     p1db = folder / "tt" / "spec" / "rx_p1db" / "tt"
     p1db.mkdir(parents=True)
-    for index, (power, gain) in enumerate(zip([-40, -30, -26, -23, -20, -17, -14],
-                                              [10.0, 10.0, 9.9, 9.6, 8.8, 7.5, 6.0]), start=1):
+    for index, (power, gain) in enumerate(zip([-40, -30, -26, -23, -20],
+                                              [10.0, 10.0, 9.9, 9.6, 8.8]), start=1):
         write_transient(p1db / f"if_p{index}.txt", gain, power, "rx_p1db")
 
 
