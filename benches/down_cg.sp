@@ -26,14 +26,14 @@ xdown vdd 0 rf lo if_out iref_mix vbuf downconv
 * Transient
 * ------------------------------------------------------------------------------
 * 60 and 54.2 GHz repeat every 5 ns (29 IF cycles), so a 5 ns window holds the
-* IF tone alone. The gain is read from 8 to 13 ns and checked against 3 to 8 ns.
+* IF tone alone. The gain is read from 13 to 18 ns and checked against 3 to 8 ns.
 .control
 set num_threads=1
 save v(if_out) v(xdown.xmix.gate) i(vdd)
-tran 0.5p 13n 0 0.5p
+tran 0.5p 18n 0 0.5p
 
 * Gate peak against the thin-oxide rating
-meas tran gate_peak_v max v(xdown.xmix.gate) from=3n to=13n
+meas tran gate_peak_v max v(xdown.xmix.gate) from=3n to=18n
 
 set wr_singlescale
 set wr_vecnames

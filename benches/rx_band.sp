@@ -22,17 +22,17 @@ save v(if_out) i(vdd)
 
 alter @vrf[sin] = [ 0 0.02 57e9 ]
 alter @vlo[sin] = [ 0 0.6325 51.2e9 ]
-tran 0.5p 13n 0 0.5p
+tran 0.5p 18n 0 0.5p
 wrdata if_57.txt v(if_out) i(vdd)
 
 alter @vrf[sin] = [ 0 0.02 60e9 ]
 alter @vlo[sin] = [ 0 0.6325 54.2e9 ]
-tran 0.5p 13n 0 0.5p
+tran 0.5p 18n 0 0.5p
 wrdata if_60.txt v(if_out) i(vdd)
 
 alter @vrf[sin] = [ 0 0.02 62e9 ]
 alter @vlo[sin] = [ 0 0.6325 56.2e9 ]
-tran 0.5p 13n 0 0.5p
+tran 0.5p 18n 0 0.5p
 wrdata if_62.txt v(if_out) i(vdd)
 .endc
 .end

@@ -17,12 +17,12 @@ xrx   vdd 0 rf_in lo_in if_out rx
 * Transient
 * ------------------------------------------------------------------------------
 * 60 and 54.2 GHz repeat every 5 ns (29 IF cycles), so a 5 ns window holds the
-* IF tone alone. The gain is read from 8 to 13 ns and checked against 3 to 8 ns,
+* IF tone alone. The gain is read from 13 to 18 ns and checked against 3 to 8 ns,
 * with the supply current giving the run's slowest time constant.
 .control
 set num_threads=1
 save v(if_out) i(vdd)
-tran 0.5p 13n 0 0.5p
+tran 0.5p 18n 0 0.5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
