@@ -33,4 +33,5 @@ The files are listed below with the command that made them.
 | `nf_estimate.md` | `make nf-estimate`, and scratch copies of `down_cg` and `ifbuf_noise` for its checks | single-sideband receiver NF estimate from measured blocks at tt and ss_hot, image band counted, and its checks |
 | `model_records.md` | `make model-records`, and `signoff sim signoff/bagnar.toml model_p1db --corner tt` | the model's input P1dB against the transistors', P1dB at five corners, IF response over the LO band, gain against RF frequency and two-tone IM3, each through the model |
 | `model_fault.md` | `make model-fault` and `signoff sim signoff/bagnar.toml model --corner tt` | the model's and the transistors' conversion gain with and without the IF shunt slip |
+| `settling.md` | scratch copies of the `rx_cg` run deck, and `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0 -j 1` | the bias drift with the LO on traced to the start-up clamp, the fix, the reference-loop change, the settled read and the receiver figures before and after |
 | `meas_checks.md` | `python3 -m pytest tests/test_nf.py tests/test_passives.py` decks | NF measurement and coil Q checks |
