@@ -6,9 +6,9 @@ The receiver's bias drifted for about 30 ns after the start of every fine
 transient, with the LO on or off. The drift came from the start-up clamp
 xqoff of the bias core, not from the LO. Once the core ran, xqoff held the
 node `start` at 11 mV with its base on the core's base line `base`, so it sat
-in deep saturation (VBE 0.786 V, VBC 0.777 V, forced beta 43). In the kit's
-VBIC model a transistor that saturated does not start a transient where the
-operating point left it. At the first time step its base current jumped from
+in deep saturation (VBE 0.786 V, VBC 0.777 V, forced beta 43). In ngspice's
+VBIC model this saturated device does not start the transient from its
+operating point. At the first time step its base current jumped from
 0.24 uA to 19.6 uA and then settled near 5 uA, and part of that error stayed
 with every further step, so it acted as a load on `base` that grew with the
 number of steps per nanosecond. The core current fell 6 % within 10 ns
@@ -23,12 +23,12 @@ the mixer gate through the replica on `iref_mix`.
 | Path | xqoff's saturated base current in the simulator, with no LO needed |
 | Fast part | the core current, about 3 ns |
 | Slow part | the LNA reference helper loops (xcr1, xcr2, 4.4 pF), about 15 to 20 ns, and the IF buffer's reference |
-| LO | moved the mixer gate by about 1 mV (5 ns, through the 5 kohm replica feed) and vbu by under 1 mV |
+| LO | moves the mixer gate by 2.6 mV (5 ns, through the 5 kohm replica feed) and vbu by under 1 mV |
 
 Because the error grew with the number of time steps, the idle DC power row
 (`rx_dc`, 1 ns steps) never saw it, and the conversion gain read in the 3 to
-8 ns window sat nearer the true operating point than the "settled" 10.56 dB
-of the signed design's fine transients.
+8 ns window sat nearer the true operating point than the 10.56 dB that the
+drift tended to.
 
 ## 2. Runs
 
@@ -37,10 +37,10 @@ Every run below is a scratch copy of the run deck that
 with its sources and control section changed (LO and RF amplitude, stop time,
 step cap, saved vectors) and run as `ngspice -b NAME.sp` in
 `build/settle/`. The LNA cores and the bias are therefore extracted
-(capacitance only) and the mixer and IF buffer are schematic. Runs marked "PMOS start-up" use that
-extracted bias with xrsu, xqsu and xqoff edited in the netlist as in section
-3, and runs marked "1.1 pF" also have xcr1 and xcr2 cut as in section 4. The
-supply current and the bias nodes are means over 5 ns windows, which hold
+(capacitance only) and the mixer and IF buffer are schematic. The runs of
+sections 3 and 4 use that extracted bias with xrsu, xqsu and xqoff edited in
+the netlist as in section 3, and the `xcr_` runs also have xcr1 and xcr2 cut
+as in section 4. The supply current and the bias nodes are means over 5 ns windows, which hold
 whole periods of every tone. The stop time is 30 ns and the step cap 0.5 ps
 unless the table says otherwise.
 
@@ -199,7 +199,7 @@ The compression sweep at tt reads as follows.
 The input P1dB of -23.61 dBm meets the specification's -24 dBm with 0.39 dB
 to spare and misses the design aim of -23 dBm by 0.61 dB. The settled read
 moved it by 0.01 dB, so the aim was missed before as well. Stage 1's upper
-device (Qb1) compresses first (`runs/lna_third_cut.md`); this branch did not
+device (Qb1) compresses first (`runs/lna_third_cut.md`). This branch did not
 repeat that probe.
 
 The wall times below were taken with `/usr/bin/time` while the other
