@@ -34,10 +34,9 @@ def window_mean(time, values, start, stop):
 
 
 def window_starts(earliest, last, length):
-    """Starts of the sliding windows from earliest to last, STEPS to a length."""
-    hop = length / STEPS
-    count = int(math.floor((last - earliest) / hop + 1e-6)) + 1
-    return earliest + hop * np.arange(count)
+    """Evenly spaced starts from earliest to last exactly, at least STEPS to a length."""
+    count = int(math.ceil((last - earliest) / (length / STEPS) - 1e-6)) + 1
+    return np.linspace(earliest, last, max(count, 2))
 
 
 # ------------------------------------------------------------------------------

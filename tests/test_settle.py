@@ -83,6 +83,12 @@ def test_still_series_gives_no_time_constant():
     assert settle.slowest(starts, [("node", values, 1e-4)]) == (0.0, None)
 
 
+def test_window_starts_end_on_the_read_window():
+    starts = settle.window_starts(3e-9, 8.1e-9, 5e-9)
+    assert starts[0] == 3e-9 and starts[-1] == 8.1e-9
+    assert np.max(np.diff(starts)) <= 0.25e-9
+
+
 def test_window_mean_is_exact_for_a_ramp():
     time = times(10e-9)
     assert settle.window_mean(time, 2 * time / 1e-9, 3e-9, 8e-9) == pytest.approx(11.0, rel=1e-9)
