@@ -29,10 +29,10 @@ xq2h   gate   base  core_e vss npn13G2 Nx=1
 xrcore core_e vss   vss    rppd w=2u    l=4.8u
 
 * start-up
-xrsu   vdd     start   vss rppd w=0.5u  l=79.4u b=5
-xqsu   vdd     start   start_e vss npn13G2 Nx=1
+xrsu   start   vss     vss rppd w=0.5u  l=79.4u b=5
+xmsu   start_e start   vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrsue  start_e base    vss rppd w=0.5u  l=38.2u
-xqoff  start   base    vss vss npn13G2 Nx=1
+xmoff  start   gate    vdd vdd sg13_hv_pmos w=6.4u l=1u ng=1 as=2.18p ad=2.18p ps=13.48u pd=13.48u
 
 * ctat current
 xmd    ctat_top gate     vdd    vdd sg13_hv_pmos w=3.2u l=1u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u
@@ -45,7 +45,7 @@ xmhd   ctat_g   ctat_g   vdd    vdd sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p 
 * stage 1 reference, helper cut at help1
 xmr1   ref1_c   gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmh1   ref1_c   ctat_g  vdd    vdd sg13_hv_pmos w=6u  l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xcr1   ref1_c   vss            cap_cmim w=54u l=54u
+xcr1   ref1_c   vss            cap_cmim w=27u l=27u
 xrh1   vdd      help1_c vss    rppd w=0.5u  l=38.2u
 xqh1   help1_c  ref1_c  help1  vss npn13G2 Nx=1
 xrl1   vbl1     vss     vss    rppd w=0.5u  l=84.1u b=1
@@ -58,7 +58,7 @@ xre1   ref1_e   vss     vss    rppd w=1u    l=6.75u
 * stage 2 reference, helper cut at help2
 xmr2   ref2_c   gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmh2   ref2_c   ctat_g  vdd    vdd sg13_hv_pmos w=6u  l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xcr2   ref2_c   vss            cap_cmim w=54u l=54u
+xcr2   ref2_c   vss            cap_cmim w=27u l=27u
 xrh2   vdd      help2_c vss    rppd w=0.5u  l=38.2u
 xqh2   help2_c  ref2_c  help2  vss npn13G2 Nx=1
 xrl2   vbl2     vss     vss    rppd w=0.5u  l=84.1u b=1

@@ -27,13 +27,16 @@ xrcore core_e vss   vss    rppd w=2u    l=4.8u                     $ 660 ohm, 58
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* xqsu feeds the base line while the core is off. Once the core runs, xqoff
-* saturates and holds start near 11 mV, so xqsu is off. Both devices sit
-* outside the model's VCE and VBE range by design and are exempt from it.
-xrsu   vdd     start   vss rppd w=0.5u  l=79.4u b=5                $ 247 kohm, 10 uA
-xqsu   vdd     start   start_e vss npn13G2 Nx=1
+* xmsu feeds the base line while the core is off and xrsu holds start low. Once
+* the core runs, its copy xmoff lifts start to within 0.1 V of vdd, so xmsu is
+* off. xmoff then rests in triode, which is harmless for a MOS. An npn clamp
+* pulling start down sat in deep saturation, where the kit's VBIC model drew
+* a base current that grew with every time step of a fine transient and
+* took the core current 6 % low within 10 ns.
+xrsu   start   vss     vss rppd w=0.5u  l=79.4u b=5                $ 247 kohm, 10 uA
+xmsu   start_e start   vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ 80 uA into the base line while start is low
 xrsue  start_e base    vss rppd w=0.5u  l=38.2u                    $ 20 kohm limits the kick
-xqoff  start   base    vss vss npn13G2 Nx=1
+xmoff  start   gate    vdd vdd sg13_hv_pmos w=6.4u l=1u ng=1 as=2.18p ad=2.18p ps=13.48u pd=13.48u  $ 21 uA if active, so xmsu turns off once the core has a third of its current
 
 * ------------------------------------------------------------------------------
 * CTAT current
@@ -58,7 +61,7 @@ xmhd   ctat_g   ctat_g   vdd    vdd sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p 
 * At tt that is 3.98 kohm * 4.94 uA / 57.1 nA = 345 kohm.
 xmr1   ref1_c   gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ 31 uA PTAT
 xmh1   ref1_c   ctat_g  vdd    vdd sg13_hv_pmos w=6u  l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ 17 uA CTAT
-xcr1   ref1_c   vss            cap_cmim w=54u l=54u                $ 4.4 pF, dominant pole, slow enough that a disturbed vbl settles
+xcr1   ref1_c   vss            cap_cmim w=27u l=27u                $ 1.1 pF, dominant pole, vbl back within 8 ns of a load step
 xrh1   vdd      help1_c vss    rppd w=0.5u  l=38.2u                $ 20 kohm, 0.3 V
 xqh1   help1_c  ref1_c  vbl1   vss npn13G2 Nx=1                    $ 15 uA, 10 uA bleed plus Qa's base current
 xrl1   vbl1     vss     vss    rppd w=0.5u  l=84.1u b=1            $ 88 kohm bleed
@@ -74,7 +77,7 @@ xre1   ref1_e   vss     vss    rppd w=1u    l=6.75u                $ 1.83 kohm, 
 * Stage 2's emitter coil drops 0.7 ohm more than stage 1's, so xre2 is larger.
 xmr2   ref2_c   gate    vdd    vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmh2   ref2_c   ctat_g  vdd    vdd sg13_hv_pmos w=6u  l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xcr2   ref2_c   vss            cap_cmim w=54u l=54u
+xcr2   ref2_c   vss            cap_cmim w=27u l=27u
 xrh2   vdd      help2_c vss    rppd w=0.5u  l=38.2u
 xqh2   help2_c  ref2_c  vbl2   vss npn13G2 Nx=1
 xrl2   vbl2     vss     vss    rppd w=0.5u  l=84.1u b=1
