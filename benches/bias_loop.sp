@@ -1,3 +1,4 @@
+* ==============================================================================
 * bias_loop.sp: loop gain of every bias feedback loop
 * ==============================================================================
 * The top level repeats cells/rx.sp with bias_loopcut in place of bias, so each

@@ -1,3 +1,4 @@
+* ==============================================================================
 * bias_start.sp: LNA bias after supply ramps from zero
 * ==============================================================================
 .include ../cells/rx.sp

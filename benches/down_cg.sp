@@ -1,4 +1,6 @@
-* down_cg: downconv conversion gain at 60 GHz, RF -20 dBm
+* ==============================================================================
+* down_cg.sp: downconverter conversion gain at 60 GHz
+* ==============================================================================
 .include ../cells/rx.sp
 
 * ------------------------------------------------------------------------------

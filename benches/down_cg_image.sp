@@ -1,4 +1,6 @@
-* down_cg_image: downconv conversion gain from the image band at 48.4 GHz, RF -20 dBm
+* ==============================================================================
+* down_cg_image.sp: downconverter conversion gain from the 48.4 GHz image
+* ==============================================================================
 .include ../cells/rx.sp
 
 * ------------------------------------------------------------------------------

@@ -1,4 +1,6 @@
-* down_if: downconverter IF response from 4.7 to 6.9 GHz, one multi-tone transient
+* ==============================================================================
+* down_if.sp: downconverter IF response, 4.7 to 6.9 GHz
+* ==============================================================================
 .include ../cells/rx.sp
 
 * ------------------------------------------------------------------------------

@@ -1,4 +1,6 @@
-* down_levels: downconverter compression at 60 GHz, RF -20, -10 and -4 dBm
+* ==============================================================================
+* down_levels.sp: downconverter compression at 60 GHz
+* ==============================================================================
 .include ../cells/rx.sp
 
 * ------------------------------------------------------------------------------

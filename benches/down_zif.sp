@@ -1,4 +1,6 @@
-* down_zif: mixer IF source impedance at the buffer input, LO 0 dBm
+* ==============================================================================
+* down_zif.sp: mixer IF source impedance at the buffer input
+* ==============================================================================
 .include ../cells/rx.sp
 
 * ------------------------------------------------------------------------------

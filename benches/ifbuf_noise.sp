@@ -1,4 +1,6 @@
-* ifbuf_noise: IF buffer noise parameters and input impedance at 5.8 GHz
+* ==============================================================================
+* ifbuf_noise.sp: IF buffer noise parameters at 5.8 GHz
+* ==============================================================================
 .include ../cells/rx.sp
 
 * ------------------------------------------------------------------------------

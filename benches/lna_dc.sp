@@ -1,4 +1,6 @@
-* lna_dc: stacked LNA operating point from a transient
+* ==============================================================================
+* lna_dc.sp: stacked LNA operating point from a transient
+* ==============================================================================
 .include ../cells/rx.sp
 
 vdd   vdd 0 {vdd}

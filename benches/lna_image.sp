@@ -1,4 +1,6 @@
-* lna_image: LNA gain and noise figure at the image and signal frequencies
+* ==============================================================================
+* lna_image.sp: LNA gain and noise at image and signal
+* ==============================================================================
 .include ../cells/rx.sp
 
 * ------------------------------------------------------------------------------

@@ -1,4 +1,6 @@
-* lna_kick: current kicks into every inner LNA node, transient
+* ==============================================================================
+* lna_kick.sp: current kicks into every inner LNA node
+* ==============================================================================
 .include ../cells/rx.sp
 
 * ------------------------------------------------------------------------------

@@ -1,4 +1,6 @@
-* lna_noise: LNA noise figure at 60 GHz from .noise
+* ==============================================================================
+* lna_noise.sp: LNA noise figure at 60 GHz
+* ==============================================================================
 .include ../cells/rx.sp
 
 * ------------------------------------------------------------------------------

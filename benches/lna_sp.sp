@@ -1,4 +1,6 @@
-* lna_sp: LNA S-parameters with its bias, 1 to 120 GHz
+* ==============================================================================
+* lna_sp.sp: LNA S-parameters with its bias, 1 to 120 GHz
+* ==============================================================================
 .include ../cells/rx.sp
 
 * ------------------------------------------------------------------------------

@@ -1,4 +1,6 @@
-* lna_tone: LNA one-tone compression at 60 GHz into the downconverter
+* ==============================================================================
+* lna_tone.sp: LNA one-tone compression at 60 GHz
+* ==============================================================================
 .include ../cells/rx.sp
 
 * ------------------------------------------------------------------------------

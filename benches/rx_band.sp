@@ -1,4 +1,6 @@
-* rx_band: receiver conversion gain at 57, 60 and 62 GHz
+* ==============================================================================
+* rx_band.sp: receiver conversion gain at 57, 60 and 62 GHz
+* ==============================================================================
 .include ../cells/rx.sp
 
 vdd   vdd 0 {vdd}

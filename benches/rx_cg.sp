@@ -1,4 +1,6 @@
-* rx_cg: receiver conversion gain at 60 GHz, RF -30 dBm
+* ==============================================================================
+* rx_cg.sp: receiver conversion gain at 60 GHz
+* ==============================================================================
 .include ../cells/rx.sp
 
 * ------------------------------------------------------------------------------

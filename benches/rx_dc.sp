@@ -1,4 +1,6 @@
-* rx_dc: receiver DC power, idle, from a transient
+* ==============================================================================
+* rx_dc.sp: receiver idle DC power
+* ==============================================================================
 .include ../cells/rx.sp
 
 vdd   vdd 0 {vdd}

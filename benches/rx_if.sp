@@ -1,4 +1,6 @@
-* rx_if: receiver IF response from 4.7 to 6.9 GHz, one multi-tone transient
+* ==============================================================================
+* rx_if.sp: receiver IF response, 4.7 to 6.9 GHz
+* ==============================================================================
 .include ../cells/rx.sp
 
 * ------------------------------------------------------------------------------

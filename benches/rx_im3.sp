@@ -1,4 +1,6 @@
-* rx_im3: receiver two-tone intermodulation at 60 GHz
+* ==============================================================================
+* rx_im3.sp: receiver two-tone intermodulation at 60 GHz
+* ==============================================================================
 .include ../cells/rx.sp
 
 * ------------------------------------------------------------------------------

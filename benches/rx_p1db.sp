@@ -1,4 +1,6 @@
-* rx_p1db: receiver input 1 dB compression at 60 GHz
+* ==============================================================================
+* rx_p1db.sp: receiver input 1 dB compression at 60 GHz
+* ==============================================================================
 .include ../cells/rx.sp
 
 vdd   vdd 0 {vdd}
