@@ -29,9 +29,6 @@ rif   if_out 0 50
 * Bias and device under test
 * ------------------------------------------------------------------------------
 xbias vdd 0 vbl1 vbl2 vbu vbuf iref_mix bias
-xlna  vdd 0 lna_in lna_out vbl1 vbl2 vbu lna
-rlnai lna_in  0 50
-rlnao lna_out 0 50
 xdown vdd 0 rf lo if_out iref_mix vbuf downconv
 
 .control

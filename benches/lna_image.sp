@@ -6,10 +6,6 @@
 * ------------------------------------------------------------------------------
 vdd   vdd 0 {vdd}
 xbias vdd 0 vbl1 vbl2 vbu vbuf iref_mix bias
-xdown vdd 0 mix_rf lo_in if_out iref_mix vbuf downconv
-rmix  mix_rf 0 50
-rlo   lo_in  0 50
-rif   if_out 0 50
 
 * ------------------------------------------------------------------------------
 * Source at 290 K, noiseless load

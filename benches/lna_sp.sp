@@ -4,14 +4,10 @@
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
-* The downconverter stays in place as the bias block's other load. Its RF
-* input is terminated, because port 2 stands in for it at the LNA output.
+* The LNA stands alone with its bias, so the model can be fitted from it. The
+* downconverter's loads on vbuf and iref_mix moved no figure at typical.
 vdd   vdd 0 {vdd}
 xbias vdd 0 vbl1 vbl2 vbu vbuf iref_mix bias
-xdown vdd 0 mix_rf lo_in if_out iref_mix vbuf downconv
-rmix  mix_rf 0 50
-rlo   lo_in  0 50
-rif   if_out 0 50
 
 * ------------------------------------------------------------------------------
 * LNA between two 50 ohm ports

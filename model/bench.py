@@ -25,30 +25,45 @@ OSDI   = ("lna", "mixer", "ifbuf")
 JOBS   = 2
 
 # ------------------------------------------------------------------------------
-# Stimuli of the block benches
+# Stimuli and windows
 # ------------------------------------------------------------------------------
-# These must equal the decks' own sources (tests/test_model.py).
+# These must equal the decks' own sources, windows and lengths, and the
+# receiver benches' post commands (tests/test_model.py). WINDOW is where
+# rx_cg and rx_p1db read the IF, and the least level of each block bench is
+# read in the same window, so the fit sees the state that the receiver shows.
 
 F_RF        = 60e9
 F_LO        = 54.2e9
 F_IF        = F_RF - F_LO
 WINDOW      = (3e-9, 8e-9)
+RX_STOP     = 8e-9
 IF_WINDOW   = (3e-9, 13e-9)
 IF_TONES    = tuple(round(4.7e9 + 0.2e9 * index, -6) for index in range(12))
 IF_TONE_EMF = 0.02
 RX_TONE_EMF = 0.002
-LNA_EMF     = (0.011247, 0.050237, 0.10024)
-DOWN_EMF    = (0.063246, 0.2, 0.39905)
 RX_EMF      = 0.02
+RX_LO_EMF   = 0.6325
 P1DB_DBM    = (-40, -30, -26, -23, -20, -17, -14)
 LOAD        = 50.0
-LNA_BAND    = (48e9, 72e9)
 LO_EMF      = 0.63246
+
+# The LNA's levels are read in the middle of WINDOW, where its slow drift
+# averages out over the receiver's window.
+LNA_EMF     = (0.011247, 0.050237, 0.10024)
+LNA_WINDOW  = (sum(WINDOW) / 2 - 0.5e-9, sum(WINDOW) / 2 + 0.5e-9)
+DOWN_EMF    = (0.063246, 0.2, 0.39905)
+
+LNA_BAND    = (48e9, 72e9)
+PORT_BAND   = (57e9, 62e9)
 
 # Ports the fit leaves fixed. The mixer's IF source and the buffer's input
 # enter the gain only as a divider, which the fitted gains absorb, and the
 # buffer's output drives the same 50 ohm load in every deck.
 FIXED_PORTS = {"mix_rlo": 50.0, "mix_rif": 50.0, "buf_rin": 1e3, "buf_rout": 50.0}
+
+# Benches the fit reads, each holding one signal block with its bias, the
+# longest first so that the two at a time finish together
+FIT_BENCHES = ("down_levels", "lna_tone", "down_if", "lna_sp", "lna_noise")
 
 
 def available_dbm(emf):
@@ -87,8 +102,12 @@ class Runner:
             lines = (ROOT / "cells" / name).read_text().splitlines()
             parts += [line for line in lines if not line.lower().startswith(".include")]
         (self.folder / "levels.sp").write_text("\n".join(parts) + "\n")
-        model = [f".include {self.header}", ".include params.sp", f".include {ROOT / 'model' / 'rx.sp'}"]
-        (self.folder / "model_levels.sp").write_text("\n".join(model) + "\n")
+
+    def _model_levels(self, params):
+        path = self.folder / f"model_levels_{params}.sp"
+        model = [f".include {self.header}", f".include {params}.sp", f".include {ROOT / 'model' / 'rx.sp'}"]
+        path.write_text("\n".join(model) + "\n")
+        return path
 
     def deck(self, bench, name, levels, change=None):
         """A project bench deck with its include pointed at levels."""
@@ -104,9 +123,10 @@ class Runner:
         shutil.copy(self.folder / ".spiceinit", path / ".spiceinit")
         return path
 
-    def simulate(self, bench, model=False, change=None, name=None):
+    def simulate(self, bench, model=False, change=None, name=None, params="params"):
+        """One bench on the transistors, or on the model with params.sp."""
         name = name or (f"model_{bench}" if model else bench)
-        levels = self.folder / ("model_levels.sp" if model else "levels.sp")
+        levels = self._model_levels(params) if model else self.folder / "levels.sp"
         path = self.deck(bench, name, levels, change)
         env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(path))
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=path, env=env, capture_output=True, text=True)
@@ -123,6 +143,11 @@ class Runner:
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
             paths = list(pool.map(lambda bench: self.simulate(bench, model), benches))
         return dict(zip(benches, paths))
+
+    def simulate_runs(self, runs):
+        """Runs given as keyword dictionaries for simulate, two at a time."""
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            return list(pool.map(lambda run: self.simulate(**run), runs))
 
 
 # ------------------------------------------------------------------------------
@@ -145,8 +170,10 @@ def lna_small_signal(path):
     if abs(freq[at] - F_RF) > 1e6:
         raise MeasureError(f"{path}: no point at {F_RF:g} Hz")
     band = (freq >= LNA_BAND[0]) & (freq <= LNA_BAND[1])
+    port = (freq >= PORT_BAND[0]) & (freq <= PORT_BAND[1])
     return {"freq": freq[band], "s21_db": 20 * np.log10(np.abs(s21[band])),
-            "z11": fit.impedance(s11[at]), "z22": fit.impedance(s22[at]), "s21": abs(s21[at])}
+            "z11": fit.impedance(s11[at]), "z22": fit.impedance(s22[at]), "s21": abs(s21[at]),
+            "port_freq": freq[port], "z22_band": fit.impedance(s22[port])}
 
 
 def lna_noise(path):
@@ -156,9 +183,9 @@ def lna_noise(path):
 
 
 def lna_tones(path):
-    """LNA voltage gain 2 V2 / EMF into the downconverter at each level."""
-    return np.array([abs(tone(transient(path / f"lna_tone_{index}.txt"), "v(xrx.lna_out)", F_RF)) * 2 / emf
-                     for index, emf in enumerate(LNA_EMF, start=1)])
+    """LNA output amplitude across its 50 ohm load at each level."""
+    return np.array([abs(tone(transient(path / f"lna_tone_{index}.txt"), "v(rf_out)", F_RF, LNA_WINDOW))
+                     for index in range(1, len(LNA_EMF) + 1)])
 
 
 def down_levels(path):
@@ -166,11 +193,14 @@ def down_levels(path):
     for index, emf in enumerate(DOWN_EMF, start=1):
         table = transient(path / f"down_level_{index}.txt")
         port = tone(table, "v(rf)", F_RF)
+        source = tone(table, "v(rf_src)", F_RF)
+        if abs(abs(source) / emf - 1) > 0.01:
+            raise MeasureError(f"{table.path}: RF source reads {abs(source):.4g} V, expected {emf:g} V")
         rows.append({"emf": emf,
                      "out": abs(tone(table, "v(if_out)", F_IF)),
                      "base": abs(tone(table, "v(xdown.buf_in)", F_IF)),
                      "rf": abs(port),
-                     "zin": fit.source_impedance(-1j * emf, port)})
+                     "zin": fit.source_impedance(source, port)})
     return rows
 
 
@@ -195,34 +225,41 @@ def rx_p1db(path):
 # Fit
 # ------------------------------------------------------------------------------
 
-def parameters(small, nf_db, lna_gains, levels, if_db):
+def parameters(small, nf_db, lna_out, levels, if_db):
     """Module parameters from the block measurements, in the modules' units."""
     params = dict(FIXED_PORTS)
 
-    # mixer RF port, the real part of its pumped input impedance
-    rrf = levels[0]["zin"].real
-    if rrf <= 0:
-        raise MeasureError(f"mixer RF input resistance not positive ({rrf:.1f} ohm)")
-
     # LNA ports, band and noise
-    rin, rout = small["z11"].real, small["z22"].real
-    if rin <= 0 or rout <= 0:
-        raise MeasureError(f"LNA port resistance not positive ({rin:.1f}, {rout:.1f} ohm)")
-    band, _ = fit.fit_lna_band(small["freq"], small["s21_db"])
+    # The output is rout with cout and lout across it, exact at F_RF, and the
+    # band's resonators are fitted to S21 less that tank's own shape.
+    rin = small["z11"].real
+    if rin <= 0:
+        raise MeasureError(f"LNA input resistance not positive ({rin:.1f} ohm)")
+    output = fit.shunt_port(F_RF, small["z22"], small["port_freq"], small["z22_band"])
+    tank = np.abs(fit.tank_divider(small["freq"], **output))
+    band, _ = fit.fit_lna_band(small["freq"], small["s21_db"] - 20 * np.log10(tank))
     shape = abs(fit.lna_response(F_RF, **band))
 
-    # LNA gain and limit into the downconverter, from the one-tone levels
-    # The least level's gain sets the model's, so the mismatch between the LNA
-    # and the mixer is in the measured gain rather than in the ports' model.
+    # LNA gain and limit from its one-tone levels into 50 ohm
+    # The limiter acts on the Norton current times rout, so each level's
+    # output is referred there through the tank and the load.
+    divider = abs(fit.tank_divider(F_RF, **output))
     port_per_emf = rin / (fit.Z0 + rin)
-    open_per_load = (rout + rrf) / rrf
-    swing = np.array(LNA_EMF) * lna_gains[0] / 2 * open_per_load
-    limit, _ = fit.fit_compression(swing, 20 * np.log10(lna_gains / lna_gains[0]))
+    lna_out = np.asarray(lna_out, dtype=float)
+    swing = np.array(LNA_EMF) * lna_out[0] / LNA_EMF[0] / divider
+    gains = lna_out / np.array(LNA_EMF)
+    limit, _ = fit.fit_compression(swing, 20 * np.log10(gains / gains[0]))
     small_gain = fit.describing_gain(swing[0], limit["vsat"], limit["sharpness"])[0]
-    gain = lna_gains[0] / 2 * open_per_load / port_per_emf / shape / small_gain
-    params.update(lna_rin=rin, lna_rout=rout, lna_gain=gain, lna_f1=band["f1"], lna_q1=band["q1"],
-                  lna_f2=band["f2"], lna_q2=band["q2"], lna_vsat=limit["vsat"],
-                  lna_sharp=limit["sharpness"], lna_nf=10 ** (nf_db / 10))
+    gain = lna_out[0] / divider / (LNA_EMF[0] * port_per_emf * shape * small_gain)
+    params.update(lna_rin=rin, lna_rout=output["r"], lna_cout=output["c"], lna_lout=output["l"], lna_gain=gain,
+                  lna_f1=band["f1"], lna_q1=band["q1"], lna_f2=band["f2"], lna_q2=band["q2"],
+                  lna_vsat=limit["vsat"], lna_sharp=limit["sharpness"], lna_nf=10 ** (nf_db / 10))
+
+    # mixer RF port, its pumped input impedance at the least level
+    zin = levels[0]["zin"]
+    if zin.real <= 0:
+        raise MeasureError(f"mixer RF input resistance not positive ({zin.real:.1f} ohm)")
+    port = fit.shunt_port(F_RF, zin)
 
     # mixer limit on the RF swing the transistors saw
     rf = np.array([row["rf"] for row in levels])
@@ -234,56 +271,98 @@ def parameters(small, nf_db, lna_gains, levels, if_db):
     at_if = abs(fit.low_pass(F_IF, **response))
 
     # Buffer limit on its base swing, then the gains that give the least
-    # level. kc is taken per volt at the mixer's port, as the LNA's gain is
-    # taken into that port, because the real rrf alone would put the port
-    # 0.2 dB off the transistors' at typical. The model's filtered buffer
-    # input equals the transistors' base node, so the mixer and buffer gains
-    # are each fixed.
+    # level. kc is per volt at the mixer's port, and the model's filtered
+    # buffer input equals the transistors' base node, so the mixer and
+    # buffer gains are each fixed.
     outs = np.array([row["out"] for row in levels])
     buffer_limit, _ = fit.fit_compression(base, 20 * np.log10(outs / base / (outs[0] / base[0])))
     model_lo = LO_EMF * params["mix_rlo"] / (fit.Z0 + params["mix_rlo"])
-    divider = params["buf_rin"] / (params["mix_rif"] + params["buf_rin"])
+    if_divider = params["buf_rin"] / (params["mix_rif"] + params["buf_rin"])
     mixer_gain = fit.describing_gain(rf[0], mixer_limit["vsat"], mixer_limit["sharpness"])[0]
-    kc = base[0] / (at_if * divider * rf[0] * mixer_gain * model_lo / 2)
+    kc = base[0] / (at_if * if_divider * rf[0] * mixer_gain * model_lo / 2)
     buffer_gain = fit.describing_gain(base[0], buffer_limit["vsat"], buffer_limit["sharpness"])[0]
     load = LOAD / (params["buf_rout"] + LOAD)
-    params.update(mix_rrf=rrf, mix_kc=kc, mix_vsat=mixer_limit["vsat"], mix_sharp=mixer_limit["sharpness"],
+    params.update(mix_rrf=port["r"], mix_crf=port["c"], mix_lrf=port["l"], mix_kc=kc,
+                  mix_vsat=mixer_limit["vsat"], mix_sharp=mixer_limit["sharpness"],
                   buf_gain=outs[0] / (base[0] * buffer_gain * load), buf_f0=response["f0"], buf_q=response["q"],
                   buf_vsat=buffer_limit["vsat"], buf_sharp=buffer_limit["sharpness"])
     return params
 
 
-def write_params(folder, params):
-    lines = [f".param {name:<10s} = {value:.8g}" for name, value in sorted(params.items())]
-    (Path(folder) / "params.sp").write_text("\n".join(lines) + "\n")
+def ports_at_z0(params):
+    """The same blocks with the LNA's output and the mixer's input at Z0.
+
+    Each block keeps its gain from and into Z0 at F_RF, so this model's
+    receiver is the cascade of the block gains and differs from the fitted
+    model's only by how the two ports meet.
+    """
+    changed = dict(params)
+    lna = fit.tank_divider(F_RF, params["lna_rout"], params["lna_cout"], params["lna_lout"])
+    matched = fit.tank_divider(F_RF, fit.Z0, 0.0, 0.0)
+    scale = abs(lna / matched)
+    changed.update(lna_rout=fit.Z0, lna_cout=0.0, lna_lout=0.0, lna_gain=params["lna_gain"] * scale,
+                   lna_vsat=params["lna_vsat"] * scale)
+    zin = fit.port_impedance(F_RF, params["mix_rrf"], params["mix_crf"], params["mix_lrf"])
+    scale = abs(zin / (zin + fit.Z0)) / 0.5
+    changed.update(mix_rrf=fit.Z0, mix_crf=0.0, mix_lrf=0.0, mix_kc=params["mix_kc"] * scale,
+                   mix_vsat=params["mix_vsat"] / scale)
+    return changed
 
 
-def fitted(runner, also=()):
-    """Fit and write params.sp; the benches in also run in the same pool."""
-    paths = runner.simulate_all([*also, "lna_tone", "down_levels", "down_if", "lna_sp", "lna_noise"])
-    params = parameters(lna_small_signal(paths["lna_sp"]), lna_noise(paths["lna_noise"]),
-                        lna_tones(paths["lna_tone"]), down_levels(paths["down_levels"]),
-                        if_response_db(paths["down_if"] / "down_if.txt", IF_TONE_EMF))
+def write_params(folder, params, name="params"):
+    lines = [f".param {key:<10s} = {value:.8g}" for key, value in sorted(params.items())]
+    (Path(folder) / f"{name}.sp").write_text("\n".join(lines) + "\n")
+
+
+def fitted(runner, before=(), after=()):
+    """Fit and write params.sp; before and after join the same pool."""
+    paths = runner.simulate_all([*before, *FIT_BENCHES, *after])
+    blocks = {"small": lna_small_signal(paths["lna_sp"]), "nf_db": lna_noise(paths["lna_noise"]),
+              "lna_out": lna_tones(paths["lna_tone"]), "levels": down_levels(paths["down_levels"]),
+              "if_db": if_response_db(paths["down_if"] / "down_if.txt", IF_TONE_EMF)}
+    params = parameters(**blocks)
     write_params(runner.folder, params)
-    return paths
+    return paths, blocks, params
 
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
+def down_gain_db(levels):
+    """Downconverter conversion gain from 50 ohm at the least level."""
+    return power_gain_db(levels[0]["out"], LOAD, available_dbm(DOWN_EMF[0]))
+
+
 def conversion_gain(runner):
-    transistors = rx_cg_db(fitted(runner, ["rx_cg"])["rx_cg"])
-    model = runner.simulate_all(["rx_cg", "rx_if"], model=True)
-    model_cg = rx_cg_db(model["rx_cg"])
-    return [("cg_err_db", fit.error_db(model_cg, transistors)),
-            ("cg_db", model_cg),
+    paths, blocks, params = fitted(runner, after=["rx_cg"])
+    transistors = rx_cg_db(paths["rx_cg"])
+
+    # the fitted model, and the same blocks with both ports at Z0
+    write_params(runner.folder, ports_at_z0(params), "params_z0")
+    model_cg, model_if, matched_cg = runner.simulate_runs([
+        {"bench": "rx_cg", "model": True}, {"bench": "rx_if", "model": True},
+        {"bench": "rx_cg", "model": True, "name": "model_rx_cg_z0", "params": "params_z0"}])
+    model = rx_cg_db(model_cg)
+
+    # cascades of the transistors' own block gains
+    down = down_gain_db(blocks["levels"])
+    lna_tone_db = 20 * math.log10(2 * blocks["lna_out"][0] / LNA_EMF[0])
+    return [("cg_err_db", fit.error_db(model, transistors)),
+            ("cg_db", model),
             ("transistor_cg_db", transistors),
-            ("if_ripple_db", fit.ripple_db(if_response_db(model["rx_if"] / "rx_if.txt", RX_TONE_EMF)))]
+            ("if_ripple_db", fit.ripple_db(if_response_db(model_if / "rx_if.txt", RX_TONE_EMF))),
+            ("cg_z0_db", rx_cg_db(matched_cg)),
+            ("cascade_s21_db", 20 * math.log10(blocks["small"]["s21"]) + down),
+            ("cascade_tone_db", lna_tone_db + down),
+            ("lna_s21_db", 20 * math.log10(blocks["small"]["s21"])),
+            ("lna_tone_db", lna_tone_db),
+            ("down_cg_db", down)]
 
 
 def input_p1db(runner):
-    transistors, _ = rx_p1db(fitted(runner, ["rx_p1db"])["rx_p1db"])
+    paths, _, _ = fitted(runner, before=["rx_p1db"])
+    transistors, _ = rx_p1db(paths["rx_p1db"])
     model, _ = rx_p1db(runner.simulate("rx_p1db", model=True))
     return [("p1db_err_db", fit.error_db(model, transistors)),
             ("ip1db_dbm", model),

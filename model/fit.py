@@ -176,6 +176,49 @@ def impedance(reflection):
     return Z0 * (1 + reflection) / (1 - reflection)
 
 
+def port_admittance(freq, r, c, l):
+    """r, c and l in parallel; l = 0 leaves the coil out, as the modules do."""
+    omega = 2 * math.pi * np.asarray(freq, dtype=float)
+    coil = -1j / (omega * l) if l > 0 else 0
+    return 1 / r + 1j * omega * c + coil
+
+
+def port_impedance(freq, r, c, l):
+    return 1 / port_admittance(freq, r, c, l)
+
+
+def tank_divider(freq, r, c, l):
+    """Voltage across a Z0 load per volt of a source current of 1/r A."""
+    return (1 / r) / (port_admittance(freq, r, c, l) + 1 / Z0)
+
+
+def shunt_port(f0, z0, freq=(), z_band=()):
+    """Parallel r, c and l that equal z0 at f0.
+
+    With a band of impedances the susceptance's slope is fitted by least
+    squares around f0, as far as c and l stay positive. Without one, only the
+    element that sets the sign of the susceptance is kept.
+    """
+    admittance = 1 / complex(z0)
+    if admittance.real <= 0:
+        raise MeasureError(f"port resistance not positive ({complex(z0).real:.1f} ohm)")
+    omega0 = 2 * math.pi * f0
+    least = max(admittance.imag / omega0, 0.0)
+    cap = least
+    freq = np.asarray(freq, dtype=float)
+    if freq.size:
+        if freq.size < 3 or freq.size != np.asarray(z_band).size:
+            raise MeasureError(f"{freq.size} frequencies for {np.asarray(z_band).size} port impedances")
+        omega = 2 * math.pi * freq
+        basis = omega - omega0**2 / omega
+        residual = (1 / np.asarray(z_band)).imag - admittance.imag * omega0 / omega
+        cap = max(float(np.sum(residual * basis) / np.sum(basis * basis)), least)
+    inverse_l = cap * omega0**2 - admittance.imag * omega0
+    if inverse_l <= 1e-9 * abs(admittance) * omega0:
+        return {"r": 1 / admittance.real, "c": admittance.imag / omega0, "l": 0.0}
+    return {"r": 1 / admittance.real, "c": cap, "l": 1 / inverse_l}
+
+
 def source_impedance(emf_phasor, port_phasor):
     """Impedance seen at a port fed from emf_phasor through Z0."""
     current = (emf_phasor - port_phasor) / Z0

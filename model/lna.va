@@ -1,5 +1,5 @@
 // ==============================================================================
-// lna.va: two-resonator LNA with input noise and compression
+// lna.va: two-resonator LNA with input noise, compression and output tank
 // ==============================================================================
 `include "constants.vams"
 `include "disciplines.vams"
@@ -8,9 +8,12 @@ module bagnar_lna(in, out, gnd);
     inout in, out, gnd;
     electrical in, out, gnd;
     electrical port, u1, w1, u2, w2;
+    branch (out, gnd) shunt;
 
     parameter real rin   = 50    from (0:inf);
     parameter real rout  = 50    from (0:inf);
+    parameter real cout  = 0     from [0:inf);
+    parameter real lout  = 0     from [0:inf);
     parameter real gain  = 10    from (0:inf);
     parameter real f1    = 55e9  from (0:inf);
     parameter real q1    = 2     from (0:inf);
@@ -42,6 +45,13 @@ module bagnar_lna(in, out, gnd);
         // output swing limit
         x = gain * V(u2, gnd);
         y = x / pow(1 + pow(x * x / (vsat * vsat), sharp), 0.5 / sharp);
-        I(out, gnd) <+ (V(out, gnd) - y) / rout;
+
+        // output admittance, rout in parallel with cout and lout
+        // lout = 0 leaves the coil out rather than shorting the output.
+        I(out, gnd) <+ (V(out, gnd) - y) / rout + cout * ddt(V(out, gnd));
+        if (lout > 0)
+            V(shunt) <+ lout * ddt(I(shunt));
+        else
+            I(shunt) <+ 0;
     end
 endmodule

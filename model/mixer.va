@@ -7,8 +7,11 @@
 module bagnar_mixer(rf, lo, ifout, gnd);
     inout rf, lo, ifout, gnd;
     electrical rf, lo, ifout, gnd;
+    branch (rf, gnd) shunt;
 
     parameter real rrf   = 50    from (0:inf);
+    parameter real crf   = 0     from [0:inf);
+    parameter real lrf   = 0     from [0:inf);
     parameter real rlo   = 50    from (0:inf);
     parameter real rif   = 50    from (0:inf);
     parameter real kc    = 1     from (0:inf);
@@ -18,7 +21,13 @@ module bagnar_mixer(rf, lo, ifout, gnd);
     real x, y;
 
     analog begin
-        I(rf, gnd) <+ V(rf, gnd) / rrf;
+        // pumped RF input admittance, rrf in parallel with crf and lrf
+        // lrf = 0 leaves the coil out rather than shorting the port.
+        I(rf, gnd) <+ V(rf, gnd) / rrf + crf * ddt(V(rf, gnd));
+        if (lrf > 0)
+            V(shunt) <+ lrf * ddt(I(shunt));
+        else
+            I(shunt) <+ 0;
         I(lo, gnd) <+ V(lo, gnd) / rlo;
 
         // RF swing limit, then the product

@@ -77,7 +77,7 @@ def write_csv(path, header, rows):
 
 def records(runner, corner, out):
     figures = []
-    paths = bench.fitted(runner, ["rx_if", "rx_im3"] if corner == "tt" else [])
+    paths, _, _ = bench.fitted(runner, before=["rx_if", "rx_im3"] if corner == "tt" else [])
 
     # input P1dB through the model
     model_p1db, gains = bench.rx_p1db(runner.simulate("rx_p1db", model=True))

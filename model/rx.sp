@@ -5,11 +5,11 @@
 * the project's bench decks run on the model unchanged. The parameters come
 * from params.sp, written by the fit.
 
-.model lna_va   bagnar_lna   rin={lna_rin} rout={lna_rout} gain={lna_gain}
-+                            f1={lna_f1} q1={lna_q1} f2={lna_f2} q2={lna_q2}
+.model lna_va   bagnar_lna   rin={lna_rin} rout={lna_rout} cout={lna_cout} lout={lna_lout}
++                            gain={lna_gain} f1={lna_f1} q1={lna_q1} f2={lna_f2} q2={lna_q2}
 +                            vsat={lna_vsat} sharp={lna_sharp} nf={lna_nf}
-.model mixer_va bagnar_mixer rrf={mix_rrf} rlo={mix_rlo} rif={mix_rif} kc={mix_kc}
-+                            vsat={mix_vsat} sharp={mix_sharp}
+.model mixer_va bagnar_mixer rrf={mix_rrf} crf={mix_crf} lrf={mix_lrf} rlo={mix_rlo} rif={mix_rif}
++                            kc={mix_kc} vsat={mix_vsat} sharp={mix_sharp}
 .model ifbuf_va bagnar_ifbuf rin={buf_rin} rout={buf_rout} gain={buf_gain}
 +                            f0={buf_f0} q={buf_q} vsat={buf_vsat} sharp={buf_sharp}
 
