@@ -309,6 +309,28 @@ def ports_at_z0(params):
     return changed
 
 
+def calibrated(params, measured, modelled):
+    """Gains scaled so that the model's own block runs give the measured levels.
+
+    measured and modelled hold the least level's LNA output and IF output.
+    The LNA's limiter scales with its gain, so its compression against input
+    level stays as fitted. The mixer's limiter acts on its port voltage, so kc
+    alone takes the IF output's ratio.
+    """
+    names = ("lna_out", "out")
+    if not all(modelled[name] > 0 and measured[name] > 0 for name in names):
+        raise MeasureError(f"model block runs give no usable levels ({modelled})")
+    ratios = {name: measured[name] / modelled[name] for name in names}
+    changed = dict(params)
+    changed.update(lna_gain=params["lna_gain"] * ratios["lna_out"], lna_vsat=params["lna_vsat"] * ratios["lna_out"],
+                   mix_kc=params["mix_kc"] * ratios["out"])
+    return changed
+
+
+def least_levels(lna_out, levels):
+    return {"lna_out": lna_out[0], "out": levels[0]["out"]}
+
+
 def write_params(folder, params, name="params"):
     lines = [f".param {key:<10s} = {value:.8g}" for key, value in sorted(params.items())]
     (Path(folder) / f"{name}.sp").write_text("\n".join(lines) + "\n")
@@ -321,6 +343,15 @@ def fitted(runner, before=(), after=()):
               "lna_out": lna_tones(paths["lna_tone"]), "levels": down_levels(paths["down_levels"]),
               "if_db": if_response_db(paths["down_if"] / "down_if.txt", IF_TONE_EMF)}
     params = parameters(**blocks)
+
+    # The model's own transients lose about 0.1 dB at 60 GHz to the time step,
+    # as the transistors' do, so its gains are set from its own block runs.
+    write_params(runner.folder, params, "params_first")
+    lna_run, down_run = runner.simulate_runs([
+        {"bench": "lna_tone", "model": True, "params": "params_first"},
+        {"bench": "down_levels", "model": True, "params": "params_first"}])
+    params = calibrated(params, least_levels(blocks["lna_out"], blocks["levels"]),
+                        least_levels(lna_tones(lna_run), down_levels(down_run)))
     write_params(runner.folder, params)
     return paths, blocks, params
 

@@ -518,3 +518,16 @@ def test_fit_refuses_a_negative_port():
     blocks["levels"][0]["zin"] = complex(-5.0, 10.0)
     with pytest.raises(MeasureError):
         bench.parameters(**blocks)
+
+
+def test_calibration_scales_the_gains_by_the_block_ratios():
+    found = bench.calibrated(KNOWN, {"lna_out": 0.2, "out": 0.03}, {"lna_out": 0.1, "out": 0.06})
+    assert found["lna_gain"] == pytest.approx(2 * KNOWN["lna_gain"])
+    assert found["lna_vsat"] == pytest.approx(2 * KNOWN["lna_vsat"])
+    assert found["mix_kc"] == pytest.approx(0.5 * KNOWN["mix_kc"])
+    assert found["buf_gain"] == KNOWN["buf_gain"]
+
+
+def test_calibration_refuses_a_silent_model():
+    with pytest.raises(MeasureError):
+        bench.calibrated(KNOWN, {"lna_out": 0.2, "out": 0.03}, {"lna_out": 0.0, "out": 0.06})
