@@ -51,12 +51,13 @@ build/model/%.osdi: model/%.va
 	@mkdir -p build/model
 	$(OPENVAF) $< -o $@
 
-# Records through the model at the five corners, outside CI (about 40 CPU
-# minutes). The CSV tables land in build/records for make plots.
+# Records through the model at the five corners, outside CI. The CSV tables
+# land in build/records for make plots. One corner at a time, because the
+# records bench runs two simulations at once itself.
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 model-records: model layout
-	$(SIGNOFF) sim model/records.toml records --corner $(RECORD_CORNERS) --samples 0 -j 2 --out build/records/sim
+	$(SIGNOFF) sim model/records.toml records --corner $(RECORD_CORNERS) --samples 0 -j 1 --out build/records/sim
 
 # The model's conversion gain at typical with the IF shunt slip applied to a
 # copy of the committed tree.

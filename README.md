@@ -109,16 +109,24 @@ corners and the twelve crossed corners, with the drawn bias extracted
 `doc/failures.rst` every design failure met.
 
 The behavioural model in `model/` holds three Verilog-A modules compiled by
-OpenVAF (`make model`). The LNA is two resonators with input and output
-resistance, series input noise and a smooth limiter. The mixer multiplies its
-limited RF voltage by the LO and has an IF source resistance. The buffer is a
-resonant low-pass IF response with a limiter and a 50 ohm output. At each corner
-the `model` bench fits them from that corner's block runs (LNA S-parameters,
-noise and a one-tone transient into the downconverter, the downconverter at
-three RF levels and a twelve-tone IF sweep), then runs `rx_cg` on the
-transistors and on the model, whose netlist keeps the transistor levels'
-pins so the same deck serves both. It prints the magnitude of the difference
-(`model_cg`), the model's own gain and its IF ripple (`if_flat`). The
+OpenVAF (`make model`). The LNA is two resonators with input resistance,
+series input noise, a smooth limiter and an output admittance of a resistor,
+capacitor and coil in parallel. The mixer multiplies its limited RF voltage by
+the LO, has an IF source resistance and a pumped RF input admittance of the
+same form. The buffer is a resonant low-pass IF response with a limiter and a
+50 ohm output. At each corner the `model` bench fits every block from
+testbenches that hold that block alone with the bias: the LNA from `lna_sp`
+(S21 shape, Z11 and Z22), `lna_noise` and `lna_tone` (one tone into 50 ohm at
+three levels), and the mixer and buffer from `down_levels` (driven from
+50 ohm at three levels, with the RF port's voltage and current) and `down_if`
+(a twelve-tone IF sweep). The gains are then set so that the model's own runs
+of `lna_tone` and `down_levels` give the transistors' levels. The model's
+receiver therefore predicts how the LNA's output meets the mixer's input, and
+the bench runs `rx_cg` on the transistors and on the model, whose netlist
+keeps the transistor levels' pins so the same deck serves both. It prints the
+magnitude of the difference (`model_cg`), the model's own gain and its IF
+ripple (`if_flat`), and the same model with both ports at 50 ohm beside the
+transistors' cascaded block gains (`runs/model_interface.md`). The
 `model_p1db` bench does the same fit at typical and compares the model's
 input P1dB with `rx_p1db`. `make model-records` takes the longer records
 through the model (`runs/model_records.md`).
