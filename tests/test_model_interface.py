@@ -45,3 +45,22 @@ def test_per_volt_against_interpolated_levels():
     assert interface.per_volt_db(0.06 * 1.05, 0.06, rf, base) == pytest.approx(-20 * math.log10(2))
     with pytest.raises(MeasureError):
         interface.per_volt_db(0.5, 0.2, rf, base)
+
+
+def test_injection_keeps_the_lna_deck():
+    text = (ROOT / "benches" / "lna_tone.sp").read_text()
+    changed = interface.injected(0.2)(text)
+    assert "rload rf_out lo_src 50" in changed and "foreach lo 0 0.2" in changed
+    assert "alter @vlo[sin] = [ 0 $lo 5.42e+10 ]" in changed
+    with pytest.raises(MeasureError):
+        interface.injected(0.2)(text.replace("rload rf_out 0 50", "rload rf_out 0 60"))
+
+
+def test_output_impedance_between_sweep_points(tmp_path):
+    import numpy as np
+    from meas import wrdata
+    freq = np.array([54e9, 55e9])
+    wrdata.write(tmp_path / "lna_sp.txt", "frequency", freq, {"S_2_2": np.array([0.0, 1 / 3]) + 0j})
+    assert interface.output_impedance(tmp_path, 54.5e9).real == pytest.approx(50 * (1 + 1 / 6) / (1 - 1 / 6))
+    with pytest.raises(MeasureError):
+        interface.output_impedance(tmp_path, 60e9)

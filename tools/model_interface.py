@@ -10,9 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from meas import MeasureError                      # noqa: E402
+from meas import MeasureError, wrdata              # noqa: E402
 from meas.command import run                       # noqa: E402
-from model import bench                            # noqa: E402
+from model import bench, fit                       # noqa: E402
 
 # The receiver split into its blocks with a 0 V source between LNA and mixer,
 # which is the rx subcircuit as cells/rx.sp places it.
@@ -29,6 +29,44 @@ def probed(text):
         raise MeasureError("rx_cg no longer has the receiver line or the save line this probe replaces")
     text = text.replace(receiver, PROBED).replace("save v(if_out)", f"save {NODES}")
     return text.replace("wrdata if_60.txt v(if_out)", f"wrdata if_60.txt {NODES}")
+
+
+def injected(lo_emf):
+    """lna_tone at the receiver's RF level, with lo_emf behind its 50 ohm load."""
+    def change(text):
+        loop = "foreach emf " + " ".join(f"{emf:g}" for emf in bench.LNA_EMF)
+        stop = f"tran 0.5p {bench.LNA_WINDOW[1] * 1e9:g}n 0 0.5p"
+        if text.count("rload rf_out 0 50") != 1 or text.count(loop) != 1 or text.count(stop) != 1:
+            raise MeasureError("lna_tone no longer has the load, levels or length this probe replaces")
+        text = text.replace("rload rf_out 0 50", f"rload rf_out lo_src 50\nvlo   lo_src 0 dc 0 sin(0 0 {bench.F_LO:g})")
+        text = text.replace(loop, f"foreach lo 0 {lo_emf:.6g}")
+        text = text.replace("alter @vrf[sin] = [ 0 $emf 60e9 ]",
+                            f"alter @vrf[sin] = [ 0 {bench.RX_EMF:g} 60e9 ]\n  alter @vlo[sin] = [ 0 $lo {bench.F_LO:g} ]")
+        return text.replace(stop, f"tran 0.5p {bench.WINDOW[1] * 1e9:g}n 0 0.5p")
+    return change
+
+
+def desense_db(runner, lo_volts, zout_lo):
+    """LNA gain at F_RF with lo_volts of LO at its output, against none."""
+    lo_emf = lo_volts * abs(zout_lo + bench.LOAD) / abs(zout_lo)
+    path = runner.simulate("lna_tone", change=injected(lo_emf), name="lna_lo")
+    quiet, loud = (transient_tone(path / f"lna_tone_{index}.txt") for index in (1, 2))
+    return 20 * math.log10(loud / quiet)
+
+
+def output_impedance(folder, freq):
+    """LNA output impedance at freq, S22 interpolated between sweep points."""
+    table = wrdata.read(folder / "lna_sp.txt")
+    table.check_scale("frequency")
+    s22 = table.complex("S_2_2")
+    if not table.scale[0] <= freq <= table.scale[-1]:
+        raise MeasureError(f"{freq:g} Hz lies outside the S-parameter sweep")
+    reflection = np.interp(freq, table.scale, s22.real) + 1j * np.interp(freq, table.scale, s22.imag)
+    return fit.impedance(reflection)
+
+
+def transient_tone(file):
+    return abs(bench.tone(bench.transient(file), "v(rf_out)", bench.F_RF))
 
 
 def thevenin_db(port, current, zout, open_voltage):
@@ -60,6 +98,7 @@ def corner(folder):
     open_voltage = lna_out[0] * bench.RX_EMF / bench.LNA_EMF[0] * (small["z22"] + bench.LOAD) / bench.LOAD
     down = bench.down_gain_db(levels)
     tone_db = 20 * math.log10(2 * lna_out[0] / bench.LNA_EMF[0])
+    lo = abs(bench.tone(table, "v(lna_out)", bench.F_LO))
     return {
         "transistors": bench.rx_cg_db(path),
         "cascade_s21": 20 * math.log10(small["s21"]) + down,
@@ -70,7 +109,8 @@ def corner(folder):
         "per_volt_db": per_volt_db(base, abs(port), [row["rf"] for row in levels], [row["base"] for row in levels]),
         "zin": port / current,
         "zin_50": levels[0]["zin"],
-        "lo_mv": 1e3 * abs(bench.tone(table, "v(lna_out)", bench.F_LO)),
+        "lo_mv": 1e3 * lo,
+        "desense_db": desense_db(runner, lo, output_impedance(folder / "lna_sp", bench.F_LO)),
     }
 
 
@@ -80,8 +120,8 @@ def main(argv=None):
         raise MeasureError("give the model bench's run folder of each corner")
     lines = ["| Corner | Transistors | S21 cascade | Tone cascade | Model | Model, ports at 50 ohm "
              "| Transistors less tone cascade | Model less ports at 50 ohm | LNA source in place | Mixer IF per volt in place "
-             "| Mixer input in place | Mixer input from 50 ohm | LO at LNA output |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| Mixer input in place | Mixer input from 50 ohm | LO at LNA output | LNA alone with that LO |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for folder in folders:
         row = corner(folder)
         lines.append(
@@ -89,7 +129,7 @@ def main(argv=None):
             f"| {row['model']:.2f} | {row['model_z0']:.2f} | {row['transistors'] - row['cascade_tone']:+.2f} "
             f"| {row['model'] - row['model_z0']:+.2f} | {row['thevenin_db']:+.2f} | {row['per_volt_db']:+.2f} "
             f"| {row['zin'].real:.1f} {row['zin'].imag:+.1f}j | {row['zin_50'].real:.1f} {row['zin_50'].imag:+.1f}j "
-            f"| {row['lo_mv']:.0f} mV |")
+            f"| {row['lo_mv']:.0f} mV | {row['desense_db']:+.2f} |")
     print("\n".join(lines))
 
 
