@@ -61,6 +61,10 @@ PORT_BAND   = (57e9, 62e9)
 # buffer's output drives the same 50 ohm load in every deck.
 FIXED_PORTS = {"mix_rlo": 50.0, "mix_rif": 50.0, "buf_rin": 1e3, "buf_rout": 50.0}
 
+# Corners where the model's input P1dB is compared with rx_p1db, as the
+# model_p1db row in signoff/bagnar.toml names them
+P1DB_CORNERS = ("tt",)
+
 # Benches the fit reads, each holding one signal block with its bias, the
 # longest first so that the two at a time finish together
 FIT_BENCHES = ("down_levels", "lna_tone", "down_if", "lna_sp", "lna_noise")
@@ -365,55 +369,57 @@ def down_gain_db(levels):
     return power_gain_db(levels[0]["out"], LOAD, available_dbm(DOWN_EMF[0]))
 
 
-def conversion_gain(runner):
-    paths, blocks, params = fitted(runner, after=["rx_cg"])
+def conversion_gain(runner, corner):
+    """Figures of the model bench; at the P1dB corners the P1dB comparison too.
+
+    The input P1dB comparison runs inside this bench at its corners, so the
+    fit made for the conversion gain serves both.
+    """
+    p1db = corner in P1DB_CORNERS
+    paths, blocks, params = fitted(runner, before=["rx_p1db"] if p1db else [], after=["rx_cg"])
     transistors = rx_cg_db(paths["rx_cg"])
 
     # the fitted model, and the same blocks with both ports at Z0
     write_params(runner.folder, ports_at_z0(params), "params_z0")
-    model_cg, model_if, matched_cg = runner.simulate_runs([
-        {"bench": "rx_cg", "model": True}, {"bench": "rx_if", "model": True},
-        {"bench": "rx_cg", "model": True, "name": "model_rx_cg_z0", "params": "params_z0"}])
+    runs = [{"bench": "rx_cg", "model": True}, {"bench": "rx_if", "model": True},
+            {"bench": "rx_cg", "model": True, "name": "model_rx_cg_z0", "params": "params_z0"}]
+    model_cg, model_if, matched_cg, *model_p1db = runner.simulate_runs(
+        runs + ([{"bench": "rx_p1db", "model": True}] if p1db else []))
     model = rx_cg_db(model_cg)
 
     # cascades of the transistors' own block gains
     down = down_gain_db(blocks["levels"])
     lna_tone_db = 20 * math.log10(2 * blocks["lna_out"][0] / LNA_EMF[0])
-    return [("cg_err_db", fit.error_db(model, transistors)),
-            ("cg_db", model),
-            ("transistor_cg_db", transistors),
-            ("if_ripple_db", fit.ripple_db(if_response_db(model_if / "rx_if.txt", RX_TONE_EMF))),
-            ("cg_z0_db", rx_cg_db(matched_cg)),
-            ("cascade_s21_db", 20 * math.log10(blocks["small"]["s21"]) + down),
-            ("cascade_tone_db", lna_tone_db + down),
-            ("lna_s21_db", 20 * math.log10(blocks["small"]["s21"])),
-            ("lna_tone_db", lna_tone_db),
-            ("down_cg_db", down)]
-
-
-def input_p1db(runner):
-    paths, _, _ = fitted(runner, before=["rx_p1db"])
-    transistors, _ = rx_p1db(paths["rx_p1db"])
-    model, _ = rx_p1db(runner.simulate("rx_p1db", model=True))
-    return [("p1db_err_db", fit.error_db(model, transistors)),
-            ("ip1db_dbm", model),
-            ("transistor_ip1db_dbm", transistors)]
-
-
-FIGURES = {"cg": conversion_gain, "p1db": input_p1db}
+    figures = [("cg_err_db", fit.error_db(model, transistors)),
+               ("cg_db", model),
+               ("transistor_cg_db", transistors),
+               ("if_ripple_db", fit.ripple_db(if_response_db(model_if / "rx_if.txt", RX_TONE_EMF))),
+               ("cg_z0_db", rx_cg_db(matched_cg)),
+               ("cascade_s21_db", 20 * math.log10(blocks["small"]["s21"]) + down),
+               ("cascade_tone_db", lna_tone_db + down),
+               ("lna_s21_db", 20 * math.log10(blocks["small"]["s21"])),
+               ("lna_tone_db", lna_tone_db),
+               ("down_cg_db", down)]
+    if p1db:
+        model_ip1db, _ = rx_p1db(model_p1db[0])
+        transistor_ip1db, _ = rx_p1db(paths["rx_p1db"])
+        figures += [("p1db_err_db", fit.error_db(model_ip1db, transistor_ip1db)),
+                    ("ip1db_dbm", model_ip1db),
+                    ("transistor_ip1db_dbm", transistor_ip1db)]
+    return figures
 
 
 def main(argv=None):
     parser = Parser(prog="model.bench", description="Fit the model at one corner and compare it with the transistors.")
-    parser.add_argument("figure", choices=sorted(FIGURES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     args = parser.parse_args(argv)
-    for name in ("dir", "header", "netlist"):
+    for name in ("dir", "header", "netlist", "corner"):
         if not getattr(args, name):
             raise MeasureError(f"no --{name} given and no SIGNOFF_{name.upper()} set")
-    emit(FIGURES[args.figure](Runner(args.dir, args.header, args.netlist)))
+    emit(conversion_gain(Runner(args.dir, args.header, args.netlist), args.corner))
 
 
 if __name__ == "__main__":

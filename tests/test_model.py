@@ -531,3 +531,20 @@ def test_calibration_scales_the_gains_by_the_block_ratios():
 def test_calibration_refuses_a_silent_model():
     with pytest.raises(MeasureError):
         bench.calibrated(KNOWN, {"lna_out": 0.2, "out": 0.03}, {"lna_out": 0.0, "out": 0.06})
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def test_p1db_corners_are_the_rows():
+    with open(ROOT / "signoff" / "bagnar.toml", "rb") as config:
+        rows = [row for row in tomllib.load(config)["spec"] if row["figure"] == "model.p1db_err_db"]
+    assert len(rows) == 1
+    assert tuple(rows[0]["corners"]) == bench.P1DB_CORNERS
+
+
+def test_command_needs_its_corner(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(MeasureError, match="corner"):
+        bench.main(["--dir", str(tmp_path), "--header", "h.sp", "--netlist", "n.sp"])

@@ -126,9 +126,9 @@ the bench runs `rx_cg` on the transistors and on the model, whose netlist
 keeps the transistor levels' pins so the same deck serves both. It prints the
 magnitude of the difference (`model_cg`), the model's own gain and its IF
 ripple (`if_flat`), and the same model with both ports at 50 ohm beside the
-transistors' cascaded block gains (`runs/model_interface.md`). The
-`model_p1db` bench does the same fit at typical and compares the model's
-input P1dB with `rx_p1db`. `make model-records` takes the longer records
+transistors' cascaded block gains (`runs/model_interface.md`). At typical
+the same bench also runs `rx_p1db` on both and prints the difference of the
+input P1dB (`model_p1db`). `make model-records` takes the longer records
 through the model (`runs/model_records.md`).
 
 ## 3. Layout
