@@ -31,6 +31,7 @@ The files are listed below with the command that made them.
 | `bench_times.md` | the same run, from its run folders | CPU time of each bench run of the first cut |
 | `review_runs.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0` | the runs that the first design review asks for |
 | `nf_estimate.md` | `make nf-estimate`, and scratch copies of `down_cg` and `ifbuf_noise` for its checks | single-sideband receiver NF estimate from measured blocks at tt and ss_hot, image band counted, and its checks |
-| `model_records.md` | `make model-records`, and `signoff sim signoff/bagnar.toml model_p1db --corner tt` | the model's input P1dB against the transistors', P1dB at five corners, IF response over the LO band, gain against RF frequency and two-tone IM3, each through the model |
+| `model_records.md` | `make model-records`, `signoff sim signoff/bagnar.toml model_p1db --corner tt` (then a bench of its own) and the five-corner `model` run of `model_interface.md` | the model's input P1dB against the transistors', P1dB at five corners, IF response over the LO band, gain against RF frequency and two-tone IM3, each through the model, and the model bench's time |
+| `model_interface.md` | `signoff sim signoff/bagnar.toml model` at five corners, `python3 tools/model_interface.py` on its run folders, and scratch copies of `lna_tone` and `rx_cg` at tt | the model's receiver against the same with its ports at 50 ohm, beside the transistors and their cascaded block gains, and where the transistors lose gain at the interface |
 | `model_fault.md` | `make model-fault` and `signoff sim signoff/bagnar.toml model --corner tt` | the model's and the transistors' conversion gain with and without the IF shunt slip |
 | `meas_checks.md` | `python3 -m pytest tests/test_nf.py tests/test_passives.py` decks | NF measurement and coil Q checks |
