@@ -43,6 +43,7 @@ def test_per_volt_against_interpolated_levels():
     # halfway between 2.2 and 2.0 per volt
     assert interface.per_volt_db(0.06 * 2.1, 0.06, rf, base) == pytest.approx(0.0, abs=1e-9)
     assert interface.per_volt_db(0.06 * 1.05, 0.06, rf, base) == pytest.approx(-20 * math.log10(2))
+    assert interface.per_volt_db(0.02 * 2.2, 0.02, rf, base) == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(MeasureError):
         interface.per_volt_db(0.5, 0.2, rf, base)
 

@@ -75,10 +75,14 @@ def thevenin_db(port, current, zout, open_voltage):
 
 
 def per_volt_db(base, port, rf_levels, base_levels):
-    """Mixer IF per port volt in place, against the 50 ohm runs at that level."""
+    """Mixer IF per port volt in place, against the 50 ohm runs at that level.
+
+    Below the least level the least level's figure stands, because the mixer
+    is linear there.
+    """
     rf_levels = np.asarray(rf_levels, dtype=float)
-    if not rf_levels[0] <= port <= rf_levels[-1]:
-        raise MeasureError(f"port amplitude {port:.4g} V lies outside the downconverter's levels")
+    if port > rf_levels[-1]:
+        raise MeasureError(f"port amplitude {port:.4g} V lies above the downconverter's levels")
     reference = np.interp(port, rf_levels, np.asarray(base_levels) / rf_levels)
     return 20 * math.log10(base / port / reference)
 
@@ -122,15 +126,15 @@ def main(argv=None):
              "| Transistors less tone cascade | Model less ports at 50 ohm | LNA source in place | Mixer IF per volt in place "
              "| Mixer input in place | Mixer input from 50 ohm | LO at LNA output | LNA alone with that LO |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    print("\n".join(lines), flush=True)
     for folder in folders:
         row = corner(folder)
-        lines.append(
+        print(
             f"| {Path(folder).name} | {row['transistors']:.2f} | {row['cascade_s21']:.2f} | {row['cascade_tone']:.2f} "
             f"| {row['model']:.2f} | {row['model_z0']:.2f} | {row['transistors'] - row['cascade_tone']:+.2f} "
             f"| {row['model'] - row['model_z0']:+.2f} | {row['thevenin_db']:+.2f} | {row['per_volt_db']:+.2f} "
             f"| {row['zin'].real:.1f} {row['zin'].imag:+.1f}j | {row['zin_50'].real:.1f} {row['zin_50'].imag:+.1f}j "
-            f"| {row['lo_mv']:.0f} mV | {row['desense_db']:+.2f} |")
-    print("\n".join(lines))
+            f"| {row['lo_mv']:.0f} mV | {row['desense_db']:+.2f} |", flush=True)
 
 
 if __name__ == "__main__":
