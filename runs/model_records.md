@@ -23,7 +23,9 @@ difference at 1 dB. The figures below come from
 `signoff sim signoff/bagnar.toml model_p1db --corner tt --samples 0 -j 1`
 on commit 13a5cce, when `model_p1db` was still a bench of its own. The model
 bench now makes the same comparison at typical on the fit it makes for
-`model_cg`.
+`model_cg`, and `signoff sim signoff/bagnar.toml model --corner tt --samples 0 -j 1`
+on commit eb28bd3 gave the same figures to every printed digit (0.64321 dB,
+and 0.28265 dB for `model_cg`).
 
 | Figure | Model | Transistors | Difference |
 |---|---|---|---|
@@ -141,8 +143,9 @@ the whole fit at tt. Run on commit 13a5cce it took 698 s of wall time and
 1144 s of runs, 683 s of them in `rx_p1db`. The model bench now runs
 `rx_p1db` and the model's P1dB at tt on the fit it makes for `model_cg`, so
 the second fit (about 460 s of runs) is gone, and no corner or row is
-dropped. Timed in the run of `runs/model_fault.md`, the bench took 697 s of
-wall time and 1228 s of runs at tt, where `rx_p1db` alone took 683 s. Together the two benches come to about 3580 s of runs against about
+dropped. In that run at tt on the committed design the bench took 650 s of
+wall time and 1157 s of runs, where `rx_p1db` alone took 632 s (697 s and
+1228 s in the run of `runs/model_fault.md`). Together the two benches come to about 3580 s of runs against about
 5960 s for the earlier fit in this session's conditions, 40 % less. The
 machine ran about 1.7 times slower than in the CI run of `runs/ci_times.md`
 (`rx_p1db` 683 s against 407 s), so in CI the model benches' 60 CPU-minutes
