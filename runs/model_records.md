@@ -143,7 +143,7 @@ the whole fit at tt. Run on commit 13a5cce it took 698 s of wall time and
 1144 s of runs, 683 s of them in `rx_p1db`. The model bench now runs
 `rx_p1db` and the model's P1dB at tt on the fit it makes for `model_cg`, so
 the second fit (about 460 s of runs) is gone, and no corner or row is
-dropped. In that run at tt on the committed design the bench took 650 s of
+dropped. Run at tt on commit eb28bd3 (section 1), the bench took 650 s of
 wall time and 1157 s of runs, where `rx_p1db` alone took 632 s (697 s and
 1228 s in the run of `runs/model_fault.md`). Together the two benches come to about 3580 s of runs against about
 5960 s for the earlier fit in this session's conditions, 40 % less. The
