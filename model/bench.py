@@ -16,6 +16,7 @@ from meas import MeasureError, wrdata
 from meas.command import Parser, emit, run
 from meas.nf import noise_figure_db
 from meas.p1db import compression_point
+from meas.settle import file_settled_gain
 from meas.tone import file_gain_db, phasor, power_gain_db, transient
 from model import fit
 
@@ -28,29 +29,35 @@ JOBS   = 2
 # Stimuli and windows
 # ------------------------------------------------------------------------------
 # These must equal the decks' own sources, windows and lengths, and the
-# receiver benches' post commands (tests/test_model.py). WINDOW is where
-# rx_cg and rx_p1db read the IF, and the least level of each block bench is
-# read in the same window, so the fit sees the state that the receiver shows.
+# receiver benches' post commands (tests/test_model.py).
 
 F_RF        = 60e9
 F_LO        = 54.2e9
 F_IF        = F_RF - F_LO
 WINDOW      = (3e-9, 8e-9)
-RX_STOP     = 8e-9
 IF_WINDOW   = (3e-9, 13e-9)
 IF_TONES    = tuple(round(4.7e9 + 0.2e9 * index, -6) for index in range(12))
 IF_TONE_EMF = 0.02
 RX_TONE_EMF = 0.002
 RX_EMF      = 0.02
 RX_LO_EMF   = 0.6325
-P1DB_DBM    = (-40, -30, -26, -23, -20, -17, -14)
+P1DB_DBM    = (-40, -30, -26, -23, -20)
 LOAD        = 50.0
 LO_EMF      = 0.63246
 
-# The LNA's levels are read in the middle of WINDOW, where its slow drift
-# averages out over the receiver's window.
+# The receiver benches read the IF from 13 to 18 ns and check it against the
+# window at 3 ns, with the supply current as the bias vector, as their post
+# commands do. The block benches hold no slow loop once the core has started,
+# so they are read in WINDOW.
+RX_WINDOW   = (13e-9, 18e-9)
+RX_EARLIEST = 3e-9
+RX_STOP     = 18e-9
+RX_BIAS     = ("i(vdd)",)
+
+# Each LNA level is read from 5 to 6 ns of its own run, where the bias has
+# settled.
 LNA_EMF     = (0.011247, 0.050237, 0.10024)
-LNA_WINDOW  = (sum(WINDOW) / 2 - 0.5e-9, sum(WINDOW) / 2 + 0.5e-9)
+LNA_WINDOW  = (5e-9, 6e-9)
 DOWN_EMF    = (0.063246, 0.2, 0.39905)
 
 LNA_BAND    = (48e9, 72e9)
@@ -214,13 +221,20 @@ def if_response_db(file, emf):
                      for freq in IF_TONES])
 
 
-def rx_cg_db(path):
-    return file_gain_db(path / "if_60.txt", "v(if_out)", F_IF, *WINDOW, LOAD, available_dbm(RX_EMF))
+def receiver_gain_db(file, input_dbm, settled):
+    """IF gain of one receiver run, checked for settling on the transistors."""
+    if settled:
+        return file_settled_gain(file, "v(if_out)", RX_BIAS, F_IF, *RX_WINDOW, RX_EARLIEST, LOAD, input_dbm)[0]
+    return file_gain_db(file, "v(if_out)", F_IF, *RX_WINDOW, LOAD, input_dbm)
 
 
-def rx_p1db(path):
+def rx_cg_db(path, settled=True):
+    return receiver_gain_db(path / "if_60.txt", available_dbm(RX_EMF), settled)
+
+
+def rx_p1db(path, settled=True):
     powers = list(P1DB_DBM)
-    gains = [file_gain_db(path / f"if_p{index}.txt", "v(if_out)", F_IF, *WINDOW, LOAD, power)
+    gains = [receiver_gain_db(path / f"if_p{index}.txt", power, settled)
              for index, power in enumerate(powers, start=1)]
     return compression_point(powers, gains), gains
 
@@ -385,7 +399,7 @@ def conversion_gain(runner, corner):
             {"bench": "rx_cg", "model": True, "name": "model_rx_cg_z0", "params": "params_z0"}]
     model_cg, model_if, matched_cg, *model_p1db = runner.simulate_runs(
         runs + ([{"bench": "rx_p1db", "model": True}] if p1db else []))
-    model = rx_cg_db(model_cg)
+    model = rx_cg_db(model_cg, settled=False)
 
     # cascades of the transistors' own block gains
     down = down_gain_db(blocks["levels"])
@@ -394,14 +408,14 @@ def conversion_gain(runner, corner):
                ("cg_db", model),
                ("transistor_cg_db", transistors),
                ("if_ripple_db", fit.ripple_db(if_response_db(model_if / "rx_if.txt", RX_TONE_EMF))),
-               ("cg_z0_db", rx_cg_db(matched_cg)),
+               ("cg_z0_db", rx_cg_db(matched_cg, settled=False)),
                ("cascade_s21_db", 20 * math.log10(blocks["small"]["s21"]) + down),
                ("cascade_tone_db", lna_tone_db + down),
                ("lna_s21_db", 20 * math.log10(blocks["small"]["s21"])),
                ("lna_tone_db", lna_tone_db),
                ("down_cg_db", down)]
     if p1db:
-        model_ip1db, _ = rx_p1db(model_p1db[0])
+        model_ip1db, _ = rx_p1db(model_p1db[0], settled=False)
         transistor_ip1db, _ = rx_p1db(paths["rx_p1db"])
         figures += [("p1db_err_db", fit.error_db(model_ip1db, transistor_ip1db)),
                     ("ip1db_dbm", model_ip1db),

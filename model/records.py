@@ -80,7 +80,7 @@ def records(runner, corner, out):
     paths, _, _ = bench.fitted(runner, before=["rx_if", "rx_im3"] if corner == "tt" else [])
 
     # input P1dB through the model
-    model_p1db, gains = bench.rx_p1db(runner.simulate("rx_p1db", model=True))
+    model_p1db, gains = bench.rx_p1db(runner.simulate("rx_p1db", model=True), settled=False)
     figures.append(("ip1db_dbm", model_p1db))
     write_csv(out / f"compression_{corner}.csv", ["pin_dbm", "model_gain_db"], zip(bench.P1DB_DBM, gains))
     if corner != "tt":
@@ -90,7 +90,7 @@ def records(runner, corner, out):
     rows = []
     for rf in RF_SWEEP:
         path = runner.simulate("rx_cg", model=True, change=retuned(rf - bench.F_IF, rf), name=f"model_cg_{rf / 1e9:.1f}")
-        rows.append((rf / 1e9, bench.rx_cg_db(path)))
+        rows.append((rf / 1e9, bench.rx_cg_db(path, settled=False)))
     write_csv(out / "cg_rf_tt.csv", ["rf_ghz", "model_cg_db"], rows)
     figures.append(("cg_rf_min_db", min(gain for _, gain in rows)))
 

@@ -146,10 +146,27 @@ def test_if_response_of_known_tones(tmp_path):
     assert gains[-1] - gains[0] == pytest.approx(20 * math.log10(2), abs=0.01)
 
 
+def receiver_file(path, peak, drift_db=0.0, tau=20e-9):
+    """An IF tone whose level settles by drift_db with time constant tau, and a supply current."""
+    time = np.arange(0, bench.RX_STOP + 0.1e-9, 0.5e-12)
+    level = peak * 10 ** (drift_db * np.exp(-time / tau) / 20)
+    wrdata.write(path, "time", time, {"v(if_out)": level * np.sin(2 * np.pi * bench.F_IF * time),
+                                      "i(vdd)": np.full(time.size, -8e-3)})
+
+
 def test_rx_cg_of_known_tone(tmp_path):
     # 20 mV EMF is -30 dBm; 31.6 mV peak across 50 ohm is -20 dBm
-    tone_file(tmp_path / "if_60.txt", "v(if_out)", [(bench.F_IF, 0.0316228)], 8.1e-9)
+    receiver_file(tmp_path / "if_60.txt", 0.0316228)
     assert bench.rx_cg_db(tmp_path) == pytest.approx(10.0, abs=0.01)
+    assert bench.rx_cg_db(tmp_path, settled=False) == pytest.approx(10.0, abs=0.01)
+
+
+def test_rx_cg_refuses_a_drifting_run(tmp_path):
+    receiver_file(tmp_path / "if_60.txt", 0.0316228, drift_db=0.5)
+    with pytest.raises(MeasureError):
+        bench.rx_cg_db(tmp_path)
+    # unchecked, the window reads the drift left at its middle
+    assert bench.rx_cg_db(tmp_path, settled=False) == pytest.approx(10.0 + 0.5 * math.exp(-15.5 / 20), abs=0.02)
 
 
 def test_missing_block_result_fails(tmp_path):
@@ -235,16 +252,16 @@ def test_level_decks_use_the_bench_levels():
     assert tran_stop(deck("down_levels")) >= bench.WINDOW[1]
 
 
-def test_lna_window_sits_in_the_middle_of_the_receiver_window():
-    assert sum(bench.LNA_WINDOW) == pytest.approx(sum(bench.WINDOW))
+def test_lna_window_holds_whole_periods():
     cycles = (bench.LNA_WINDOW[1] - bench.LNA_WINDOW[0]) * bench.F_RF
     assert cycles == pytest.approx(round(cycles), abs=1e-6)
 
 
-def test_receiver_window_holds_whole_periods():
-    for freq in (bench.F_RF, bench.F_LO, bench.F_IF):
-        cycles = (bench.WINDOW[1] - bench.WINDOW[0]) * freq
-        assert cycles == pytest.approx(round(cycles), abs=1e-6)
+def test_receiver_windows_hold_whole_periods():
+    for window in (bench.WINDOW, bench.RX_WINDOW):
+        for freq in (bench.F_RF, bench.F_LO, bench.F_IF):
+            cycles = (window[1] - window[0]) * freq
+            assert cycles == pytest.approx(round(cycles), abs=1e-6)
 
 
 def test_decks_use_the_bench_stimuli():
@@ -257,16 +274,23 @@ def test_decks_use_the_bench_stimuli():
     assert tran_stop(deck("down_if")) >= bench.IF_WINDOW[1]
 
 
-def post_option(bench_name, option):
+def post_words(bench_name):
     with open(ROOT / "signoff" / "bagnar.toml", "rb") as config:
         benches = {entry["name"]: entry for entry in tomllib.load(config)["bench"]}
-    words = shlex.split(benches[bench_name]["post"])
+    return shlex.split(benches[bench_name]["post"])
+
+
+def post_option(bench_name, option):
+    words = post_words(bench_name)
     return float(words[words.index(option) + 1])
 
 
 def test_receiver_window_is_the_sign_off_window():
     for name in ("rx_cg", "rx_p1db"):
-        assert (post_option(name, "--start"), post_option(name, "--stop")) == pytest.approx(bench.WINDOW)
+        assert (post_option(name, "--start"), post_option(name, "--stop")) == pytest.approx(bench.RX_WINDOW)
+        assert post_option(name, "--earliest") == pytest.approx(bench.RX_EARLIEST)
+        words = post_words(name)
+        assert words[words.index("--bias") + 1:words.index("--bias") + 1 + len(bench.RX_BIAS)] == list(bench.RX_BIAS)
     assert post_option("rx_cg", "--prf-dbm") == pytest.approx(bench.available_dbm(bench.RX_EMF), abs=0.01)
 
 
@@ -383,7 +407,7 @@ def model_cg_db(tmp_path, params, name):
     netlist.write_text("* no transistor cells\n")
     runner = bench.Runner(tmp_path / "run", header, netlist)
     bench.write_params(runner.folder, params, name)
-    return bench.rx_cg_db(runner.simulate("rx_cg", model=True, name=name, params=name))
+    return bench.rx_cg_db(runner.simulate("rx_cg", model=True, name=name, params=name), settled=False)
 
 
 def test_model_receiver_follows_its_equations(tmp_path):
