@@ -15,7 +15,7 @@ NF_RUNS    ?= build/nf/estimate
 
 export PYTHON_EXE
 
-.PHONY: all test unit pending model model-records model-fault layout wiring pictures plots sheet signoff cg budget nf-estimate tables sim crossed bias-vce clean
+.PHONY: all test unit pending model model-records model-fault layout wiring pictures plots sheet signoff cg budget nf-estimate tables sim crossed bias-loads bias-vce clean
 
 all: test
 
@@ -134,6 +134,10 @@ tables:
 # LNA rows at the twelve crossed corners, outside CI (runs/crossed_nf.md)
 crossed: layout
 	$(PYTHON) tools/crossed.py --jobs 2
+
+# The bias_loop copy's wire loads from the drawn bias, extracted
+bias-loads: layout
+	$(PYTHON) tools/bias_loads.py --extract
 
 bias-vce:
 	$(PYTHON) tools/bias_vce.py

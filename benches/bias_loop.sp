@@ -110,16 +110,48 @@ xmsc   sink_b   ctat_g  vdd    vdd sg13_hv_pmos w=1.25u l=1u ng=1 as=0.43p ad=0.
 xqsr   sink_b   sink_b  sinkr_e vss npn13G2 Nx=1
 xrsr   sinkr_e  vss     vss    rppd w=0.5u  l=42.4u
 
-* estimated wire loads, which the drawn cell replaces by its extracted wiring
-cwgate gate     vss 20f
-cwbase base     vss 10f
-cwctat ctat_g   vss 10f
-cwvbl1 vbl1     vss 10f
-cwvbl2 vbl2     vss 10f
-cwvbu  vbu      vss 10f
-cwvbuf vbuf     vss 10f
-cwmix  iref_mix vss 10f
-cwsink sink_b   vss 5f
+* extracted wire loads of the drawn cell, written by make bias-loads
+cw_base      base      vss 82.7f
+cw_buf_c     buf_c     vss 74.4f
+cw_buf_e     buf_e     vss 45.9f
+cw_buf_q     buf_q     vss 5.2f
+cw_core_e    core_e    vss 31.3f
+cw_ctat_e    ctat_e    vss 49.0f
+cw_ctat_g    ctat_g    vss 54.0f
+cw_ctat_mid  ctat_mid  vss 25.2f
+cw_ctat_top  ctat_top  vss 59.4f
+cw_drive     drive     vss 63.7f
+cw_gate      gate      vss 107.8f
+cw_half      half      vss 41.2f
+cw_help1_c   help1_c   vss 22.4f
+cw_help2_c   help2_c   vss 32.4f
+cw_helpf_c   helpf_c   vss 37.3f
+cw_iref_mix  iref_mix  vss 20.4f
+cw_load      load      vss 16.4f
+cw_miller    miller    vss 54.6f
+cw_ref1_b    ref1_b    vss 42.2f
+cw_ref1_c    ref1_c    vss 63.6f
+cw_ref1_e    ref1_e    vss 7.7f
+cw_ref1_q    ref1_q    vss 4.1f
+cw_ref2_b    ref2_b    vss 50.2f
+cw_ref2_c    ref2_c    vss 73.5f
+cw_ref2_e    ref2_e    vss 6.4f
+cw_ref2_q    ref2_q    vss 5.2f
+cw_rep_b     rep_b     vss 47.4f
+cw_rep_e     rep_e     vss 4.5f
+cw_sense     sense     vss 38.5f
+cw_sink_b    sink_b    vss 47.2f
+cw_sink_e    sink_e    vss 5.2f
+cw_sinkr_e   sinkr_e   vss 40.5f
+cw_start     start     vss 32.1f
+cw_start_e   start_e   vss 28.4f
+cw_tail      tail      vss 34.7f
+cw_tail1     tail1     vss 3.2f
+cw_tail2     tail2     vss 3.4f
+cw_vbl1      vbl1      vss 51.9f
+cw_vbl2      vbl2      vss 58.2f
+cw_vbu       vbu       vss 57.7f
+cw_vbuf      vbuf      vss 49.9f
 
 .ends bias_loopcut
 

@@ -434,3 +434,123 @@ across the buffer's input lowered the downconverter's gain from -2.28 to
 -9.36 and -7.30 dB at tt and left 2.64 and 2.00 dB of ripple, because the
 response then rolls off instead of peaking. It was not kept, and the stretch
 row stays missed at ss_hot.
+
+48. Kit PCells colliding in the shared temporary folder
+--------------------------------------------------------
+
+A PCell build failed with a missing ``/tmp/via_stack_code_pre.py``. The kit's
+PCell library writes and deletes files of fixed names in the temporary
+folder, so two layout builds at once break each other. The layout script now
+gives its PCell runs their own temporary folder under ``build/gds``.
+
+49. Via cuts off the manufacturing grid
+---------------------------------------
+
+DRC reported V1.a to TV1.a with cuts of 0.185 and 0.195 um. The via arrays'
+centres were off the 5 nm grid, so snapping each corner changed the cut's
+width. The centres are now snapped first.
+
+50. Interstage resistor landing inside the bypass plate
+--------------------------------------------------------
+
+LVS found ``bi`` shorted to ``vss`` in ``lna2_core``. The landing of the rppd
+between ``bi`` and ``bb`` sat inside the bypass capacitor's bottom plate. It
+was moved below the plate and at least 0.9 um from Qb, which also cleared
+DRC rules npnG2.d1 and npnG2.d2.
+
+51. Output track across a via stack
+-----------------------------------
+
+LVS found ``out`` shorted to ``nlb`` in ``lna2_core``, where the ``nlb``
+Metal3 wire crossed the output shunt's via stack. The wire was rerouted.
+
+52. Ground plane over Qa's collector
+------------------------------------
+
+After the first redraw the LNA's band fell to 52 GHz and its NF at ss_hot rose
+to 6.26 dB. Qa's Metal2 emitter plane lay over its collector pad (7.4 fF from
+collector to emitter), and the ground plane sat 0.6 um from the via towers
+(21.6 fF on the collector node). Metal2 and the plane were kept off the
+collector pad and 2 um back from other nets, and the coils were retuned. A
+first attempt that let the plane fill the gap over the pad made the NF worse.
+
+53. Wired deck with an open output
+----------------------------------
+
+The first wiring run gave NaN S-parameters, because a removed lead coil was
+merged the wrong way round and left ``rf_out`` open. The pin-side node is now
+merged into the port.
+
+54. Bias drift from a saturated start-up clamp
+----------------------------------------------
+
+The receiver's bias drifted for about 30 ns in every fine transient, with or
+without the LO, and the conversion gain read 0.4 dB high early in the run.
+The start-up clamp, an npn13G2 held in deep saturation once the core ran, does
+not start the transient from its operating point in ngspice's model, and its
+base current error loaded the core's base line in proportion to the number of
+time steps. The start-up branch was redrawn with two sg13_hv_pmos devices,
+and no bias device now rests saturated (``runs/settling.md``).
+
+55. LNA references slow near compression
+----------------------------------------
+
+Near compression the LNA shifts its own bias, and the helper loops restored
+``vbl`` through the 4.4 pF reference capacitors in 15 to 20 ns, so a settled
+read at -20 dBm needed a 48 ns run. The capacitors were cut to 1.1 pF, and the
+loops now recover in about 8 ns with at least 68 deg of phase margin.
+
+56. Settled read too early at ff_hot
+------------------------------------
+
+With the read window at 8 to 13 ns, ``rx_cg`` at ff_hot failed the settling
+check, because the gain settled with a time constant of 4.35 ns and the two
+windows were only 5 ns apart. The receiver runs were lengthened to 18 ns and
+read from 13 to 18 ns.
+
+57. Compression levels beyond the 1 dB point never settle
+---------------------------------------------------------
+
+At -17 and -14 dBm the receiver's gain followed ``vbu``, whose loop recovers
+from a base-current step with a tail of over 40 ns, so no run of 60 ns passed
+the settling check. Both levels lie beyond the 1 dB point, which -23 and
+-20 dBm bracket, so the compression sweep now stops at -20 dBm. Halving the
+loop's Miller capacitor still left about 50 ns, so the loop speed stays an
+open item.
+
+58. Block levels stepped inside one run
+---------------------------------------
+
+Stepping the LNA's and the downconverter's levels inside one transient read
+the LNA's top level 0.2 dB low and the downconverter's 0.08 dB off, because
+the state moved within the run. Each level now has its own run.
+
+59. Model calibrated on the wrong node
+--------------------------------------
+
+The model's first self-calibration matched its gain at its own buffer input,
+which sits before the model's IF low-pass, while the transistors' node sits
+after the IF coil. The 2.36 times ratio broke the buffer's limiter. The
+calibration now matches only the LNA output and the IF output.
+
+60. Port fit with a near-zero inverse inductance
+------------------------------------------------
+
+Rounding in the port fit produced a 4 MH coil. A near-zero inverse
+inductance is now taken as no coil.
+
+61. Interface probe below the least fitted level
+------------------------------------------------
+
+The interface probe stopped at ss_hot, where the mixer's port level fell
+below the least ``down_levels`` level. Below that level the least level's
+figure is used, because the mixer is linear there.
+
+62. Long start-up ramp with 10 ns steps
+---------------------------------------
+
+``bias_start``'s 100 us ramp, run with steps of up to 10 ns to save time,
+stopped at ff_cold near 47 us with "timestep too small" in the IF buffer's
+sink. With 5 ns steps it passed at the five corners and in the 30 mismatch
+samples at typical, and the short ramp's run was ended at 3 us, 1.5 us after
+its bias has settled.
