@@ -494,3 +494,170 @@ was checked against the design and the plan was fixed where it applied.
      - The image term is counted (LNA and downconverter at 48.4 GHz).
      - ``make nf-estimate`` (``runs/nf_estimate.md``); ``tests/test_estimate.py``.
 
+
+7. Review of the signed receiver
+--------------------------------
+
+The receiver as signed in both configurations was read again as a design
+review reads it: its cells, benches, layout, records, extracted netlists and
+the waveforms of a clean-clone CI run. Its eleven findings are listed first,
+and four findings of the review of the plan that followed it (numbered P4 to
+P9) after them. The runs named are recorded in ``runs/``, and the CI run is
+the one of ``runs/ci_times.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 1
+     - Each LNA stage's current passed single Via2 cuts and 0.5 um Metal3
+       tracks, 11 to 16 ohm at Qb's collector, Qb's emitter strap and Qa's
+       collector, which capacitance-only extraction drops. With them put
+       back, NF at tt went from 3.68 to 7.85 dB and Qa1's VCE to 1.088 V at
+       ss_hot. The single Via2 cut also carried about ten times its current
+       rating.
+     - fatal
+     - Both cores redrawn with via towers of 100 to 460 cuts a level and
+       straps on Metal5 and TopMetal1, every path bounded by the layout
+       script's path report (``runs/lna_redraw.md``).
+     - The path report of ``make layout``: every path within its bound,
+       0.403 ohm at most (Qb's collector), Qa's base 0.237 and emitter
+       0.266 ohm against 0.3, and at least 8.6 mA of cut rating against
+       3.8 mA at ff_hot. ``make wiring`` (``runs/wiring.md``): every LNA row
+       met with the wiring in series, NF @@WIRE_NF@@. The LNA rows at five
+       corners in the CI run. ``tests/test_wiring.py`` for the estimate.
+   * - 2
+     - Qb's bypass returned to ground through four Via3 cuts and a 2 um
+       track with no ground plane, which took S21 ripple over 3 dB and S11
+       over -8 dB at several corners.
+     - serious
+     - A Metal1 and Metal2 ground plane in each core, tied to its tap
+       frame, with the bypass, the emitter coil's ground and Qa's emitter
+       return at one point per stage.
+     - The path report (ground point to plane 0.087 ohm, Qb's emitter to
+       its bypass 0.322 ohm); the wiring run (ripple @@WIRE_RIPPLE@@ and S11
+       @@WIRE_S11@@ at ss_hot with the wiring); ``lna_s21_flat`` and
+       ``lna_s11`` at five corners in the CI run.
+   * - 3
+     - Stage 1's interstage pins sat 126 um apart on opposite edges for a
+       30 pH coil, and stage 2's ``bi`` track was 99.8 um of 0.5 um Metal3.
+     - serious
+     - Pins at the device terminals on the cell edge, the two ends of each
+       coil side by side, leads of at most 15 um, and the leads' inductance
+       counted in the lumped coils of ``cells/lna.sp``.
+     - The path report's lead column: ``bi`` and ``bb`` 20 um apart in stage 1
+       and 19 um in stage 2, the longest lead 14.5 um (Qa's emitter). The
+       wiring run puts the leads in series.
+   * - 4
+     - The receiver was read 3 to 8 ns into a transient while its bias was
+       still moving (supply current 8.31 to 7.89 mA over 21 ns), 0.4 dB
+       above its settled gain.
+     - serious
+     - The cause was not the LO. The bias core's start-up clamp rested in
+       deep saturation, and in the simulator its base current loaded the
+       core in proportion to the number of time steps, with the LNA
+       references' 4.4 pF carrying a 20 ns tail. The start-up branch now
+       uses two PMOS devices and the references 1.1 pF. Every receiver
+       figure is read from 13 to 18 ns and refused unless it agrees within
+       0.05 dB with the window at 3 ns, and the windows lie at least twice
+       the slowest time constant fitted in the same run apart.
+     - ``runs/settling.md`` (cause, runs and figures); ``tests/test_settle.py``
+       (a settled tone passes, a 0.5 dB drift with 20 ns fails, adjacent
+       agreeing windows do not pass a slow drift, garbled files fail);
+       ``rx_cg``, ``rx_band`` and ``rx_p1db`` in the CI run, whose windows
+       differ by at most @@DRIFT@@ dB.
+   * - 5
+     - ``model_cg`` was nearly circular, because the LNA was fitted from a
+       receiver bench.
+     - serious
+     - Each block fitted from benches of that block alone: the LNA from
+       ``lna_sp``, ``lna_noise`` and ``lna_tone`` into 50 ohm, the mixer and
+       buffer from ``down_levels`` (with its pumped RF input impedance) and
+       ``down_if``.
+     - ``tests/test_model.py`` (every bench the fit reads holds one signal
+       block and never the receiver); ``model_cg`` at five corners in the CI
+       run, @@MODEL_CG@@ dB at most; the interface record
+       (``runs/model_interface.md``).
+   * - 6
+     - The LNA's NF at the crossing of slow transistors with fast passives
+       at 85 C was 5.84 dB extracted and about 6.05 dB with the wiring
+       estimate, and no list named it.
+     - serious
+     - Rerun after the redraw with ``make crossed``, and each miss mended or
+       listed in ``signoff/pending``.
+     - ``runs/crossed_nf.md`` section 5: @@CROSSED@@
+   * - 7
+     - Figures in the documents did not match their runs, one record mixed
+       two commits, DRC was called clean although signoff ran no antenna or
+       density rules, and the outer-corner figures of the datasheet had no
+       record.
+     - minor
+     - Every figure corrected against its run, the datasheet's outer-corner
+       and operating-point runs kept by ``make sheet``, ``runs/extracted.md``
+       remade for one commit, and the DRC rules not run named.
+     - The datasheet's run table (section 11) and ``runs/sheet_*.log``.
+   * - 8
+     - The mixer's gate peak was printed only by ``down_cg``, which no row
+       reads.
+     - minor
+     - A project row on the gate peak at every corner, which comes with the
+       drawn mixer.
+     - Open, listed in ``signoff/pending``. ``down_cg`` prints the gate peak,
+       1.111 V at tt in ``runs/settling.md``, against 1.32 V.
+   * - 9
+     - ``bias_loop``'s copy of the bias carried 10 to 20 fF of estimated
+       loads where the drawn cell has 40 to 80 fF.
+     - minor
+     - The copy carries every net's extracted capacitance
+       (``make bias-loads``).
+     - ``bias_loop_pm`` at five corners in the CI run, @@PM@@ deg least.
+   * - 10
+     - About 105 mV of LO sat at the LNA output, 7.6 dB above the wanted
+       signal there.
+     - minor
+     - Stated in the datasheet, and checked as a cause of finding 4.
+     - ``runs/settling.md``: the LO moves the mixer gate by 2.6 mV and
+       ``vbu`` by 0.8 mV, together 0.002 dB of gain, so it is not the cause.
+   * - 11
+     - The LNA current spread was 0.114 against the plan's "about 9 %".
+     - minor
+     - The plan no longer claims it, and the stretch row stays reported.
+     - ``lna_bias_mismatch`` in the CI run, @@SPREAD@@.
+   * - P4
+     - Two adjacent 5 ns windows that agree within 0.05 dB pass a drift
+       with a 20 ns time constant while the figure reads 0.15 to 0.19 dB
+       high.
+     - serious
+     - The time constant is fitted in the same run, and the windows must
+       lie at least twice it apart.
+     - ``tests/test_settle.py`` (adjacent agreeing windows of a 20 ns drift
+       fail).
+   * - P5
+     - The CPU budget of CI, with settled reads lengthening every receiver
+       transient.
+     - serious
+     - The bias settles within a few ns, so 18 ns runs suffice;
+       ``bias_start`` takes 5 ns steps on its long ramp; the model benches
+       were merged into one and fit from shorter block runs.
+     - ``runs/ci_times.md``: @@CI_TIME@@.
+   * - P6
+     - ``model_cg``'s 1 dB limit cannot see the 0.41 dB interface effect, and
+       the LNA module kept only the real part of Z22.
+     - minor
+     - The LNA's output and the mixer's pumped input are complex admittances,
+       and a record compares the model with real ports against both ports
+       at 50 ohm, beside the transistors.
+     - ``runs/model_interface.md``: the model predicts +0.05 to +0.12 dB of
+       port mismatch where the transistors lose 0.09 to 0.43 dB against
+       their block cascade, so most of the interface effect is not in the
+       model.
+   * - P9
+     - The wiring run used typical via figures at ss_hot.
+     - minor
+     - The kit's high-resistance figures at ss_hot.
+     - ``runs/wiring.md``.

@@ -99,14 +99,25 @@ replica of the same length. The IF buffer is an npn13G2 follower at 1.5 mA
 whose output network raises its emitter load to about 200 ohm at 5.8 GHz.
 
 The bias is a delta-VBE core of one npn13G2 unit against eight, with an
-sg13_hv_pmos mirror and a start-up branch. Each LNA reference takes about
+sg13_hv_pmos mirror. Its start-up branch is two sg13_hv_pmos devices: one
+feeds the core's base line while the core is off, and a copy of the core's
+current turns it off once the core runs, so no bias device rests saturated.
+Each LNA reference takes about
 65 % PTAT and 35 % CTAT current and drives Qa through a beta helper, and vbu
 comes from a divider, a low-current replica and resistor drops, driven by an
 amplifier with a PMOS output. Every conducting bias npn13G2 stays inside the
 model's valid range (VCE at most 1.6 V, VBE at least 0.65 V) at the five
 corners and the twelve crossed corners, with the drawn bias extracted
-(`runs/bias_range.md`, section 7, and `runs/crossed_corners.md`). `doc/design_review.rst` records every review and
-`doc/failures.rst` every design failure met.
+(`runs/bias_range.md`, section 7, and `runs/crossed_corners.md`; both
+predate the PMOS start-up, which removed the last exempt device).
+
+Every receiver figure is read settled. The receiver runs last 18 ns, the IF
+is read from 13 to 18 ns, and `meas.cg` and `meas.p1db` refuse the figure
+unless it agrees within 0.05 dB with the window at 3 ns and the two windows
+lie at least twice apart the slowest time constant fitted to the supply
+current and the gain of the same run (`runs/settling.md`).
+`doc/design_review.rst` records every review and `doc/failures.rst` every
+design failure met.
 
 The behavioural model in `model/` holds three Verilog-A modules compiled by
 OpenVAF (`make model`). The LNA is two resonators with input resistance,
