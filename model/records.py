@@ -12,6 +12,7 @@ import numpy as np
 
 from meas import MeasureError
 from meas.command import Parser, emit, run
+from meas.p1db import compression_point
 from meas.tone import transient
 from model import bench, fit
 
@@ -21,6 +22,11 @@ IM3_EMF     = (0.006325, 0.011247, 0.02)
 IM3_TONES   = (60.0e9, 60.1e9)
 IM3_PRODUCTS = (5.7e9, 6.0e9)
 IM3_FUNDAMENTALS = (5.8e9, 5.9e9)
+
+# The transistor sweep stops at -20 dBm, where its levels still settle. The
+# model holds no slow loop, so its sweep goes on to -14 dBm, because at the
+# slow corners its gain has not fallen 1 dB by -20 dBm.
+P1DB_EXTRA  = (-17, -14)
 
 # ------------------------------------------------------------------------------
 # Deck changes
@@ -51,9 +57,30 @@ def im3_level(emf):
     return change
 
 
+def extended_sweep(text):
+    """rx_p1db with the levels of P1DB_EXTRA after its own."""
+    if text.count(".endc") != 1 or "wrdata if_p1.txt" not in text:
+        raise MeasureError("rx_p1db no longer has the sweep this record extends")
+    blocks = []
+    for index, power in enumerate(P1DB_EXTRA, start=len(bench.P1DB_DBM) + 1):
+        emf = math.sqrt(8 * bench.LOAD * 10 ** (power / 10) * 1e-3)
+        blocks.append(f"alter @vrf[sin] = [ 0 {emf:.6f} 60e9 ]\n"
+                      f"tran 0.5p {bench.RX_STOP * 1e9:g}n 0 0.5p\n"
+                      f"wrdata if_p{index}.txt v(if_out) i(vdd)\n\n")
+    return text.replace(".endc", "".join(blocks) + ".endc")
+
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
+
+def model_p1db(path):
+    """Input P1dB of the model's extended sweep, with the gain at each level."""
+    powers = list(bench.P1DB_DBM) + list(P1DB_EXTRA)
+    gains = [bench.receiver_gain_db(path / f"if_p{index}.txt", power, settled=False)
+             for index, power in enumerate(powers, start=1)]
+    return compression_point(powers, gains), powers, gains
+
 
 def iip3_dbm(path, emf):
     """Input IP3 per tone from the lower and upper products, the worse one."""
@@ -80,9 +107,9 @@ def records(runner, corner, out):
     paths, _, _ = bench.fitted(runner, before=["rx_if", "rx_im3"] if corner == "tt" else [])
 
     # input P1dB through the model
-    model_p1db, gains = bench.rx_p1db(runner.simulate("rx_p1db", model=True), settled=False)
-    figures.append(("ip1db_dbm", model_p1db))
-    write_csv(out / f"compression_{corner}.csv", ["pin_dbm", "model_gain_db"], zip(bench.P1DB_DBM, gains))
+    ip1db, powers, gains = model_p1db(runner.simulate("rx_p1db", model=True, change=extended_sweep))
+    figures.append(("ip1db_dbm", ip1db))
+    write_csv(out / f"compression_{corner}.csv", ["pin_dbm", "model_gain_db"], zip(powers, gains))
     if corner != "tt":
         return figures
 

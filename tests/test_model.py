@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from meas import MeasureError, wrdata
-from model import bench, fit
+from model import bench, fit, records
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -572,3 +572,13 @@ def test_command_needs_its_corner(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(MeasureError, match="corner"):
         bench.main(["--dir", str(tmp_path), "--header", "h.sp", "--netlist", "n.sp"])
+
+
+def test_model_records_extend_the_p1db_sweep():
+    text = records.extended_sweep(deck("rx_p1db"))
+    amplitudes = [float(value) for value in re.findall(r"alter @vrf\[sin\] = \[ 0 ([\d.]+) 60e9 \]", text)]
+    powers = [bench.available_dbm(amplitude) for amplitude in amplitudes]
+    assert powers == pytest.approx(list(bench.P1DB_DBM) + list(records.P1DB_EXTRA), abs=0.01)
+    assert text.count("wrdata if_p") == len(powers)
+    with pytest.raises(MeasureError):
+        records.extended_sweep(deck("rx_cg"))

@@ -186,3 +186,61 @@ base and emitter runs, which Schematic against extracted (section 3) estimates a
 typical and 0.31 dB at most at ss_hot. With them the NF at ss_pfast_hot
 would be about 6.05 dB typical, so that crossing stays the tightest point of
 the LNA, and the input P1dB at tt (0.38 dB) limits any further gain.
+
+## 7. After the LNA redraw
+
+Sections 1 to 6 describe the cores before they were redrawn to the wiring
+rules (*LNA cores redrawn to RF wiring rules*). On the redrawn cores, with
+the PMOS start-up and the 1.1 pF references of *Settling of the receiver
+bias*, `make crossed` (`tools/crossed.py`, commit 5cb1c92, whose LNA and bias
+equal those of the CI run) gave the rows below at the twelve crossings. The
+LNA cores and the bias are extracted (capacitance only), and the mixer and
+buffer are schematic.
+
+| Crossing | Ripple (dB) | S11 (dB) | mu | NF (dB) | VCE least (V) | VCE largest (V) |
+|---|---|---|---|---|---|---|
+| ff_hot_lv | 0.88 | -9.77 | 1.168 | 3.79 | 1.154 | 1.172 |
+| ff_cold_lv | 0.80 | -9.80 | 1.167 | 2.64 | 1.162 | 1.165 |
+| ss_cold_hv | 2.06 | -9.97 | 1.165 | 3.91 | 1.264 | 1.271 |
+| ss_hot_hv | 2.05 | -11.11 | 1.166 | 5.42 | 1.261 | 1.266 |
+| ff_pslow_cold | 1.60 | -9.26 | 1.165 | 2.45 | 1.207 | 1.217 |
+| ff_pslow_hot | 1.66 | -9.66 | 1.166 | 3.52 | 1.206 | 1.218 |
+| ss_pfast_cold | 1.33 | -9.51 | 1.167 | 4.30 | 1.211 | 1.226 |
+| ss_pfast_hot | 1.37 | -10.52 | 1.168 | 5.96 | 1.207 | 1.222 |
+| mos_ss_hbt_ff_cold | 1.16 | -9.48 | 1.166 | 2.53 | 1.211 | 1.214 |
+| mos_ss_hbt_ff_hot | 1.24 | -9.64 | 1.167 | 3.63 | 1.203 | 1.222 |
+| mos_ff_hbt_ss_cold | 1.72 | -9.70 | 1.166 | 4.07 | 1.214 | 1.221 |
+| mos_ff_hbt_ss_hot | 1.74 | -10.77 | 1.167 | 5.65 | 1.212 | 1.216 |
+
+Every row holds at every crossing on the extracted cores. The two crossings
+with the highest NF were also run with the layout's wiring estimate in series
+at the core pins, as `make wiring` puts it (scratch configurations under
+`build/`, commit 5b9c4d1 of the redraw, whose cores and coils equal these).
+
+| Crossing | NF extracted (dB) | With wiring, typical figures (dB) | With wiring, high figures (dB) |
+|---|---|---|---|
+| ss_pfast_hot | 5.97 | 6.12 | 6.34 |
+| mos_ff_hbt_ss_hot | 5.65 | 5.79 | 5.98 |
+
+With the wiring estimate the LNA misses 6 dB at ss_pfast_hot, slow
+transistors with fast passives at 85 C. The miss stands in `signoff/pending`
+as `crossed_nf_wired`. The three retunes below were tried on scratch copies of
+`cells/lna.sp` (NF with the wiring at typical figures at ss_pfast_hot, S21 at
+60 GHz and input P1dB at tt on the drawn cores, settled). Each brought the NF
+under 6 dB and cost 0.8 to 1.2 dB of input P1dB, which took it below the
+design aim of -23 dBm, so none was kept. Raising stage 2's gain deepens the
+compression at -23 dBm from 0.94 to 1.1 to 1.2 dB, so stage 2 or the chain
+after it compresses about as early as Qb1.
+
+| Attempt | Values (pH) | NF wired (dB) | S21 at tt (dB) | Input P1dB at tt (dBm) |
+|---|---|---|---|---|
+| kept design | | 6.12 | 13.30 | -22.82 |
+| s2only | `xle2` 363, `xtl2` 160, `xlbb2` 733, `xld2` 197 | 5.94 | 13.90 | -23.70 |
+| n1 | `xlb1` 146, `xlbb1` 28, `xtl2` 162, `xle2` 363, `xlbb2` 733, `xld2` 245 | 5.94 | 13.44 | -23.97 |
+| q1 | `xlb1` 146, `xlbb1` 28, `xtl2` 160, `xle2` 363, `xlbb2` 733, `xld2` 175 | 5.90 | 14.23 | -23.59 |
+
+n1 was also run at the five locked corners (ripple at most 2.25 dB, S11 at
+most -9.67 dB, NF 2.56 to 5.32 dB, VCE 1.162 to 1.272 V, kicked decay at least
+22.8 dB) and the twelve crossings (NF at most 5.80 dB), all met. The single
+changes that moved the wired NF most were `xtl2` (160 pH, -0.14 dB, S21
++0.59 dB) and `xle2` (363 pH, -0.07 dB, S21 +0.33 dB).
