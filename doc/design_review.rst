@@ -529,7 +529,8 @@ the one of ``runs/ci_times.md``.
        0.403 ohm at most (Qb's collector), Qa's base 0.237 and emitter
        0.266 ohm against 0.3, and at least 8.6 mA of cut rating against
        3.8 mA at ff_hot. ``make wiring`` (``runs/wiring.md``): every LNA row
-       met with the wiring in series, NF @@WIRE_NF@@. The LNA rows at five
+       met with the wiring in series, NF 3.88 dB at tt and 5.76 dB at ss_hot with the
+       high-resistance figures. The LNA rows at five
        corners in the CI run. ``tests/test_wiring.py`` for the estimate.
    * - 2
      - Qb's bypass returned to ground through four Via3 cuts and a 2 um
@@ -540,8 +541,8 @@ the one of ``runs/ci_times.md``.
        frame, with the bypass, the emitter coil's ground and Qa's emitter
        return at one point per stage.
      - The path report (ground point to plane 0.087 ohm, Qb's emitter to
-       its bypass 0.322 ohm); the wiring run (ripple @@WIRE_RIPPLE@@ and S11
-       @@WIRE_S11@@ at ss_hot with the wiring); ``lna_s21_flat`` and
+       its bypass 0.322 ohm); the wiring run (ripple 1.87 dB and S11
+       -11.79 dB at ss_hot with the wiring); ``lna_s21_flat`` and
        ``lna_s11`` at five corners in the CI run.
    * - 3
      - Stage 1's interstage pins sat 126 um apart on opposite edges for a
@@ -590,7 +591,11 @@ the one of ``runs/ci_times.md``.
      - serious
      - Rerun after the redraw with ``make crossed``, and each miss mended or
        listed in ``signoff/pending``.
-     - ``runs/crossed_nf.md`` section 5: @@CROSSED@@
+     - ``runs/crossed_nf.md`` section 7 (``make crossed``): every row met at
+       the twelve crossings on the extracted cores, NF 5.97 dB at worst
+       (ss_pfast_hot). With the wiring estimate that crossing reads 6.12 dB,
+       and three retunes that met it cost 0.8 to 1.2 dB of input P1dB, so it
+       stands in ``signoff/pending`` as ``crossed_nf_wired``.
    * - 7
      - Figures in the documents did not match their runs, one record mixed
        two commits, DRC was called clean although signoff ran no antenna or
