@@ -73,7 +73,7 @@ the schematic.
        spread with a single pair and an emitter-resistor mirror.
      - minor
      - Unit-instance core, 2 against 16, area-ratioed mirror.
-     - ``lna_bias_mismatch`` over 30 seeds. sigma/mean of 0.109 over 30 samples at typical with the drawn bias extracted, above the stretch row's 0.1 (``runs/signoff_extracted_table.md``). The row is a stretch row and gates nothing.
+     - ``lna_bias_mismatch`` over 30 seeds. sigma/mean of 0.1005 over 30 samples at typical with the drawn bias extracted, above the stretch row's 0.1 (``runs/signoff_extracted_table.md``). The row is a stretch row and gates nothing.
    * - 9
      - Core device below the model's 0.65 V VBE range at 85 C.
      - minor
@@ -232,7 +232,7 @@ and what was found or done. The runs named in the last column are recorded in
      - serious
      - Collector rppd on the helpers and references, a collector resistor
        below the core's PMOS diode.
-     - Confirmed by ``benches/bias_vce.sp`` (run by hand with ``tools/simdeck.py`` at tt, ss_cold, ff_cold and ff_hot):
+     - Confirmed by ``benches/bias_vce.sp`` (run with ``tools/simdeck.py`` at tt, ss_cold, ff_cold and ff_hot):
        the beta helpers reach 1.62 V at tt and 1.78 V at ff_hot, the
        references 1.65 V (ss_cold), the vbuf helper and reference 1.62 and
        1.61 V, the core's large side 1.51 V (ff_cold). The start-up follower
@@ -282,8 +282,8 @@ schematic.
        The 1:15 divider was tried and dropped for its noise (failure 31).
      - ``tools/lna_cap_sweep.py``: +1 fF on each of the core nodes moves S21 at
        60 GHz by at most 0.34 dB at tt (``runs/lna_cap_sweep.md``).
-       Extracted, S21 at 60 GHz is 13.64 dB at tt and 8.73 dB at ss_hot,
-       and its ripple at most 2.48 dB (ss_cold) (``runs/extracted.md``).
+       Extracted, S21 at 60 GHz is 13.30 dB at tt and 8.93 dB at ss_hot,
+       and its ripple at most 2.09 dB (ss_cold) (``runs/extracted.md``).
    * - 2
      - The mixer switch runs on the kit's default model, without gate
        resistance.
@@ -291,8 +291,8 @@ schematic.
      - Six instances of 8 um with four fingers on ``rfmode=1``, LO match set
        for their gate, ``trtol=50`` in the sign-off options.
      - ``down_cg`` -2.28 dB at tt and -2.74 dB at ss_hot
-       (``runs/mixer_rfmode.md``); receiver conversion gain 10.98 dB at tt and 5.72 dB at ss_hot, input
-       P1dB -22.74 dBm at tt, with the LNA and bias extracted
+       (``runs/mixer_rfmode.md``); receiver conversion gain 10.72 dB at tt and 5.98 dB at ss_hot, input
+       P1dB -22.82 dBm at tt, with the LNA and bias extracted
        (``runs/signoff_extracted_table.md``).
    * - 3
      - ``lna_mu`` sees no mode inside a stage.
@@ -305,20 +305,20 @@ schematic.
      - NF at ss_hot keeps only 0.48 dB for extraction, which also leaves out
        base and emitter wiring resistance.
      - serious
-     - Wiring resistance estimated by hand; the coils outside the cores
+     - Wiring resistance estimated from the drawn geometry; the coils outside the cores
        retuned for the extracted capacitance.
      - 3 fF on every core node gave 5.999 dB at ss_hot (schematic,
        ``runs/lna_cap_sweep.md``), so the aim of 5.5 dB was missed.
-       Extracted, 5.69 dB at ss_hot (``runs/signoff_lna_table.md``). The hand
-       estimate of Qa1's base and emitter wiring adds 0.21 dB, and 0.31 dB with
-       the largest sheet and via figures (``runs/extracted.md``).
+       Extracted, 5.45 dB at ss_hot (``runs/signoff_lna_table.md``), and
+       5.76 dB with the drawn wiring in series at the kit's high-resistance
+       figures (``runs/wiring.md``).
    * - 5
      - Conversion gain far above need while input P1dB has 1.1 dB of margin.
      - serious
      - Receiver gain cut to the aim of +5 to +10 dB; the stage that
        compresses first found from transients (stage 1's output, Qb1).
-     - Extracted: conversion gain 10.98 dB at tt (1 dB over the aim) and
-       5.72 dB at ss_hot; input P1dB -22.74 dBm at tt, which misses the
+     - Extracted: conversion gain 10.72 dB at tt (0.7 dB over the aim) and
+       5.98 dB at ss_hot; input P1dB -22.82 dBm at tt, which misses the
        -20 dBm aim (``runs/signoff_extracted_table.md``). Stage 1's output
        compresses first (``runs/lna_third_cut.md``).
    * - 6
@@ -332,7 +332,7 @@ schematic.
      - minor
      - Largest resistors cut, long ones drawn as kit serpentines.
      - 2.99 Mohm after the change (``runs/bias_range.md``); drawn bias area
-       108,429 um2 (``signoff run signoff/lna.toml``).
+       90,974 um2 (``signoff run signoff/lna.toml``).
    * - 8
      - The kit's fixed npn13G2 cell has one emitter, Qa four and Qb two.
      - minor
@@ -571,7 +571,7 @@ the one of ``runs/ci_times.md``.
        (a settled tone passes, a 0.5 dB drift with 20 ns fails, adjacent
        agreeing windows do not pass a slow drift, garbled files fail);
        ``rx_cg``, ``rx_band`` and ``rx_p1db`` in the CI run, whose windows
-       differ by at most @@DRIFT@@ dB.
+       differ by at most 0.011 dB (-20 dBm in ``rx_p1db``).
    * - 5
      - ``model_cg`` was nearly circular, because the LNA was fitted from a
        receiver bench.
@@ -582,7 +582,7 @@ the one of ``runs/ci_times.md``.
        ``down_if``.
      - ``tests/test_model.py`` (every bench the fit reads holds one signal
        block and never the receiver); ``model_cg`` at five corners in the CI
-       run, @@MODEL_CG@@ dB at most; the interface record
+       run, 0.38 dB at most (ff_cold); the interface record
        (``runs/model_interface.md``).
    * - 6
      - The LNA's NF at the crossing of slow transistors with fast passives
@@ -602,10 +602,13 @@ the one of ``runs/ci_times.md``.
        density rules, and the outer-corner figures of the datasheet had no
        record.
      - minor
-     - Every figure corrected against its run, the datasheet's outer-corner
-       and operating-point runs kept by ``make sheet``, ``runs/extracted.md``
-       remade for one commit, and the DRC rules not run named.
-     - The datasheet's run table (section 11) and ``runs/sheet_*.log``.
+     - Every figure corrected against its run, outer-corner figures with no
+       kept run taken out of the datasheet (``make sheet`` keeps such runs),
+       ``runs/extracted.md`` remade for one commit, the operating point of
+       the CI run kept in ``runs/ci_lna_dc.md``, no figure called a hand
+       estimate, and the DRC rules not run named.
+     - The datasheet's run table (section 11), which names the plots as
+       drawn on the earlier design.
    * - 8
      - The mixer's gate peak was printed only by ``down_cg``, which no row
        reads.
@@ -620,7 +623,8 @@ the one of ``runs/ci_times.md``.
      - minor
      - The copy carries every net's extracted capacitance
        (``make bias-loads``).
-     - ``bias_loop_pm`` at five corners in the CI run, @@PM@@ deg least.
+     - ``bias_loop_pm`` at five corners in the CI run, 68.9 deg least
+       (ff_hot).
    * - 10
      - About 105 mV of LO sat at the LNA output, 7.6 dB above the wanted
        signal there.
@@ -632,7 +636,8 @@ the one of ``runs/ci_times.md``.
      - The LNA current spread was 0.114 against the plan's "about 9 %".
      - minor
      - The plan no longer claims it, and the stretch row stays reported.
-     - ``lna_bias_mismatch`` in the CI run, @@SPREAD@@.
+     - ``lna_bias_mismatch`` in the CI run, 0.1005, still just above the
+       stretch aim of 0.1.
    * - P4
      - Two adjacent 5 ns windows that agree within 0.05 dB pass a drift
        with a 20 ns time constant while the figure reads 0.15 to 0.19 dB

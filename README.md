@@ -29,53 +29,57 @@ whole), with its tables in `runs/signoff_extracted_table.md`,
 `runs/signoff_extracted_values.csv` and `runs/signoff_lna_table.md`. The LNA
 cores and the bias are the drawn cells, extracted (capacitance only). The
 mixer and IF buffer are schematic, with their estimated wire loads. The model
-rows come from the behavioural model, fitted at each corner. Worst means the
+rows come from the behavioural model, fitted at each corner from benches that
+hold one block each. Worst means the
 worst of the five corners, or of the 30 mismatch samples at typical where the
 row says so. The datasheet, `doc/datasheet.rst`, gives the least, typical and
 greatest of every figure and the plots.
 
 | Row | Limit | Typical | Worst | Worst at | Source |
 |---|---|---|---|---|---|
-| Conversion gain at 60 GHz, RF -30 dBm | at least -3 dB | 10.96 dB | 5.64 dB | ss_hot | extracted LNA and bias |
-| Conversion gain at 57, 60, 62 GHz (least) | at least -3 dB | 9.68 dB | | tt only | extracted LNA and bias |
-| Input P1dB at 60 GHz | at least -24 dBm | -23.62 dBm | | tt only | extracted LNA and bias |
-| DC power | at most 40 mW | 20.74 mW | | tt only | extracted LNA and bias |
-| LNA S21 ripple, 57 to 62 GHz | at most 3 dB | 2.24 dB | 2.78 dB | ss_cold | extracted |
-| LNA S11, 57 to 62 GHz | at most -8 dB | -9.80 dB | -9.80 dB | tt | extracted |
-| LNA NF at 60 GHz, source at 290 K | at most 6 dB | 3.68 dB | 5.38 dB | ss_hot | extracted |
-| LNA NF at 60 GHz (stretch) | at most 4.5 dB | 3.68 dB | | tt only | extracted |
+| Conversion gain at 60 GHz, RF -30 dBm | at least -3 dB | 10.72 dB | 5.98 dB | ss_hot | extracted LNA and bias |
+| Conversion gain at 57, 60, 62 GHz (least) | at least -3 dB | 9.64 dB | | tt only | extracted LNA and bias |
+| Input P1dB at 60 GHz | at least -24 dBm | -22.82 dBm | | tt only | extracted LNA and bias |
+| DC power | at most 40 mW | 20.90 mW | | tt only | extracted LNA and bias |
+| LNA S21 ripple, 57 to 62 GHz | at most 3 dB | 1.50 dB | 2.09 dB | ss_cold | extracted |
+| LNA S11, 57 to 62 GHz | at most -8 dB | -9.68 dB | -9.68 dB | tt | extracted |
+| LNA NF at 60 GHz, source at 290 K | at most 6 dB | 3.79 dB | 5.45 dB | ss_hot | extracted |
+| LNA NF at 60 GHz (stretch) | at most 4.5 dB | 3.79 dB | | tt only | extracted |
 | LNA mu, 1 to 120 GHz | above 1 | 1.166 | 1.165 | ss_cold | extracted |
-| Stacked VCE, least | at least 1.1 V | 1.210 V | 1.162 V | ss_hot | extracted |
-| Stacked VCE, largest | at most 1.3 V | 1.220 V | 1.272 V | ff_hot | extracted |
-| Stacked VCE under mismatch | 1.1 to 1.3 V | | 1.166 to 1.264 V | 30 samples | extracted |
-| LNA current spread (stretch, missed) | sigma/mean at most 0.1 | 0.114 | | 30 samples | extracted |
-| Stage current after start-up | at least 1.5 mA | 3.06 mA | 2.63 mA | ss_cold | extracted |
-| Stage current after start-up, mismatch | at least 1.5 mA | | 2.51 mA | 30 samples | extracted |
-| Bias loop phase margin | at least 45 deg | 71.9 deg | 68.4 deg | ff_hot | schematic copy in `bias_loop` |
-| Kicked inner LNA node, 2 ns after (project row) | at least 20 dB down | 22.8 dB | 21.6 dB | ss_cold | extracted |
-| Model conversion gain error, magnitude | at most 1 dB | 0.07 dB | 0.18 dB | ff_cold | model against transistors |
-| Model input P1dB error, magnitude (project row) | at most 1 dB | 0.63 dB | | tt only | model against transistors |
-| IF response ripple (stretch, missed) | at most 3 dB | 2.19 dB | 3.70 dB | ss_hot | model |
+| Stacked VCE, least | at least 1.1 V | 1.209 V | 1.163 V | ss_hot | extracted |
+| Stacked VCE, largest | at most 1.3 V | 1.221 V | 1.272 V | ff_hot | extracted |
+| Stacked VCE under mismatch | 1.1 to 1.3 V | | 1.184 to 1.246 V | 30 samples | extracted |
+| LNA current spread (stretch, missed) | sigma/mean at most 0.1 | 0.1005 | | 30 samples | extracted |
+| Stage current after start-up | at least 1.5 mA | 3.12 mA | 2.67 mA | ss_cold | extracted |
+| Stage current after start-up, mismatch | at least 1.5 mA | | 2.52 mA | 30 samples | extracted |
+| Bias loop phase margin | at least 45 deg | 74.8 deg | 68.9 deg | ff_hot | schematic copy in `bias_loop`, extracted loads |
+| Kicked inner LNA node, 2 ns after (project row) | at least 20 dB down | 24.1 dB | 21.3 dB | ss_hot | extracted |
+| Model conversion gain error, magnitude | at most 1 dB | 0.32 dB | 0.38 dB | ff_cold | model against transistors |
+| Model input P1dB error, magnitude (project row) | at most 1 dB | 0.31 dB | | tt only | model against transistors |
+| IF response ripple (stretch, missed) | at most 3 dB | 2.11 dB | 3.66 dB | ss_hot | model |
 
 The bias loops' phase margin is judged on the copy of the bias inside
 `benches/bias_loop.sp`, which breaks each loop and is never extracted. A test
-holds its devices equal to the cell's. The extraction leaves out wiring
-resistance. By hand, Qa1's base and emitter runs add about 0.21 dB of NF at
-ss_hot, and 0.31 dB with the kit's largest sheet and via figures
-(`runs/extracted.md`). The LNA's NF also holds at the twelve crossed corners
-of the specification's ranges, 5.84 dB at worst with slow transistors and
-fast passives at 85 C (`runs/crossed_nf.md`), which the wiring estimate would
-take to about 6.05 dB.
+holds its devices equal to the cell's, and it carries the drawn bias's
+extracted node capacitances (`make bias-loads`). Every receiver figure is
+read from 13 to 18 ns and only once it has settled (section 2).
 
-The receiver's input P1dB of -23.6 dBm meets the specification with 0.4 dB
-to spare but misses the design aim of -20 dBm, and its conversion gain at
-typical sits 1 dB above the aim of +5 to +10 dB. Stage 1's output (Qb1)
-compresses first. The IF response from the model misses its stretch aim at
-the slow corners, where the LNA's gain falls across the RF band of the IF
-sweep. The receiver noise figure is an estimate, because ngspice has no
-periodic noise analysis. `make nf-estimate` gives 7.2 dB at typical and
-10.4 dB at ss_hot, single sideband with the image band counted
-(`runs/nf_estimate.md`).
+The extraction leaves out wiring resistance and inductance, so the layout
+script estimates them from the drawn geometry, and `make wiring` puts them in
+series at the core pins. Every LNA row still holds with them, with NF 3.88 dB
+at tt and 5.76 dB at ss_hot (`runs/wiring.md`). On the extracted cores the
+LNA's rows also hold at the twelve crossed corners of the specification's
+ranges, with NF 5.97 dB at worst where slow transistors meet fast passives at
+85 C (`runs/crossed_nf.md`, section 7). With the wiring estimate that
+crossing reads 6.12 dB, and it stands in `signoff/pending`.
+
+The receiver's input P1dB of -22.8 dBm meets the specification with 1.2 dB to
+spare, and its conversion gain at typical sits 0.7 dB above the aim of +5 to
++10 dB. The IF response from the model misses its stretch aim at the slow
+corners, where the LNA's gain falls across the RF band of the IF sweep. The
+receiver noise figure is an estimate, because ngspice has no periodic noise
+analysis. `make nf-estimate` gives 7.2 dB at typical and 10.1 dB at ss_hot,
+single sideband with the image band counted (`runs/nf_estimate.md`).
 
 ## 2. Design
 

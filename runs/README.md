@@ -17,9 +17,10 @@ The files are listed below with the command that made them.
 | `signoff_extracted_values.csv` | the same run | every figure at every corner and mismatch sample |
 | `signoff_lna_table.md` | `signoff run signoff/lna.toml` in the same CI run | the LNA noise row on the extracted cores |
 | `ci_times.md` | `bash .ci/run` from a clean clone, then `python3 tools/ci_times.py` on its `report.json` files | CI time, check by check and bench by bench |
-| `extracted.md` | the CI run and `signoff sim ... --schematic` | schematic against extracted, cell areas and wiring, wiring resistance by hand |
+| `extracted.md` | the CI run, `signoff sim ... --schematic` and `make wiring` | schematic against extracted and with the drawn wiring, cell areas and wiring capacitance |
+| `ci_lna_dc.md` | `grep` of the CI run's `lna_dc` run folders | stage currents and VCE at every corner and mismatch sample of the CI run |
 | `crossed_corners.md` | `signoff sim` on a scratch configuration with twelve crossed corners | every block's shortest benches at the crossings |
-| `crossed_nf.md` | `signoff sim` on a scratch configuration with twelve crossed corners, and scratch copies of its run decks | LNA noise figure mended at the crossings, attempts not kept, LNA and receiver rows at the five corners |
+| `crossed_nf.md` | `signoff sim` on a scratch configuration with twelve crossed corners (`make crossed` after the redraw), and scratch copies of its run decks | LNA noise figure mended at the crossings, attempts not kept, LNA and receiver rows at the five corners |
 | `lna_redraw.md` | `make layout` and `signoff sim signoff/bagnar.toml BENCH --corner CORNERS --samples 0` on the extracted cores | LNA cores redrawn to the wiring rules: path report, coils, LNA rows at five corners before and after, receiver gain and P1dB at tt |
 | `wiring.md` | `make wiring` (`tools/wiring.py`) | LNA rows at tt and ss_hot with and without the drawn wiring at the core pins |
 | `lna_extracted_tune.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0` on the extracted cores | LNA retuned for its drawn cores at five corners, receiver gain and P1dB |

@@ -2,45 +2,47 @@
 
 The two LNA cores and the bias are drawn by `layout/cores.py` and extracted
 by `signoff` (capacitance only, Magic). The coils and lines stay lumped in
-`cells/lna.sp`, and were retuned for the extracted cores
-(`runs/lna_extracted_tune.md`). The mixer and IF buffer are not drawn and are
-schematic in every column. The figures below are for the design of commit
-fc9c3f4, before stage 1's interstage rppd went from 500 ohm to 1.42 kohm and
-stage 2's output shunt from 70 to 52 ohm for the crossed corners
-(`runs/crossed_nf.md`). Qa's wiring, which the hand estimate of section 4
-covers (section 3), did not change.
+`cells/lna.sp` and are tuned for the extracted cores, with the leads of the
+drawn pins counted in them. The mixer and IF buffer are not drawn and are
+schematic in every column. Every figure below is for the design of the CI run
+in `runs/ci_times.md` (commit 9223747).
 
 ## 1. LNA and receiver
 
-The extracted column comes from the CI run of `runs/ci_times.md` (`signoff
-run signoff/bagnar.toml`, whose run folders also hold the printed S21 at
-60 GHz). The schematic column was made by `signoff sim signoff/bagnar.toml
-lna_sp lna_noise rx_cg rx_p1db --corner tt,ss_hot --schematic --samples 0`
-with the same retuned coils; the drawn cores' schematics carry no estimated
-wire loads any more, so this column has none. The last column is the third
-LNA cut before the retune, on the schematic with its estimated wire loads
-(`runs/lna_third_cut.md`).
+The extracted column comes from that CI run (`signoff run
+signoff/bagnar.toml`, whose run folders also hold the printed S21 at
+60 GHz). The schematic column was made on commit ce7f696, whose design
+equals it, by `signoff sim signoff/bagnar.toml lna_sp lna_noise rx_cg rx_p1db
+--corner tt,ss_hot --schematic --samples 0 -j 2`. The drawn cores'
+schematics carry no estimated wire loads, so this column has none. The last
+column adds the layout's wiring estimate to the extracted cores
+(`runs/wiring.md`, typical figures at tt and the high-resistance figures at
+ss_hot), made on commit c27c3a0, whose cores and coils equal these and whose
+bias still had the npn13G2 start-up clamp and 4.4 pF references.
 
-| Figure | Corner | Schematic, retuned coils | Extracted | Third cut, schematic |
+| Figure | Corner | Schematic | Extracted | Extracted with wiring |
 |---|---|---|---|---|
-| S21 at 60 GHz (dB) | tt | 15.57 | 13.64 | 13.89 |
-| S21 at 60 GHz (dB) | ss_hot | 10.65 | 8.73 | 9.28 |
-| S21 ripple, 57 to 62 GHz (dB) | tt | 0.26 | 1.92 | 1.10 |
-| S21 ripple, 57 to 62 GHz (dB) | ss_hot | 0.49 | 2.45 | 1.36 |
-| S11 worst, 57 to 62 GHz (dB) | tt | -8.12 | -12.08 | -9.72 |
-| S11 worst, 57 to 62 GHz (dB) | ss_hot | -8.76 | -13.04 | -10.09 |
-| NF at 60 GHz (dB) | tt | 3.83 | 3.91 | 3.91 |
-| NF at 60 GHz (dB) | ss_hot | 5.49 | 5.69 | 5.63 |
-| mu, least | tt | 1.162 | 1.163 | 1.162 |
-| mu, least | ss_hot | 1.162 | 1.162 | 1.162 |
-| Conversion gain (dB) | tt | 12.96 | 10.98 | 9.71 |
-| Conversion gain (dB) | ss_hot | 7.78 | 5.72 | 4.68 |
-| Input P1dB (dBm) | tt | -25.53 | -22.74 | -23.52 |
+| S21 at 60 GHz (dB) | tt | 15.03 | 13.30 | |
+| S21 at 60 GHz (dB) | ss_hot | 10.16 | 8.93 | |
+| S21 ripple, 57 to 62 GHz (dB) | tt | 0.47 | 1.50 | 1.36 |
+| S21 ripple, 57 to 62 GHz (dB) | ss_hot | 0.25 | 2.09 | 1.87 |
+| S11 worst, 57 to 62 GHz (dB) | tt | -7.00 | -9.68 | -9.86 |
+| S11 worst, 57 to 62 GHz (dB) | ss_hot | -8.03 | -11.16 | -11.79 |
+| NF at 60 GHz (dB) | tt | 3.90 | 3.79 | 3.88 |
+| NF at 60 GHz (dB) | ss_hot | 5.60 | 5.45 | 5.76 |
+| mu, least | tt | 1.166 | 1.166 | 1.166 |
+| mu, least | ss_hot | 1.165 | 1.166 | 1.166 |
+| Conversion gain (dB) | tt | 12.53 | 10.72 | |
+| Conversion gain (dB) | ss_hot | 7.36 | 5.98 | |
+| Input P1dB (dBm) | tt | not read | -22.82 | |
 
-Without its wiring the retuned LNA has about 2 dB more gain, so the
-schematic column misses the input P1dB row (-24 dBm); only the extracted
-figures are signed off. The extracted LNA meets every row at the five
-corners (`runs/signoff_extracted_table.md`).
+Without its wiring capacitance the LNA has 1.2 to 1.7 dB more gain, and its
+S11 at tt misses the row's -8 dB, because the coils are tuned for the drawn
+cores. On the schematic the input P1dB was not read: at -23 dBm the gain
+settled with a time constant of 7.4 ns, which asks for 14.8 ns between the
+windows, so `meas.p1db` refused it. Only the extracted figures are signed
+off, and the extracted LNA meets every row at the five corners
+(`runs/signoff_extracted_table.md`).
 
 ## 2. Drawn cells
 
@@ -49,34 +51,14 @@ signoff/lna.toml`, figures `CELL.area_um2` and `CELL.wiring_fF`).
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
-| lna1_core | 14,250 | 150.8 |
-| lna2_core | 13,398 | 149.6 |
-| bias | 108,429 | 1,765.8 |
+| lna1_core | 6,330 | @@W1@@ |
+| lna2_core | 6,278 | @@W2@@ |
+| bias | 90,974 | @@WB@@ |
 
-Each RF node of a core carries about 5 to 14 fF of wiring, against the 3 to
-4 fF that the schematic estimated. Most of the bias's wiring sits on its
-supply and ground tracks and on the long resistors' serpentines.
+## 3. Wiring
 
-## 3. Wiring resistance of Qa1, by hand
-
-Capacitance-only extraction leaves out the resistance of Qa1's base and
-emitter runs, so it is estimated here from the drawn geometry of
-`layout/cores.py`, with the kit's Magic extraction figures (Metal1 110, Metal2
-88 mohm per square typical, 135 and 103 at most; 9 ohm per Via1, 20 at most).
-
-| Run | Drawn | Typical (ohm) | Largest (ohm) |
-|---|---|---|---|
-| Base strip to Metal2 | 13 Via1 along the strip | 0.69 | 1.54 |
-| Base bar | Metal2, 0.3 by 7.4 um, fed along its length (half its end-to-end value) | 1.09 | 1.27 |
-| Base lead | Metal2, 0.4 um neck, then 1.95 by 5.5 um to the edge | 0.37 | 0.43 |
-| Base, in all | | 2.2 | 3.2 |
-| Emitter | the PCell's 32 Via1, its Metal2 strip (1.55 by 7.4 um, fed along its length), then 3.2 by 5.5 um to the edge | 0.66 | 1.08 |
-
-With the sensitivities measured on the second cut at ss_hot (0.080 dB per ohm
-at the base, 0.046 dB per ohm at the emitter, `runs/lna_cap_sweep.md`), the
-wiring adds about 0.21 dB typical and 0.31 dB at most. The extracted NF at
-ss_hot (5.69 dB) then becomes about 5.90 dB, and 6.00 dB with the largest
-sheet and via figures, which leaves no margin against the 6 dB limit at that
-corner. The aim of 5.5 dB at ss_hot
-with 3 fF on every core node was missed on the schematic (5.999 dB,
-`runs/lna_cap_sweep.md`).
+Capacitance-only extraction leaves out the resistance and inductance of the
+drawn wiring. `make layout` prints each LNA path's resistance from the drawn
+geometry and the kit's sheet and via figures, and `make wiring` puts those
+resistances and the leads' inductance in series at the pins of the extracted
+cores (`runs/wiring.md`). The last column of section 1 comes from that run.

@@ -15,6 +15,30 @@ come from the same runs, with the LNA cores and the bias extracted
 model come from the model. The CSV tables that `make plots` draws are left
 in `build/records/`.
 
+## Records on the redrawn design
+
+`make model-records` was run again on commit 9223747, the commit of the CI run
+in `runs/ci_times.md` (redrawn LNA cores, PMOS start-up, settled receiver
+reads), while that CI run shared the machine. The transistor sweep now stops
+at -20 dBm, where its levels still settle, so the model's own sweep adds -17
+and -14 dBm. The model's input P1dB at typical is compared with the
+transistors' by the `model` bench in the CI run (`model_p1db`, 0.31 dB:
+model -22.50 dBm, transistors -22.82 dBm).
+
+| Record | Corner | Model | Transistors |
+|---|---|---|---|
+| Input P1dB at 60 GHz (dBm) | tt | -22.50 | -22.82 (CI run) |
+| Input P1dB at 60 GHz (dBm) | ss_cold | -21.97 | |
+| Input P1dB at 60 GHz (dBm) | ss_hot | -19.48 | |
+| Input P1dB at 60 GHz (dBm) | ff_cold | -24.70 | |
+| Input P1dB at 60 GHz (dBm) | ff_hot | -22.49 | |
+| Least conversion gain, RF 57 to 62 GHz (dB) | tt | 10.14 | |
+| IF ripple, 4.7 to 6.9 GHz, LO 51.2 / 54.2 / 56.2 GHz (dB) | tt | 2.36 / 2.11 / 2.26 | 2.69 at 54.2 GHz |
+| Largest IF response difference at LO 54.2 GHz (dB) | tt | 0.74 | |
+| IIP3 per tone, tones of -30 dBm (dBm) | tt | -13.07 | -13.52 |
+
+The sections below were made on the earlier design named above.
+
 ## 1. Input P1dB against the transistors
 
 Before any other record was taken, the model's input P1dB was compared with

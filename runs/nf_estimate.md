@@ -229,3 +229,20 @@ the mixer. It takes the LNA's gain as |S21| into 50 ohm and the mixer's noise fa
 as 1 + (L - 1) T / 290 K, with L its available conversion loss and T the corner's
 temperature. The mixer and buffer are schematics, the LNA cores extracted.
 ```
+
+## After the LNA redraw and the settled read
+
+`make nf-estimate` was run again on commit ce7f696, whose design equals that
+of the CI run in `runs/ci_times.md` (redrawn LNA cores, PMOS start-up, 1.1 pF
+LNA references, `down_cg` read settled from 13 to 18 ns). The LNA cores and
+the bias are extracted, and the mixer and IF buffer are schematic.
+
+| Stage | Gain tt (dB) | NF tt (dB) | Gain ss_hot (dB) | NF ss_hot (dB) |
+|---|---|---|---|---|
+| LNA, extracted | 13.30 | 3.79 | 8.93 | 5.45 |
+| Mixer, available loss to the buffer | -10.23 | 10.37 | -10.52 | 11.36 |
+| IF buffer, from the mixer's IF source | 7.95 | 2.64 | 7.77 | 3.23 |
+| Receiver, single sideband (estimate) | 11.02 | 7.16 | 6.18 | 10.07 |
+
+The image band adds 2.01 dB at tt and 1.79 dB at ss_hot. The mixer's IF
+source impedance is 80.7 + j232.2 ohm at tt and 80.1 + j229.9 ohm at ss_hot.
