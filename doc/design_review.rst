@@ -654,7 +654,9 @@ the one of ``runs/ci_times.md``.
      - The bias settles within a few ns, so 18 ns runs suffice;
        ``bias_start`` takes 5 ns steps on its long ramp; the model benches
        were merged into one and fit from shorter block runs.
-     - ``runs/ci_times.md``: @@CI_TIME@@.
+     - ``runs/ci_times.md``: 235 CPU-minutes and 49 min 28 s of wall time on 8
+       cores while other runs shared the machine, so the aims of 180
+       CPU-minutes and 30 minutes are missed.
    * - P6
      - ``model_cg``'s 1 dB limit cannot see the 0.41 dB interface effect, and
        the LNA module kept only the real part of Z22.

@@ -554,3 +554,16 @@ stopped at ff_cold near 47 us with "timestep too small" in the IF buffer's
 sink. With 5 ns steps it passed at the five corners and in the 30 mismatch
 samples at typical, and the short ramp's run was ended at 3 us, 1.5 us after
 its bias has settled.
+
+63. IF shunt slip not counted as caught
+---------------------------------------
+
+In the CI run the IF shunt slip fault read -35.2, -30.1 and -33.8 dB of
+conversion gain at tt, ff_cold and ff_hot, against -3 dB, but signoff did not
+count the fault as caught. With the 7.9 pF shunt the IF node is still
+drifting at the end of the 18 ns run, and at ss_cold and ss_hot the gain's
+later windows moved on a line, so ``meas.cg`` refused the read as unsettled.
+signoff takes a refused read as no value, not as a failure. The fault stands
+in ``signoff/pending``. Reporting an unsettled read as a failing figure of its
+own, rather than as no value, would let signoff count it, and is not yet
+built.

@@ -23,10 +23,15 @@ stage from one 2.5 V supply.
 
 ## 1. Results
 
-Both configurations end in `SIGNOFF PASS`. Every figure below comes from the
-CI run recorded in `runs/ci_times.md` (`signoff run` on both configurations,
-whole), with its tables in `runs/signoff_extracted_table.md`,
-`runs/signoff_extracted_values.csv` and `runs/signoff_lna_table.md`. The LNA
+`signoff/lna.toml` ends in `SIGNOFF PASS`. `signoff/bagnar.toml` meets every
+row at every corner and mismatch sample, and catches the start-up fault, but
+ends in `SIGNOFF OPEN`, because the IF shunt slip fault is listed in
+`signoff/pending`: with that slip the IF node is still drifting when the
+receiver is read, so the settled read refuses it at the slow corners, and
+signoff does not count a refused read as a failure. Every figure below comes
+from the CI run recorded in `runs/ci_times.md`, with its tables in
+`runs/signoff_extracted_table.md`, `runs/signoff_extracted_values.csv` and
+`runs/signoff_lna_table.md`. The LNA
 cores and the bias are the drawn cells, extracted (capacitance only). The
 mixer and IF buffer are schematic, with their estimated wire loads. The model
 rows come from the behavioural model, fitted at each corner from benches that

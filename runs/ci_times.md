@@ -1,18 +1,31 @@
 # CI time
 
-`bash .ci/run` ran once from a clean clone of main (commit 0bee0e1) with
+`bash .ci/run` ran once from a clean clone of main (commit 9223747) with
 `../shared` beside it, an empty HOME and CI=true, on this project's 8-core
-machine, with nothing else running. It took 25 min 18 s of wall time (1518 s),
-and ended with `SIGNOFF PASS` for both `signoff/bagnar.toml` and
-`signoff/lna.toml`, exit 0, after 251 unit tests passed. A second clean-clone
-run on commit 1a8d857, which since changed the documents, emptied the
-pending list, renamed a constant in the model bench and moved the plot
-script onto the measurement commands' error handling, took 26 min 31 s (1591 s; spec 1352 s, faults
-179 s), gave the same verdicts, and wrote the same figures to every printed
-digit. The table below was
-made by `python3 tools/ci_times.py build/signoff/bagnar/report.json
-build/signoff/lna/report.json` in that clone. Each time is the check's own
-wall time as `report.json` gives it.
+machine, timed by bash's `time`. It took 49 min 28 s of wall time, 233 min 11 s
+of user time and 1 min 58 s of system time, so 235 CPU-minutes. It is not a
+clean measurement of the wall time: for the first 40 minutes
+`make model-records` (two ngspice runs at a time), and for about 25 minutes
+`make nf-estimate` and a schematic run for `runs/extracted.md` (two each),
+shared the machine, which held 10 to 16 ngspice runs on 8 cores. The CPU time
+is the better figure, and it misses the aim of 180 CPU-minutes.
+
+The run ended with `SIGNOFF FAIL` for `signoff/bagnar.toml`: every one of
+the 18 rows passed, and the start-up fault was caught, but the IF shunt slip
+fault was not counted as caught. With that slip the receiver's IF node is
+still drifting at the end of the 18 ns run, so at ss_cold and ss_hot
+`meas.cg` refused the read, and signoff took those two runs as giving no value
+rather than as failing, though the other three corners read -35.2, -30.1 and
+-33.8 dB against -3 dB. The fault now stands in `signoff/pending`, so the
+configuration ends in `SIGNOFF OPEN`. `make signoff` stopped there, so
+`signoff/lna.toml` did not run in this CI run. It was run afterwards in the
+working tree on the same design (28 s, `SIGNOFF PASS`), and its lines in the
+table below come from that run.
+
+The table below was made by `python3 tools/ci_times.py` on the two
+`report.json` files, with `--spec` on the CI clone's run folders. Each check's
+time is its own wall time as `report.json` gives it, and each bench's time
+is summed over its run folders (first to last file time).
 
 | Configuration | Check | Status | Time (s) |
 |---|---|---|---|
@@ -21,44 +34,44 @@ wall time as `report.json` gives it.
 | bagnar | liberty | n/a | 0 |
 | bagnar | arcs | n/a | 0 |
 | bagnar | reference | n/a | 0 |
-| bagnar | spec | pass | 1288 |
+| bagnar | spec | pass | 2508 |
 | bagnar | rebuilt | n/a | 0 |
 | bagnar | goals | n/a | 0 |
-| bagnar | faults | pass | 181 |
-| lna | lock | pass | 0 |
-| lna | drc | pass | 8 |
-| lna | lvs | pass | 2 |
-| lna | pex | pass | 2 |
+| bagnar | faults | fail | 355 |
+| lna | lock | pass | 1 |
+| lna | drc | pass | 20 |
+| lna | lvs | pass | 4 |
+| lna | pex | pass | 4 |
 | lna | lef | n/a | 0 |
-| lna | spec | pass | 5 |
+| lna | spec | pass | 8 |
 | lna | rebuilt | n/a | 0 |
 | lna | goals | n/a | 0 |
-| lna | faults | pass | 3 |
-| sum of checks | | | 1488 |
+| lna | faults | pass | 7 |
+| sum of checks | | | 2908 |
 
-The 30-minute aim holds, with under 5 minutes to spare. The model benches
-brought the receiver's spec check from 509 s in the previous CI run to
-1288 s, and the model-moving fault took the faults check from 64 to 181 s.
-Summed over their run folders in that clone (from each folder's first to last
-file time), the receiver's benches took the wall times below. The two model
-benches run two simulations at once, so their CPU time is about twice their
-wall time.
+Runs under `build/signoff/bagnar/spec`:
 
 | Bench | Runs | Wall time, summed (s) | Longest run (s) |
 |---|---|---|---|
-| bias_start | 35 | 4050 | 140 |
-| model | 5 | 1744 | 377 |
-| lna_kick | 5 | 955 | 238 |
-| rx_p1db | 1 | 407 | 407 |
-| model_p1db | 1 | 358 | 358 |
-| lna_dc | 35 | 261 | 9 |
-| rx_cg | 5 | 242 | 59 |
-| rx_band | 1 | 157 | 157 |
-| bias_loop | 5 | 66 | 17 |
-| lna_noise | 5 | 12 | 3 |
-| lna_sp | 5 | 8 | 2 |
-| rx_dc | 1 | 6 | 6 |
+| model | 5 | 5630 | 1582 |
+| bias_start | 35 | 4235 | 237 |
+| lna_kick | 5 | 2563 | 655 |
+| rx_p1db | 1 | 1619 | 1619 |
+| rx_cg | 5 | 1244 | 299 |
+| rx_band | 1 | 750 | 750 |
+| lna_dc | 35 | 561 | 20 |
+| bias_loop | 5 | 191 | 50 |
+| lna_noise | 5 | 24 | 6 |
+| rx_dc | 1 | 18 | 18 |
+| lna_sp | 5 | 15 | 5 |
 
-If the run passes 30 minutes, the plan's first steps are a larger step cap on
-the 100 us start-up ramp (bias_start is the largest share) and staggered
-kicks in one `lna_kick` run.
+The model bench is the long pole. At typical it runs `rx_p1db` on the
+transistors again for `model_p1db`, five 18 ns transients in series, after
+its fit, so that one run took 26 minutes while sharing the machine. The
+settled reads lengthened every receiver transient from 8 to 18 ns. Against
+the previous CI run (`rx_cg` 242 s, `rx_band` 157 s, `rx_p1db` 407 s, summed
+over their runs) they grew 3.5 to 5 times, of which about half is the longer
+runs and the rest the shared machine. The next steps to shed time, none of
+which drops a corner, a sample or a row, are: the model bench starting the
+transistors' `rx_p1db` in parallel with its fit rather than after it, and
+`lna_kick` with shorter gaps between its kicks.

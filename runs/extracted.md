@@ -46,14 +46,14 @@ off, and the extracted LNA meets every row at the five corners
 
 ## 2. Drawn cells
 
-Area and wiring capacitance from the same CI run (`signoff run
-signoff/lna.toml`, figures `CELL.area_um2` and `CELL.wiring_fF`).
+Area and wiring capacitance from `signoff run
+signoff/lna.toml` on the same design (figures `CELL.area_um2` and `CELL.wiring_fF`), run in the working tree because the CI run stopped at the receiver's fault check.
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
-| lna1_core | 6,330 | @@W1@@ |
-| lna2_core | 6,278 | @@W2@@ |
-| bias | 90,974 | @@WB@@ |
+| lna1_core | 6,330 | 214.5 |
+| lna2_core | 6,278 | 201.6 |
+| bias | 90,974 | 1,645.0 |
 
 ## 3. Wiring
 
