@@ -90,6 +90,8 @@ The table below gives the checks of this change.
 | Idle, 5 ns, PMOS start-up (`p_idle`) | scratch deck | 8.3116 to 8.3115 mA |
 | LO on, RF -30 dBm (`lo_on_fix`) | scratch deck | 8.334 / 8.336 / 8.335 / 8.334 mA at 0-5, 3-8, 18-23, 25-30 ns; gain 11.012 / 11.011 / 11.010 dB |
 | Start-up at tt | `signoff sim signoff/bagnar.toml bias_start --corner tt --samples 0` | 3.067 mA (at least 1.5) |
+| Start-up at the other corners, with the 1.1 pF capacitors of section 4 | the same with `--corner ss_cold,ss_hot,ff_cold,ff_hot` | 2.636 mA at ss_cold to 3.597 mA at ff_hot |
+| Stacked VCE, with the 1.1 pF capacitors | `signoff sim signoff/bagnar.toml lna_dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` | 1.161 V (ss_hot) to 1.271 V (ff_hot) |
 | Start-up fault | the same in a copy with `tests/faults/startup_clamp.patch` and `make layout` | 1.2e-9 mA, row missed, so the fault is caught |
 | Layout | `signoff run signoff/lna.toml --only drc,lvs` | DRC and LVS pass, bias 90974 um2 |
 
