@@ -567,3 +567,15 @@ signoff takes a refused read as no value, not as a failure. The fault stands
 in ``signoff/pending``. Reporting an unsettled read as a failing figure of its
 own, rather than as no value, would let signoff count it, and is not yet
 built.
+
+64. Output shunt pad beside the Metal3 feed in lna2_core
+--------------------------------------------------------
+
+The via stack on the top end of lna2_core's output shunt rose to 8.54 um, and
+the 0.5 um Metal3 feed from Qb's base choke to the right decoupling runs above
+it at 8.75 to 9.25 um, so the two wide lines stood 0.21 um apart over 7.36 um,
+against the 0.24 um of rule M3.e. The kit's KLayout deck did not report it:
+it checks M1.e, M1.f, Mn.e and Mn.f as a separation between a layer and its
+own wide part, and found no pair here. The pad's top is now set from the
+feed's position, ``CLEAR`` (0.6 um) below its lower edge, which leaves 9 rows
+of 15 cuts a level and the shunt's path at 0.403 ohm.

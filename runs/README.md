@@ -22,6 +22,7 @@ The files are listed below with the command that made them.
 | `crossed_corners.md` | `signoff sim` on a scratch configuration with twelve crossed corners | every block's shortest benches at the crossings |
 | `crossed_nf.md` | `signoff sim` on a scratch configuration with twelve crossed corners (`make crossed` after the redraw), and scratch copies of its run decks | LNA noise figure mended at the crossings, attempts not kept, LNA and receiver rows at the five corners |
 | `lna_redraw.md` | `make layout` and `signoff sim signoff/bagnar.toml BENCH --corner CORNERS --samples 0` on the extracted cores | LNA cores redrawn to the wiring rules: path report, coils, LNA rows at five corners before and after, receiver gain and P1dB at tt |
+| `lna2_shunt_pad.md` | `signoff run signoff/lna.toml`, and `signoff sim signoff/bagnar.toml BENCH --corner tt --samples 0` before and after | lna2_core's output shunt pad held clear of the Metal3 feed (rule M3.e): DRC, LVS and the LNA and receiver figures at tt |
 | `wiring.md` | `make wiring` (`tools/wiring.py`) | LNA rows at tt and ss_hot with and without the drawn wiring at the core pins |
 | `lna_extracted_tune.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0` on the extracted cores | LNA retuned for its drawn cores at five corners, receiver gain and P1dB |
 | `lna_third_cut.md` | `signoff sim signoff/bagnar.toml BENCH --corner CORNER --samples 0`, and a scratch copy of `rx_p1db` for the stage probe | third LNA cut (upper emitters on their bypass) at five corners, schematic, compression by stage |
