@@ -33,9 +33,10 @@ from the CI run recorded in `runs/ci_times.md`, with its tables in
 `runs/signoff_extracted_table.md`, `runs/signoff_extracted_values.csv` and
 `runs/signoff_lna_table.md`. The LNA
 cores and the bias are the drawn cells, extracted (capacitance only). Since
-that run, lna2_core's output shunt pad is 0.39 um shorter, which moves the
-LNA's and the receiver's figures at tt by 0.006 dB at most
-(`runs/lna2_shunt_pad.md`). The
+that run, lna2_core's output shunt pad is 0.39 um shorter. A later CI run
+with it, on commit 36fe44a, moved each of signoff's figures by at most 0.011
+in its own unit (dB, dBm, deg, V or mA), met every row and ended in the
+verdicts above (`runs/lna2_shunt_pad.md`). The
 mixer and IF buffer are schematic, with their estimated wire loads. The model
 rows come from the behavioural model, fitted at each corner from benches that
 hold one block each. Worst means the

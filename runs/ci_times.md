@@ -75,3 +75,12 @@ runs and the rest the shared machine. The next steps to shed time, none of
 which drops a corner, a sample or a row, are: the model bench starting the
 transistors' `rx_p1db` in parallel with its fit rather than after it, and
 `lna_kick` with shorter gaps between its kicks.
+
+## Later run
+
+A later `bash .ci/run` from a clean clone of commit 36fe44a, which differs
+from the design above only in lna2_core's output shunt pad, had the machine
+to itself: 18 min 40 s of wall time and 103 CPU-minutes (101 min 47 s user,
+53 s system), within both aims. It exited 0, with `SIGNOFF OPEN` for
+`signoff/bagnar.toml` (only the IF shunt slip fault open) and `SIGNOFF PASS`
+for `signoff/lna.toml` (`lna2_shunt_pad.md`, section 3).

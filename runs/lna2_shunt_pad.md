@@ -41,3 +41,48 @@ cores and bias extracted (capacitance only), mixer and IF buffer schematic.
 
 Every figure moves by 0.006 dB or less. The other corners and the mismatch
 samples were not run for this change apart from the CI run below.
+
+## 3. CI run
+
+`bash .ci/run` ran once from a clean clone of commit 36fe44a, with
+`../shared` beside it, an empty HOME and CI=true, on this project's 8-core
+machine with nothing else running, timed by bash's `time`: 18 min 40 s of
+wall time, 101 min 47 s of user time and 53 s of system time, so
+103 CPU-minutes. It exited 0. The unit tests passed (327). `signoff run
+signoff/bagnar.toml` met all 18 rows at every corner and mismatch sample,
+caught the start-up fault, and ended in `SIGNOFF OPEN`, with only the IF
+shunt slip fault open, as `signoff/pending` lists it (refused reads at
+ss_cold and ss_hot). `signoff run signoff/lna.toml` ended in `SIGNOFF PASS`.
+
+Against the CI run of commit 9223747 (`runs/signoff_extracted_values.csv`),
+which had the same design but for this pad, each of the 156 figures of
+`build/signoff/bagnar/spec/values.csv` moved by at most 0.011 in its own
+unit (dB, dBm, deg, V or mA). The
+largest moves were the conversion gain at ff_hot (10.8623 to 10.8728 dB) and
+ff_cold (14.5314 to 14.5418 dB), `model_p1db` at tt (0.3139 to 0.3054 dB),
+the least gain across the band at tt (9.6450 to 9.6519 dB) and the gain at tt
+(10.7245 to 10.7302 dB). The rows at their worst:
+
+| Row | Worst | At |
+|---|---|---|
+| conv_gain | 5.98397 dB | ss_hot |
+| conv_gain_band | 9.65191 dB | tt |
+| ip1db | -22.8202 dBm | tt |
+| pdc | 20.90049 mW | tt |
+| lna_s21_flat | 2.08968 dB | ss_cold |
+| lna_s11 | -9.68383 dB | tt |
+| lna_nf | 5.45233 dB | ss_hot |
+| lna_mu | 1.16546 | ss_cold |
+| lna_vce_min | 1.16286 V | ss_hot |
+| lna_vce_max | 1.27192 V | ff_hot |
+| lna_vce_min_mismatch | 1.18442 V | tt sample 19 |
+| lna_vce_max_mismatch | 1.24554 V | tt sample 29 |
+| bias_startup | 2.67354 mA | ss_cold |
+| bias_startup_mismatch | 2.51698 mA | tt sample 29 |
+| bias_loop_pm | 68.9249 deg | ff_hot |
+| model_cg | 0.378089 dB | ff_cold |
+| lna_kick_decay | 21.3417 dB | ss_hot |
+| model_p1db | 0.305387 dB | tt |
+
+The README's and the datasheet's tables still give the figures of the CI run
+of commit 9223747.
