@@ -692,7 +692,7 @@ def stage(kit, name, first):
     rout_key = None if first else want("rppd", w="5.4u", l="0.81u", b=0)
     kit.make()
     H = BAND
-    FEED_Y = 9.0        # Metal3 feed from Qb's base choke to the right decoupling, 0.5 um wide
+    FEED_Y, FEED_W = 9.0, 0.5   # Metal3 feed from Qb's base choke to the right decoupling
 
     # ------------------------------------------------------------------
     # Left: vbl feed and its decoupling
@@ -841,10 +841,10 @@ def stage(kit, name, first):
 
     if not first:
         # Output shunt beside the out strap, its ground end into the frame
-        # The pad's top stays CLEAR below the 0.5 um Metal3 feed that crosses
+        # The pad's top stays CLEAR below the Metal3 feed that crosses
         # above it at FEED_Y (rule M3.e asks 0.24 um beside a line over 0.39 um)
         shunt = core.res(rout_key, right + 1.2, 2.6, 5.4, 0.81)
-        pad = (shunt[1][0] - 1.0, shunt[1][1], shunt[1][2] + 1.0, FEED_Y - 0.25 - CLEAR)
+        pad = (shunt[1][0] - 1.0, shunt[1][1], shunt[1][2] + 1.0, FEED_Y - FEED_W / 2 - CLEAR)
         counts = core.stack(pad, 1, 5)
         core.box(5, (right - 1.0, pad[1], pad[2], pad[3]))
         core.path("out, cout to rout", 0.5, 0.0) \
@@ -906,7 +906,7 @@ def stage(kit, name, first):
     core.tie((clb_bottom[0], clb_bottom[3] - 0.3, clb_bottom[2], H - 0.2))
     core.box(6, (clb_top[0] + 0.5, 4.0, clb_top[0] + 2.7, clb_top[1] + 1.0))
     core.top_tap(clb_top[0] + 1.6, 5.0)
-    core.wire(3, [nlb, (nlb[0], FEED_Y), (clb_top[0] + 1.6, FEED_Y), (clb_top[0] + 1.6, 5.0)])
+    core.wire(3, [nlb, (nlb[0], FEED_Y), (clb_top[0] + 1.6, FEED_Y), (clb_top[0] + 1.6, 5.0)], FEED_W)
     rb1 = core.res(choke, clb_bottom[2] + CLEAR + 0.5, 3.5, 0.5, 3.6)
     core.jump(rb1[0][0] + 0.23, rb1[0][1] + 0.15, 1, 3)
     core.wire(3, [(clb_top[0] + 1.6, 5.0), (clb_top[0] + 1.6, 3.0), (rb1[0][0] + 0.23, 3.0),
