@@ -83,4 +83,23 @@ from the design above only in lna2_core's output shunt pad, had the machine
 to itself: 18 min 40 s of wall time and 103 CPU-minutes (101 min 47 s user,
 53 s system), within both aims. It exited 0, with `SIGNOFF OPEN` for
 `signoff/bagnar.toml` (only the IF shunt slip fault open) and `SIGNOFF PASS`
-for `signoff/lna.toml` (`lna2_shunt_pad.md`, section 3).
+for `signoff/lna.toml` (`lna2_shunt_pad.md`, section 3). Each bench's share,
+from `python3 tools/ci_times.py` with `--spec` on that clone's run folders
+(summed over run folders, first to last file time):
+
+| Bench | Runs | Wall time, summed (s) | Longest run (s) |
+|---|---|---|---|
+| model | 5 | 1605 | 530 |
+| bias_start | 35 | 1474 | 59 |
+| lna_kick | 5 | 688 | 172 |
+| rx_p1db | 1 | 520 | 520 |
+| rx_cg | 5 | 472 | 107 |
+| rx_band | 1 | 258 | 258 |
+| lna_dc | 35 | 197 | 9 |
+| bias_loop | 5 | 43 | 12 |
+| lna_noise | 5 | 9 | 2 |
+| rx_dc | 1 | 7 | 7 |
+| lna_sp | 5 | 5 | 1 |
+
+Of the checks, bagnar's spec took 866 s and its faults 187 s; lna's took
+20 s in all.

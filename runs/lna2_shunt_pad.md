@@ -6,8 +6,12 @@ it at y = 9.0 um, where it stood 0.21 um from it before; rule M3.e asks
 0.24 um beside a line wider than 0.39 um over a run of more than 1 um. The
 pad is 4.61 um tall instead of 5.0 um, with 9 rows of 15 cuts a level, and
 `make layout` prints the path "out, cout to rout" at 0.403 ohm (typical) and
-0.754 ohm (high figures), against 0.367 and 0.684 ohm before. No other shape
-of the three drawn cells changed.
+0.754 ohm (high figures), against 0.367 and 0.684 ohm before. A KLayout XOR
+of the GDS before and after shows the other shapes that moved with it, all in
+lna2_core: the Metal5 strap beside the pad, which shares its height, the pad's
+via arrays, centred again in the shorter pad, and the edge of the Metal1 and
+Metal2 ground plane above the pad, which keeps its 2 um from the pad and so
+rises 0.39 um with it. lna1_core and bias are unchanged.
 
 ## 1. DRC and LVS
 
