@@ -103,3 +103,8 @@ from `python3 tools/ci_times.py` with `--spec` on that clone's run folders
 
 Of the checks, bagnar's spec took 866 s and its faults 187 s; lna's took
 20 s in all.
+
+The same command from a clean clone of commit c1ba6ff, whose GDS equals
+36fe44a's, took 20 min 10 s of wall time and 114 CPU-minutes (113 min 28 s
+user, 1 min 1 s system), exited 0 with the same two verdicts, and wrote a
+`values.csv` byte for byte equal to 36fe44a's.
